@@ -1,0 +1,9 @@
+* ----------------------------------------------------------------------------
+* tgate.spice    CMOS transmission gate
+* ----------------------------------------------------------------------------
+* Conducts while en is high and enb low.
+
+.subckt tgate a b en enb vdd vss wn=0.42 wp=0.42 l=0.15
+XMN a en b vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+XMP a enb b vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends tgate
