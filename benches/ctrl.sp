@@ -1,0 +1,62 @@
+* timing control block bench
+.control
+set num_threads=1
+.endc
+
+* ----------------------------------------------------------------------------
+* supply and pins
+* ----------------------------------------------------------------------------
+vdd  vdd 0 pwl 0 0 100n {vdd}
+vss  vss 0 0
+
+.param tr=0.2n
+* host drivers, inverted by the inv stage
+vclk  clks  0 pwl 0 {vdd} 200n {vdd} {200n+tr} 0 250n 0 {250n+tr} {vdd} 300n {vdd} {300n+tr} 0 350n 0 {350n+tr} {vdd}
++ 400n {vdd} {400n+tr} 0 450n 0 {450n+tr} {vdd} 500n {vdd} {500n+tr} 0 550n 0 {550n+tr} {vdd}
+vref  refs  0 pwl 0 {vdd} 250n {vdd} {250n+tr} 0 350n 0 {350n+tr} {vdd} {500.3n} {vdd} {500.3n+tr} 0
+vwe   wes   0 pwl 0 {vdd} 302n {vdd} {302n+tr} 0 402n 0 {402n+tr} {vdd}
+vra0  ra0s  0 pwl 0 {vdd} 240n {vdd} {240n+tr} 0
+xhck  clks clk  vdd vss inv
+xhrf  refs refr vdd vss inv
+xhwe  wes  we   vdd vss inv
+xhra0 ra0s ra0  vdd vss inv
+xhlo  vdd  lo   vdd vss inv
+xhrw0 vdd  row0 vdd vss inv
+
+* ----------------------------------------------------------------------------
+* timing replica stand-in: two fresh-one stacks on 30 fF
+* ----------------------------------------------------------------------------
+XPT  tim  pcb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRD  tim  rwen mid vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XST  mid  sn   vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.25 ad=1.16 as=1.16 pd=8.6 ps=8.6
+vsn  sn   0 {vdd-0.8}
+ctim tim  0 30f
+
+* ----------------------------------------------------------------------------
+* block
+* ----------------------------------------------------------------------------
+xdut clk we refr ra0 lo lo lo tst row0 lo lo lo lo lo lo lo lo lo
++ tim a0 a1 a2 a3 ph phb rwen wwen pcb iso sae wen sel ld cap rwbl up dn rd web tsto tdo vdd vss timing_ctrl
+xhts vdd tst vdd vss inv
+
+* next-stage loads
+cl1 rwen 0 100f
+cl2 wwen 0 100f
+cl3 sae  0 50f
+cl4 pcb  0 50f
+cl5 wen  0 50f
+cl6 rwbl 0 30f
+cl7 ld   0 20f
+cl8 cap  0 20f
+cl9 ph   0 60f
+cl10 phb 0 60f
+
+.tran 20p 600n
+.meas tran t_rd1   trig v(clk) val={vdd/2} rise=1 targ v(sae) val={vdd/2} rise=1
+.meas tran t_rwen  trig v(clk) val={vdd/2} rise=1 targ v(rwen) val={vdd/2} rise=1
+.meas tran t_ld    trig v(clk) val={vdd/2} rise=1 targ v(ld) val={vdd/2} rise=1
+.meas tran ld_w    trig v(ld) val={vdd/2} rise=1 targ v(ld) val={vdd/2} fall=1
+.meas tran ww_w    trig v(wwen) val={vdd/2} rise=1 targ v(wwen) val={vdd/2} fall=1
+.meas tran rwbl_w  trig v(rwbl) val={vdd/2} fall=1 targ v(rwbl) val={vdd/2} rise=1
+.meas tran ref_cyc trig v(refr) val={vdd/2} rise=1 targ v(wwen) val={vdd/2} fall=1
+.end

@@ -1,0 +1,127 @@
+* ----------------------------------------------------------------------------
+* eistor.spice    Eistor macro, 32-byte gain-cell eDRAM
+* ----------------------------------------------------------------------------
+
+.subckt eistor d0 d1 d2 d3 d4 d5 d6 d7 we address_reset SRAM_clock ra0 ra1 ra2 ra3 refresh test fail_out vdd vss
+
+* ------------------------------------------------------------------
+* pointer and self-test logic, as RTL through d_cosim
+* ------------------------------------------------------------------
+* Bridge edges and the logic's delay stand for a small standard-cell block.
+aload  [SRAM_clock address_reset test] [lclk lrst ltst] eistor_sense
+alogic [lclk lrst ltst] [lrow3 lrow2 lrow1 lrow0 lphase ltwe ltdat lup ldn linh lfail] eistor_logic
+adrive [lrow3 lrow2 lrow1 lrow0 lphase ltwe ltdat lup ldn linh lfail] [row3 row2 row1 row0 phase twe tdat up_l dn_l inh_l fail] eistor_drive
+.model eistor_sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
+.model eistor_drive dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=150p t_fall=150p
+.model eistor_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/eistor_ctrl.vvp"] delay=300p
+
+* fail_out pad driver
+xfo1 fail    failb    vdd vss inv
+xfo2 failb   fail_out vdd vss inv wn=1 wp=2
+
+* ------------------------------------------------------------------
+* timing control
+* ------------------------------------------------------------------
+xctrl SRAM_clock we refresh ra0 ra1 ra2 ra3 test row0 row1 row2 row3 phase twe tdat up_l dn_l inh_l
++ tim a0 a1 a2 a3 ph phb rwen wwen pcb iso sae wen sel ld cap rwbl up dn rd web tsto tdo vdd vss timing_ctrl
+
+* ------------------------------------------------------------------
+* row path
+* ------------------------------------------------------------------
+xdec a0 a1 a2 a3 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 vdd vss row_decoder
+xwl0  selb0  rwen wwen ph phb rwl0  wwa0  wwb0  vdd vss wl_driver
+xwl1  selb1  rwen wwen ph phb rwl1  wwa1  wwb1  vdd vss wl_driver
+xwl2  selb2  rwen wwen ph phb rwl2  wwa2  wwb2  vdd vss wl_driver
+xwl3  selb3  rwen wwen ph phb rwl3  wwa3  wwb3  vdd vss wl_driver
+xwl4  selb4  rwen wwen ph phb rwl4  wwa4  wwb4  vdd vss wl_driver
+xwl5  selb5  rwen wwen ph phb rwl5  wwa5  wwb5  vdd vss wl_driver
+xwl6  selb6  rwen wwen ph phb rwl6  wwa6  wwb6  vdd vss wl_driver
+xwl7  selb7  rwen wwen ph phb rwl7  wwa7  wwb7  vdd vss wl_driver
+xwl8  selb8  rwen wwen ph phb rwl8  wwa8  wwb8  vdd vss wl_driver
+xwl9  selb9  rwen wwen ph phb rwl9  wwa9  wwb9  vdd vss wl_driver
+xwl10 selb10 rwen wwen ph phb rwl10 wwa10 wwb10 vdd vss wl_driver
+xwl11 selb11 rwen wwen ph phb rwl11 wwa11 wwb11 vdd vss wl_driver
+xwl12 selb12 rwen wwen ph phb rwl12 wwa12 wwb12 vdd vss wl_driver
+xwl13 selb13 rwen wwen ph phb rwl13 wwa13 wwb13 vdd vss wl_driver
+xwl14 selb14 rwen wwen ph phb rwl14 wwa14 wwb14 vdd vss wl_driver
+xwl15 selb15 rwen wwen ph phb rwl15 wwa15 wwb15 vdd vss wl_driver
+
+* ------------------------------------------------------------------
+* array and column
+* ------------------------------------------------------------------
+xarray wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwa0 wwa1 wwa2 wwa3 wwa4 wwa5 wwa6 wwa7 wwa8 wwa9 wwa10 wwa11 wwa12 wwa13 wwa14 wwa15
++ wwb0 wwb1 wwb2 wwb3 wwb4 wwb5 wwb6 wwb7 wwb8 wwb9 wwb10 wwb11 wwb12 wwb13 wwb14 wwb15 ref tim rwbl vss gc_array
+xcol rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 ref tim pcb ph iso
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 rf0 rf1 rf2 rf3 rf4 rf5 rf6 rf7 vdd vss col_periph
+xladder ref up dn rd vdd vss ref_ladder
+xsa0  bl0 rf0 sae q0 qb0 vdd vss sense_amp
+xsa1  bl1 rf1 sae q1 qb1 vdd vss sense_amp
+xsa2  bl2 rf2 sae q2 qb2 vdd vss sense_amp
+xsa3  bl3 rf3 sae q3 qb3 vdd vss sense_amp
+xsa4  bl4 rf4 sae q4 qb4 vdd vss sense_amp
+xsa5  bl5 rf5 sae q5 qb5 vdd vss sense_amp
+xsa6  bl6 rf6 sae q6 qb6 vdd vss sense_amp
+xsa7  bl7 rf7 sae q7 qb7 vdd vss sense_amp
+xwd0  dl0 q0 sel wen ph wbl0 wbl1 vdd vss write_driver
+xwd1  dl1 q1 sel wen ph wbl2 wbl3 vdd vss write_driver
+xwd2  dl2 q2 sel wen ph wbl4 wbl5 vdd vss write_driver
+xwd3  dl3 q3 sel wen ph wbl6 wbl7 vdd vss write_driver
+xwd4  dl4 q4 sel wen ph wbl8 wbl9 vdd vss write_driver
+xwd5  dl5 q5 sel wen ph wbl10 wbl11 vdd vss write_driver
+xwd6  dl6 q6 sel wen ph wbl12 wbl13 vdd vss write_driver
+xwd7  dl7 q7 sel wen ph wbl14 wbl15 vdd vss write_driver
+xio0  d0 q0 ld cap tsto tdo web dl0 vdd vss data_io
+xio1  d1 q1 ld cap tsto tdo web dl1 vdd vss data_io
+xio2  d2 q2 ld cap tsto tdo web dl2 vdd vss data_io
+xio3  d3 q3 ld cap tsto tdo web dl3 vdd vss data_io
+xio4  d4 q4 ld cap tsto tdo web dl4 vdd vss data_io
+xio5  d5 q5 ld cap tsto tdo web dl5 vdd vss data_io
+xio6  d6 q6 ld cap tsto tdo web dl6 vdd vss data_io
+xio7  d7 q7 ld cap tsto tdo web dl7 vdd vss data_io
+
+* ------------------------------------------------------------------
+* estimated wire loads
+* ------------------------------------------------------------------
+* Control lines run along the 80 um column periphery, address lines 40 um
+* to the decoder, at 0.15 fF/um.
+cw_pcb   pcb   vss 12f
+cw_iso   iso   vss 12f
+cw_sae   sae   vss 12f
+cw_ph    ph    vss 12f
+cw_phb   phb   vss 12f
+cw_wen   wen   vss 12f
+cw_sel   sel   vss 12f
+cw_ld    ld    vss 12f
+cw_cap   cap   vss 12f
+cw_web   web   vss 12f
+cw_tsto  tsto  vss 12f
+cw_tdo   tdo   vss 12f
+cw_rwen  rwen  vss 7f
+cw_wwen  wwen  vss 7f
+cw_a0    a0    vss 6f
+cw_a1    a1    vss 6f
+cw_a2    a2    vss 6f
+cw_a3    a3    vss 6f
+cw_rd    rd    vss 6f
+cw_up    up    vss 6f
+cw_dn    dn    vss 6f
+* sense outputs reach the write driver and the port register, 20 um
+cw_q0   q0    vss 3f
+cw_dl0  dl0   vss 3f
+cw_q1   q1    vss 3f
+cw_dl1  dl1   vss 3f
+cw_q2   q2    vss 3f
+cw_dl2  dl2   vss 3f
+cw_q3   q3    vss 3f
+cw_dl3  dl3   vss 3f
+cw_q4   q4    vss 3f
+cw_dl4  dl4   vss 3f
+cw_q5   q5    vss 3f
+cw_dl5  dl5   vss 3f
+cw_q6   q6    vss 3f
+cw_dl6  dl6   vss 3f
+cw_q7   q7    vss 3f
+cw_dl7  dl7   vss 3f
+
+.ends eistor
