@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/eistor.toml
 
-.PHONY: all rtl test signoff clean
+.PHONY: all rtl decks test check sine clean
 
 all: rtl
 
@@ -15,11 +15,22 @@ build/rtl/eistor_ctrl.vvp: rtl/eistor_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+decks:
+	$(PYTHON) benches/make_decks.py
+
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	signoff run $(CONFIG)
+# every sign-off configuration, then the list of open items
+check: test
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    signoff run $$config || status=1; \
+	done; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# the sinusoid at the typical corner, with its bytes and a plot
+sine: rtl
+	signoff sim $(CONFIG) sine --corner tt
+	$(PYTHON) benches/readback.py build/signoff/eistor.sim.sine/spec/sine/tt/run.log --png doc/sine_readback.png
 
 clean:
 	rm -rf build

@@ -150,7 +150,8 @@ def sine(values):
             terms.append(f"(r{k}_{bit} > vdd/2 ? {wrong})")
         lines.append(f".meas tran e{k} param='{' + '.join(terms)}'")
         errors.append(f"e{k}")
-    lines += [f".meas tran bit_errors param='{' + '.join(errors)}'", ".end"]
+    lines += [f".meas tran bit_errors param='{' + '.join(errors)}'",
+              f".meas tran supply_level find v(vdd) at={edge[63] * 1e9:.6g}n", ".end"]
     return lines
 
 

@@ -43,17 +43,15 @@ module eistor_ctrl (
     // self-test outputs
     // ------------------------------------------------------------------------
 
-    // Test low clears every self-test register asynchronously. The self-test
-    // sequence that drives them while test is high is not built yet, so they
-    // stay low.
+    // Test low clears every self-test register asynchronously, and the
+    // outputs are gated by test as well, so they are low from power-up on
+    // even before test has had an edge. The self-test sequence that drives
+    // the registers while test is high is not built yet, so they stay low.
+    logic [5:0] self_test;
+
     always_ff @(posedge SRAM_clock or negedge test)
-        if (!test) begin
-            test_write <= 1'b0;
-            test_data  <= 1'b0;
-            shift_up   <= 1'b0;
-            shift_down <= 1'b0;
-            inhibit    <= 1'b0;
-            fail_out   <= 1'b0;
-        end
+        if (!test) self_test <= '0;
+
+    assign {test_write, test_data, shift_up, shift_down, inhibit, fail_out} = self_test & {6{test}};
 
 endmodule

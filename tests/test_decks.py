@@ -1,0 +1,54 @@
+# ----------------------------------------------------------------------------
+# test_decks.py    generated whole-macro decks
+# ----------------------------------------------------------------------------
+
+import pathlib
+import re
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import make_decks  # noqa: E402
+
+
+@pytest.mark.parametrize("name", ["sine", "access", "power", "energy"])
+def test_committed_deck_matches_its_generator(name):
+    made = {"sine": make_decks.sine(make_decks.samples()), "access": make_decks.access(),
+            "power": make_decks.power(), "energy": make_decks.energy()}[name]
+    assert (ROOT / "benches" / f"{name}.sp").read_text() == "\n".join(made) + "\n"
+
+
+def test_case_file_is_one_period():
+    values = make_decks.samples()
+    assert values[0] == 128 and values[8] == 255 and values[24] == 0
+
+
+def test_garbled_case_fails(tmp_path):
+    case = tmp_path / "case.txt"
+    case.write_text("\n".join(["12"] * 31 + ["300"]))
+    with pytest.raises(ValueError):
+        make_decks.samples(case)
+    case.write_text("\n".join(["12"] * 31))
+    with pytest.raises(ValueError):
+        make_decks.samples(case)
+
+
+def test_expected_bits_follow_the_samples():
+    deck = "\n".join(make_decks.sine([0x01] + [0] * 31))
+    terms = re.search(r"^\.meas tran e0 param='(.*)'$", deck, re.M)[1].split(" + ")
+    assert terms[0] == "(r0_0 > vdd/2 ? 0 : 1)"
+    assert terms[1] == "(r0_1 > vdd/2 ? 1 : 0)"
+
+
+def test_pwl_steps_once_per_change():
+    text = make_decks.pwl([(10e-9, 1), (20e-9, 1), (30e-9, 0)])
+    assert text == "0n {0*vhost} 10n {0*vhost} 10.2n {1*vhost} 30n {1*vhost} 30.2n {0*vhost}"
+
+
+def test_refresh_moves_address_before_the_edge():
+    host = make_decks.Host()
+    host.refresh_edge(1e-6, 5)
+    assert host.refresh == [(1e-6, 1)]
+    assert [events[-1] for events in host.address] == [(1e-6 - 20e-9, 1), (1e-6 - 20e-9, 0), (1e-6 - 20e-9, 1), (1e-6 - 20e-9, 0)]
