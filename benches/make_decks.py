@@ -44,7 +44,7 @@ class Host:
         self.address = [[] for _ in range(4)]
         self.data = [[] for _ in range(8)]
         self.release = []
-        self.row, self.refresh_level = 0, 0
+        self.row, self.refresh_level, self.last_refresh = 0, 0, None
 
     def cycle(self, time, write=None):
         """One SRAM_clock period from a rising edge at time; write holds the byte, or None for a read."""
@@ -54,13 +54,16 @@ class Host:
                 self.data[bit].append((time - PERIOD + HOLD, (write >> bit) & 1))
 
     def refresh_edge(self, time, row):
-        """A refresh edge at time; ra moves to row 20 ns before it, after the last edge's hold."""
+        """A refresh edge at time. ra moves to row as soon as the last edge's hold time has passed,
+        while that edge's refresh may still run, so the core must have latched it."""
         if row != self.row:
+            moved = time - 20e-9 if self.last_refresh is None else self.last_refresh + HOLD
             for bit in range(4):
-                self.address[bit].append((time - 20e-9, (row >> bit) & 1))
+                self.address[bit].append((moved, (row >> bit) & 1))
             self.row = row
         self.refresh_level ^= 1
         self.refresh.append((time, self.refresh_level))
+        self.last_refresh = time
 
     def lines(self):
         out = [

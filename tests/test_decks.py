@@ -47,8 +47,11 @@ def test_pwl_steps_once_per_change():
     assert text == "0n {0*vhost} 10n {0*vhost} 10.2n {1*vhost} 30n {1*vhost} 30.2n {0*vhost}"
 
 
-def test_refresh_moves_address_before_the_edge():
+def test_refresh_moves_address_right_after_the_hold():
     host = make_decks.Host()
     host.refresh_edge(1e-6, 5)
     assert host.refresh == [(1e-6, 1)]
     assert [events[-1] for events in host.address] == [(1e-6 - 20e-9, 1), (1e-6 - 20e-9, 0), (1e-6 - 20e-9, 1), (1e-6 - 20e-9, 0)]
+    host.refresh_edge(1.05e-6, 6)
+    assert host.refresh[-1] == (1.05e-6, 0)
+    assert [events[-1] for events in host.address] == [(1e-6 + 5e-9, 0), (1e-6 + 5e-9, 1), (1e-6 + 5e-9, 1), (1e-6 + 5e-9, 0)]
