@@ -21,6 +21,10 @@ VSTIM vdds 0 PWL(0 0 100n {vdd})
 * ----------------------------------------------------------------------------
 * stimulus, each through an inverter
 * ----------------------------------------------------------------------------
+* 150-240 ns   captures of a pad one, a pad zero and test data
+* 250-360 ns   register loads with the driver off and the host on the pad
+* 370-445 ns   host released, pad driven after web and after ld
+* 470-690 ns   write bitlines, both phases and both data values
 
 VHDAT  hdatin  0 PWL(0 {vdd} 150n {vdd} 150.2n 0 170n 0 170.2n {vdd} 200n {vdd} 200.2n 0 215n 0 215.2n {vdd} 300n {vdd} 300.2n 0 350n 0 350.2n {vdd} 545n {vdd} 545.2n 0)
 VHEN   henin   0 PWL(0 0 370n 0 370.2n {vdd} 445n {vdd} 445.2n 0)
@@ -97,13 +101,13 @@ CW1  wbl1 0 8.25f
 * ----------------------------------------------------------------------------
 * driver off while web is high
 * ----------------------------------------------------------------------------
-* The host current is read across its resistor. The register holds a one
-* against a host zero, then a zero against a host one.
+* The host current is read across its resistor, as a magnitude. The register
+* holds a one against a host zero, then a zero against a host one.
 
 .meas tran hz_one_v   avg par('v(pad)-v(hsw)') from=270n to=290n
 .meas tran hz_zero_v  avg par('v(hsw)-v(pad)') from=320n to=340n
-.meas tran hiz_one_pa  param='hz_one_v*1e9'
-.meas tran hiz_zero_pa param='hz_zero_v*1e9'
+.meas tran hiz_one_pa  param='abs(hz_one_v)*1e9'
+.meas tran hiz_zero_pa param='abs(hz_zero_v)*1e9'
 
 * ----------------------------------------------------------------------------
 * pad drive

@@ -23,6 +23,8 @@ VSTIM vdds 0 PWL(0 0 100n {vdd})
 * ----------------------------------------------------------------------------
 * stimulus, each through an inverter
 * ----------------------------------------------------------------------------
+* Idle at row 3 until 400 ns, then rows 5, 10, 0 and 15 for 80 ns each, with a
+* read pulse, a phase 0 write pulse and a phase 1 write pulse in every row.
 
 VA0   a0in   0 PWL(0 0 480n 0 480.2n {vdd} 640n {vdd} 640.2n 0)
 VA1   a1in   0 PWL(0 0 400n 0 400.2n {vdd} 480n {vdd} 480.2n 0 560n 0 560.2n {vdd} 640n {vdd} 640.2n 0)
@@ -202,13 +204,13 @@ BMX15 top15 0 V=max(max(v(rwl15),v(wwa15)),v(wwb15))
 
 .tran 0.5n 720n
 
-.save i(vcore) v(rwen) v(wwen) v(ph) v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6)
-.save v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15) v(wwa0)
-.save v(wwa1) v(wwa2) v(wwa3) v(wwa4) v(wwa5) v(wwa6) v(wwa7) v(wwa8) v(wwa9) v(wwa10) v(wwa11)
-.save v(wwa12) v(wwa13) v(wwa14) v(wwa15) v(wwb0) v(wwb1) v(wwb2) v(wwb3) v(wwb4) v(wwb5)
-.save v(wwb6) v(wwb7) v(wwb8) v(wwb9) v(wwb10) v(wwb11) v(wwb12) v(wwb13) v(wwb14) v(wwb15)
-.save v(top0) v(top1) v(top2) v(top3) v(top4) v(top5) v(top6) v(top7) v(top8) v(top9) v(top10)
-.save v(top11) v(top12) v(top13) v(top14) v(top15)
+.save i(vcore) v(a3) v(selb10) v(rwen) v(wwen) v(ph) v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4)
+.save v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14)
+.save v(rwl15) v(wwa0) v(wwa1) v(wwa2) v(wwa3) v(wwa4) v(wwa5) v(wwa6) v(wwa7) v(wwa8) v(wwa9)
+.save v(wwa10) v(wwa11) v(wwa12) v(wwa13) v(wwa14) v(wwa15) v(wwb0) v(wwb1) v(wwb2) v(wwb3)
+.save v(wwb4) v(wwb5) v(wwb6) v(wwb7) v(wwb8) v(wwb9) v(wwb10) v(wwb11) v(wwb12) v(wwb13)
+.save v(wwb14) v(wwb15) v(top0) v(top1) v(top2) v(top3) v(top4) v(top5) v(top6) v(top7) v(top8)
+.save v(top9) v(top10) v(top11) v(top12) v(top13) v(top14) v(top15)
 
 * ----------------------------------------------------------------------------
 * idle current, all enables low
@@ -248,6 +250,10 @@ BMX15 top15 0 V=max(max(v(rwl15),v(wwa15)),v(wwb15))
 .meas tran wwb_fall_ns param='wwb_fall*1e9'
 .meas tran wwb_on_ns   param='wwb_on*1e9'
 .meas tran wwb_off_ns  param='wwb_off*1e9'
+
+* decoder, a3 rising to the new select, row 5 to row 10
+.meas tran dec        trig v(a3) val={0.5*vdd} rise=1 td=475n targ v(selb10) val={0.5*vdd} fall=1 td=475n
+.meas tran dec_ns     param='dec*1e9'
 
 * ----------------------------------------------------------------------------
 * selected peaks and unselected lines, every window

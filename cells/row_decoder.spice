@@ -20,7 +20,7 @@ XA3  a3  a3b  vdd vss inv wn=0.42 wp=0.84 l=0.2
 * predecode
 * ----------------------------------------------------------------------------
 
-* a1 a0
+* a1 a0, each line to four selects and 50 um of wire
 XL0N a1b a0b l0b  vdd vss nand2 wn=0.42 wp=0.42 l=0.2
 XL1N a1b a0  l1b  vdd vss nand2 wn=0.42 wp=0.42 l=0.2
 XL2N a1  a0b l2b  vdd vss nand2 wn=0.42 wp=0.42 l=0.2
@@ -30,7 +30,7 @@ XL1I l1b l1   vdd vss inv   wn=0.84 wp=1.68 l=0.2
 XL2I l2b l2   vdd vss inv   wn=0.84 wp=1.68 l=0.2
 XL3I l3b l3   vdd vss inv   wn=0.84 wp=1.68 l=0.2
 
-* a3 a2
+* a3 a2, the same loads
 XH0N a3b a2b h0b  vdd vss nand2 wn=0.42 wp=0.42 l=0.2
 XH1N a3b a2  h1b  vdd vss nand2 wn=0.42 wp=0.42 l=0.2
 XH2N a3  a2b h2b  vdd vss nand2 wn=0.42 wp=0.42 l=0.2

@@ -18,6 +18,6 @@ XAD  wwab wwa          vdd vss inv   wn=1.0  wp=3.0  l=0.25  $ 12 L 2 write gate
 
 * write wordline, phase 1
 XBN  wwen sel ph  wwbb vdd vss nand3 wn=1.0  wp=0.84 l=0.2
-XBD  wwbb wwb          vdd vss inv   wn=1.0  wp=3.0  l=0.25  $ same cell as wwa, so both phases match
+XBD  wwbb wwb          vdd vss inv   wn=1.0  wp=3.0  l=0.25  $ matches wwa
 
 .ends wl_driver
