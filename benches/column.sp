@@ -106,14 +106,16 @@ Xwwa wwa_r wwa7 vdd 0 inv wn=2 wp=4
 * read: precharge release, wordline until the strobe
 * ----------------------------------------------------------------------------
 
-Vpcb pcb_in 0 pwl(0 0 100n {vdd} 250n {vdd} 250.2n 0 262n 0 262.2n {vdd})
+Vpcb pcb_in 0 pwl(0 0 100n {vdd} 250n {vdd} 250.2n 0 260n 0 260.2n {vdd})
 Rpcb pcb_in pcb_r 2k
 Xpcb pcb_r pcb vdd 0 inv wn=1 wp=2
 
-Vreq req_in 0 pwl(0 0 100n {vdd} 250.5n {vdd} 250.7n 0 260n 0 260.2n {vdd})
-Rreq req_in req_r 2k
-Xreq  req_r req   vdd 0 inv
-Xgate req   saeb  rwlb vdd 0 nand2
+* wordline about 0.5 ns after the precharge release, down at the strobe
+Xdl1  pcb   dl1   vdd 0 inv l=0.5
+Xdl2  dl1   dl2   vdd 0 inv l=0.5
+Xdl3  dl2   dl3   vdd 0 inv
+Xdl4  dl3   pcbd  vdd 0 inv
+Xgate pcb   pcbd  saeb rwlb vdd 0 nand3
 Xrwl  rwlb  rwl7  vdd 0 inv wn=2 wp=4
 Xrd   rwlb  rd    vdd 0 inv
 
@@ -134,7 +136,7 @@ Xsaeb  sae   saeb  vdd 0 inv
 * measures
 * ----------------------------------------------------------------------------
 
-.save v(sae) v(iso) v(det) v(tim) v(ref) v(rbl0) v(rbl2) v(rwl7)
+.save v(pcb) v(sae) v(iso) v(det) v(tim) v(ref) v(rbl0) v(rbl2) v(rwl7)
 + v(bl0) v(bl1) v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7)
 + v(rf0) v(rf1) v(rf2) v(rf3) v(rf4) v(rf5) v(rf6) v(rf7)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
@@ -142,7 +144,9 @@ Xsaeb  sae   saeb  vdd 0 inv
 
 .tran 1n 290n
 
+.meas tran t_pcb   when v(pcb)=half rise=1 td=240n
 .meas tran t_rwl   when v(rwl7)=half rise=1 td=240n
+.meas tran wordline_delay_ns param='(t_rwl-t_pcb)*1e9'
 .meas tran t_det   when v(det)=half rise=1 td=240n
 .meas tran t_iso   when v(iso)=half rise=1 td=240n
 .meas tran t_sae   when v(sae)=half rise=1 td=240n

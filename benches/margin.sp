@@ -124,14 +124,16 @@ Xrwbl rwbl_r rwbl vdd 0 inv wn=1 wp=2
 
 .param tread={170n+hold}
 
-Vpcb pcb_in 0 pwl(0 0 100n {vdd} {tread} {vdd} {tread+0.2n} 0 {tread+12n} 0 {tread+12.2n} {vdd})
+Vpcb pcb_in 0 pwl(0 0 100n {vdd} {tread} {vdd} {tread+0.2n} 0 {tread+10n} 0 {tread+10.2n} {vdd})
 Rpcb pcb_in pcb_r 2k
 Xpcb pcb_r pcb vdd 0 inv wn=1 wp=2
 
-Vreq req_in 0 pwl(0 0 100n {vdd} {tread+0.5n} {vdd} {tread+0.7n} 0 {tread+10n} 0 {tread+10.2n} {vdd})
-Rreq req_in req_r 2k
-Xreq  req_r req   vdd 0 inv
-Xgate req   saeb  rwlb vdd 0 nand2
+* wordline about 0.5 ns after the precharge release, down at the strobe
+Xdl1  pcb   dl1   vdd 0 inv l=0.5
+Xdl2  dl1   dl2   vdd 0 inv l=0.5
+Xdl3  dl2   dl3   vdd 0 inv
+Xdl4  dl3   pcbd  vdd 0 inv
+Xgate pcb   pcbd  saeb rwlb vdd 0 nand3
 Xrwl  rwlb  rwl7  vdd 0 inv wn=2 wp=4
 Xrd   rwlb  rd    vdd 0 inv
 

@@ -1,0 +1,431 @@
+Eistor retention through a worst-bias hold
+* ----------------------------------------------------------------------------
+* retention.sp    reads at a geometric series of worst-bias holds
+* ----------------------------------------------------------------------------
+
+.control
+set num_threads=1
+.endc
+
+* Tight truncation error so that the strobe edges get their own time
+* points; gmin off the storage nodes for the hold.
+.options trtol=1 gmin=1e-15
+
+.param half={vdd/2}
+.param foot={vdd/10}
+
+* ----------------------------------------------------------------------------
+* supply
+* ----------------------------------------------------------------------------
+
+Vsup vdd 0 pwl(0 0 100n {vdd})
+
+* ----------------------------------------------------------------------------
+* array: row 7 under test, every other row preconditioned to ones
+* ----------------------------------------------------------------------------
+
+Xarray
++ wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
++ rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
++ 0 0 0 0 0 0 0 rwl7 0 0 0 0 0 0 0 0
++ wwother wwother wwother wwother wwother wwother wwother wwa7 wwother wwother wwother wwother wwother wwother wwother wwother
++ wwother wwother wwother wwother wwother wwother wwother 0 wwother wwother wwother wwother wwother wwother wwother wwother
++ ref tim rwbl 0 gc_array
+
+* ----------------------------------------------------------------------------
+* column periphery, amplifiers, ladder
+* ----------------------------------------------------------------------------
+
+Xperiph
++ rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
++ ref tim pcb 0 iso
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 rf0 rf1 rf2 rf3 rf4 rf5 rf6 rf7 vdd 0 col_periph
+
+Xsa0 bl0 rf0 sae q0 qb0 vdd 0 sense_amp
+Xsa1 bl1 rf1 sae q1 qb1 vdd 0 sense_amp
+Xsa2 bl2 rf2 sae q2 qb2 vdd 0 sense_amp
+Xsa3 bl3 rf3 sae q3 qb3 vdd 0 sense_amp
+Xsa4 bl4 rf4 sae q4 qb4 vdd 0 sense_amp
+Xsa5 bl5 rf5 sae q5 qb5 vdd 0 sense_amp
+Xsa6 bl6 rf6 sae q6 qb6 vdd 0 sense_amp
+Xsa7 bl7 rf7 sae q7 qb7 vdd 0 sense_amp
+
+* next-stage loads
+Cq0  q0   0 10f
+Cq1  q1   0 10f
+Cq2  q2   0 10f
+Cq3  q3   0 10f
+Cq4  q4   0 10f
+Cq5  q5   0 10f
+Cq6  q6   0 10f
+Cq7  q7   0 10f
+Cqb0 qb0 0 10f
+Cqb1 qb1 0 10f
+Cqb2 qb2 0 10f
+Cqb3 qb3 0 10f
+Cqb4 qb4 0 10f
+Cqb5 qb5 0 10f
+Cqb6 qb6 0 10f
+Cqb7 qb7 0 10f
+
+Xladder ref 0 0 rd vdd 0 ref_ladder
+
+* ----------------------------------------------------------------------------
+* write bitlines: even bits 1 0 0 1 1 0 1 0 in row 7, then the worst bias
+* ----------------------------------------------------------------------------
+
+* A one's bitline falls after the row write and a zero's returns high, so
+* each cell sees the level opposite its data for the whole hold.
+Vone one_in 0 pwl(0 0 175n 0 175.2n {vdd})
+Rone one_in one_r 2k
+Vzero zero_in 0 pwl(0 0 145n 0 145.2n {vdd} 175n {vdd} 175.2n 0)
+Rzero zero_in zero_r 2k
+
+Xwd0   one_r  wbl0   vdd 0 inv wn=1 wp=2
+Xwd2   zero_r wbl2   vdd 0 inv wn=1 wp=2
+Xwd4   zero_r wbl4   vdd 0 inv wn=1 wp=2
+Xwd6   one_r  wbl6   vdd 0 inv wn=1 wp=2
+Xwd8   one_r  wbl8   vdd 0 inv wn=1 wp=2
+Xwd10  zero_r wbl10  vdd 0 inv wn=1 wp=2
+Xwd12  one_r  wbl12  vdd 0 inv wn=1 wp=2
+Xwd14  zero_r wbl14  vdd 0 inv wn=1 wp=2
+Xwd1   0      wbl1   vdd 0 inv wn=1 wp=2
+Xwd3   0      wbl3   vdd 0 inv wn=1 wp=2
+Xwd5   0      wbl5   vdd 0 inv wn=1 wp=2
+Xwd7   0      wbl7   vdd 0 inv wn=1 wp=2
+Xwd9   0      wbl9   vdd 0 inv wn=1 wp=2
+Xwd11  0      wbl11  vdd 0 inv wn=1 wp=2
+Xwd13  0      wbl13  vdd 0 inv wn=1 wp=2
+Xwd15  0      wbl15  vdd 0 inv wn=1 wp=2
+
+* ----------------------------------------------------------------------------
+* write wordlines and replica bitline
+* ----------------------------------------------------------------------------
+
+* Every other row is written with ones in one pulse, a bench shortcut for
+* the worst bitline leakage against a zero.
+Vother other_in 0 pwl(0 0 100n {vdd} 110n {vdd} 110.2n 0 130n 0 130.2n {vdd})
+Rother other_in other_r 2k
+Xother other_r wwother vdd 0 inv wn=8 wp=16
+
+Vwwa wwa_in 0 pwl(0 0 100n {vdd} 150n {vdd} 150.2n 0 170n 0 170.2n {vdd})
+Rwwa wwa_in wwa_r 2k
+Xwwa wwa_r wwa7 vdd 0 inv wn=2 wp=4
+
+* replica bitline low for the first 3 ns of each pulse
+Vrwbl rwbl_in 0 pwl(0 0 110n 0 110.2n {vdd} 113n {vdd} 113.2n 0 150n 0 150.2n {vdd} 153n {vdd} 153.2n 0)
+Rrwbl rwbl_in rwbl_r 2k
+Xrwbl rwbl_r rwbl vdd 0 inv wn=1 wp=2
+
+* ----------------------------------------------------------------------------
+* reads after each hold: precharge release, wordline until the strobe
+* ----------------------------------------------------------------------------
+
+.param tread1={170n+10u}
+.param tread2={170n+20u}
+.param tread3={170n+40u}
+.param tread4={170n+80u}
+.param tread5={170n+160u}
+.param tread6={170n+320u}
+.param tread7={170n+640u}
+
+Vpcb pcb_in 0 pwl(0 0 100n {vdd}
++ {tread1} {vdd} {tread1+0.2n} 0 {tread1+10n} 0 {tread1+10.2n} {vdd}
++ {tread2} {vdd} {tread2+0.2n} 0 {tread2+10n} 0 {tread2+10.2n} {vdd}
++ {tread3} {vdd} {tread3+0.2n} 0 {tread3+10n} 0 {tread3+10.2n} {vdd}
++ {tread4} {vdd} {tread4+0.2n} 0 {tread4+10n} 0 {tread4+10.2n} {vdd}
++ {tread5} {vdd} {tread5+0.2n} 0 {tread5+10n} 0 {tread5+10.2n} {vdd}
++ {tread6} {vdd} {tread6+0.2n} 0 {tread6+10n} 0 {tread6+10.2n} {vdd}
++ {tread7} {vdd} {tread7+0.2n} 0 {tread7+10n} 0 {tread7+10.2n} {vdd})
+Rpcb pcb_in pcb_r 2k
+Xpcb pcb_r pcb vdd 0 inv wn=1 wp=2
+
+* wordline about 0.5 ns after the precharge release, down at the strobe
+Xdl1  pcb   dl1   vdd 0 inv l=0.5
+Xdl2  dl1   dl2   vdd 0 inv l=0.5
+Xdl3  dl2   dl3   vdd 0 inv
+Xdl4  dl3   pcbd  vdd 0 inv
+Xgate pcb   pcbd  saeb rwlb vdd 0 nand3
+Xrwl  rwlb  rwl7  vdd 0 inv wn=2 wp=4
+Xrd   rwlb  rd    vdd 0 inv
+
+* ----------------------------------------------------------------------------
+* strobe from the timing replica
+* ----------------------------------------------------------------------------
+
+Xdet   tim   det   vdd 0 inv wn=0.42 wp=0.84
+Xisob  det   isob  vdd 0 inv
+Xiso   isob  iso   vdd 0 inv wn=0.84 wp=1.68
+Xs1    iso   s1    vdd 0 inv l=0.5
+Xs2    s1    s2    vdd 0 inv l=0.5
+Xs3    s2    s3    vdd 0 inv
+Xsae   s3    sae   vdd 0 inv wn=2 wp=4
+Xsaeb  sae   saeb  vdd 0 inv
+
+* ----------------------------------------------------------------------------
+* storage node fixtures: threshold and capacitance
+* ----------------------------------------------------------------------------
+
+* A diode-connected copy of the storage device at about 40 nA gives its
+* threshold. Copies of the storage node under each state's bias are ramped
+* by 0.2 V in 100 ns, and their charging current gives the capacitance.
+Rvth  vdd   vth   30meg
+XMvth vth   vth   0     0 sky130_fd_pr__nfet_01v8 w=1.0  l=2.5 ad=0.15 as=0.29 pd=1.3 ps=2.58
+
+Vcone  cone  0 pwl(0 0 1u 0 1.01u {vdd-0.9} 2u {vdd-0.9} 2.1u {vdd-0.7})
+XMcsone 0    cone  0 0 sky130_fd_pr__nfet_01v8 w=1.0  l=2.5 ad=0.15  as=0.29  pd=1.3  ps=2.58
+XMcwone 0    0     cone 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Vczero czero 0 pwl(0 0 2u -0.1 2.1u 0.1)
+XMcszero 0   czero 0 0 sky130_fd_pr__nfet_01v8 w=1.0  l=2.5 ad=0.15  as=0.29  pd=1.3  ps=2.58
+XMcwzero vdd 0     czero 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
+* measures
+* ----------------------------------------------------------------------------
+
+.save v(sae) v(rwl7) v(vth) i(vcone) i(vczero)
++ v(bl0) v(bl1) v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7)
++ v(rf0) v(rf1) v(rf2) v(rf3) v(rf4) v(rf5) v(rf6) v(rf7)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
++ v(xarray.xcell_7_0.store) v(xarray.xcell_7_2.store)
+
+.tran 1u {tread7+20n} 0 20u
+
+* fixtures
+.meas tran vth_store find v(vth) at={tread1}
+.meas tran i_cap_one  avg i(vcone)  from=2.02u to=2.08u
+.meas tran i_cap_zero avg i(vczero) from=2.02u to=2.08u
+.meas tran cap_one_ff  param='-i_cap_one/2e6*1e15'
+.meas tran cap_zero_ff param='-i_cap_zero/2e6*1e15'
+
+* fresh levels
+.meas tran store_one_fresh  find v(xarray.xcell_7_0.store) at=200n
+.meas tran store_zero_fresh find v(xarray.xcell_7_2.store) at=200n
+.meas tran overdrive_one_mv  param='(store_one_fresh-vth_store)*1000'
+.meas tran overdrive_zero_mv param='(store_zero_fresh-vth_store)*1000'
+
+* read 1, 10 us
+.meas tran hold_us_1 param='10'
+.meas tran bl0_1 find v(bl0) when v(sae)=foot rise=1 td={tread1}
+.meas tran bl1_1 find v(bl1) when v(sae)=foot rise=1 td={tread1}
+.meas tran bl2_1 find v(bl2) when v(sae)=foot rise=1 td={tread1}
+.meas tran bl3_1 find v(bl3) when v(sae)=foot rise=1 td={tread1}
+.meas tran bl4_1 find v(bl4) when v(sae)=foot rise=1 td={tread1}
+.meas tran bl5_1 find v(bl5) when v(sae)=foot rise=1 td={tread1}
+.meas tran bl6_1 find v(bl6) when v(sae)=foot rise=1 td={tread1}
+.meas tran bl7_1 find v(bl7) when v(sae)=foot rise=1 td={tread1}
+.meas tran rf0_1 find v(rf0) when v(sae)=foot rise=1 td={tread1}
+.meas tran rf1_1 find v(rf1) when v(sae)=foot rise=1 td={tread1}
+.meas tran rf2_1 find v(rf2) when v(sae)=foot rise=1 td={tread1}
+.meas tran rf3_1 find v(rf3) when v(sae)=foot rise=1 td={tread1}
+.meas tran rf4_1 find v(rf4) when v(sae)=foot rise=1 td={tread1}
+.meas tran rf5_1 find v(rf5) when v(sae)=foot rise=1 td={tread1}
+.meas tran rf6_1 find v(rf6) when v(sae)=foot rise=1 td={tread1}
+.meas tran rf7_1 find v(rf7) when v(sae)=foot rise=1 td={tread1}
+.meas tran margin_one_mv_1  param='min(min(rf0_1-bl0_1, rf3_1-bl3_1), min(rf4_1-bl4_1, rf6_1-bl6_1))*1000'
+.meas tran margin_zero_mv_1 param='min(min(bl1_1-rf1_1, bl2_1-rf2_1), min(bl5_1-rf5_1, bl7_1-rf7_1))*1000'
+.meas tran store_one_1  find v(xarray.xcell_7_0.store) at={tread1}
+.meas tran store_zero_1 find v(xarray.xcell_7_2.store) at={tread1}
+.meas tran q0_1 find v(q0) at={tread1+18n}
+.meas tran q1_1 find v(q1) at={tread1+18n}
+.meas tran q2_1 find v(q2) at={tread1+18n}
+.meas tran q3_1 find v(q3) at={tread1+18n}
+.meas tran q4_1 find v(q4) at={tread1+18n}
+.meas tran q5_1 find v(q5) at={tread1+18n}
+.meas tran q6_1 find v(q6) at={tread1+18n}
+.meas tran q7_1 find v(q7) at={tread1+18n}
+.meas tran read_errors_1 param='(q0_1<half)+(q1_1>half)+(q2_1>half)+(q3_1<half)+(q4_1<half)+(q5_1>half)+(q6_1<half)+(q7_1>half)'
+
+* read 2, 20 us
+.meas tran hold_us_2 param='20'
+.meas tran bl0_2 find v(bl0) when v(sae)=foot rise=1 td={tread2}
+.meas tran bl1_2 find v(bl1) when v(sae)=foot rise=1 td={tread2}
+.meas tran bl2_2 find v(bl2) when v(sae)=foot rise=1 td={tread2}
+.meas tran bl3_2 find v(bl3) when v(sae)=foot rise=1 td={tread2}
+.meas tran bl4_2 find v(bl4) when v(sae)=foot rise=1 td={tread2}
+.meas tran bl5_2 find v(bl5) when v(sae)=foot rise=1 td={tread2}
+.meas tran bl6_2 find v(bl6) when v(sae)=foot rise=1 td={tread2}
+.meas tran bl7_2 find v(bl7) when v(sae)=foot rise=1 td={tread2}
+.meas tran rf0_2 find v(rf0) when v(sae)=foot rise=1 td={tread2}
+.meas tran rf1_2 find v(rf1) when v(sae)=foot rise=1 td={tread2}
+.meas tran rf2_2 find v(rf2) when v(sae)=foot rise=1 td={tread2}
+.meas tran rf3_2 find v(rf3) when v(sae)=foot rise=1 td={tread2}
+.meas tran rf4_2 find v(rf4) when v(sae)=foot rise=1 td={tread2}
+.meas tran rf5_2 find v(rf5) when v(sae)=foot rise=1 td={tread2}
+.meas tran rf6_2 find v(rf6) when v(sae)=foot rise=1 td={tread2}
+.meas tran rf7_2 find v(rf7) when v(sae)=foot rise=1 td={tread2}
+.meas tran margin_one_mv_2  param='min(min(rf0_2-bl0_2, rf3_2-bl3_2), min(rf4_2-bl4_2, rf6_2-bl6_2))*1000'
+.meas tran margin_zero_mv_2 param='min(min(bl1_2-rf1_2, bl2_2-rf2_2), min(bl5_2-rf5_2, bl7_2-rf7_2))*1000'
+.meas tran store_one_2  find v(xarray.xcell_7_0.store) at={tread2}
+.meas tran store_zero_2 find v(xarray.xcell_7_2.store) at={tread2}
+.meas tran q0_2 find v(q0) at={tread2+18n}
+.meas tran q1_2 find v(q1) at={tread2+18n}
+.meas tran q2_2 find v(q2) at={tread2+18n}
+.meas tran q3_2 find v(q3) at={tread2+18n}
+.meas tran q4_2 find v(q4) at={tread2+18n}
+.meas tran q5_2 find v(q5) at={tread2+18n}
+.meas tran q6_2 find v(q6) at={tread2+18n}
+.meas tran q7_2 find v(q7) at={tread2+18n}
+.meas tran read_errors_2 param='(q0_2<half)+(q1_2>half)+(q2_2>half)+(q3_2<half)+(q4_2<half)+(q5_2>half)+(q6_2<half)+(q7_2>half)'
+
+* read 3, 40 us
+.meas tran hold_us_3 param='40'
+.meas tran bl0_3 find v(bl0) when v(sae)=foot rise=1 td={tread3}
+.meas tran bl1_3 find v(bl1) when v(sae)=foot rise=1 td={tread3}
+.meas tran bl2_3 find v(bl2) when v(sae)=foot rise=1 td={tread3}
+.meas tran bl3_3 find v(bl3) when v(sae)=foot rise=1 td={tread3}
+.meas tran bl4_3 find v(bl4) when v(sae)=foot rise=1 td={tread3}
+.meas tran bl5_3 find v(bl5) when v(sae)=foot rise=1 td={tread3}
+.meas tran bl6_3 find v(bl6) when v(sae)=foot rise=1 td={tread3}
+.meas tran bl7_3 find v(bl7) when v(sae)=foot rise=1 td={tread3}
+.meas tran rf0_3 find v(rf0) when v(sae)=foot rise=1 td={tread3}
+.meas tran rf1_3 find v(rf1) when v(sae)=foot rise=1 td={tread3}
+.meas tran rf2_3 find v(rf2) when v(sae)=foot rise=1 td={tread3}
+.meas tran rf3_3 find v(rf3) when v(sae)=foot rise=1 td={tread3}
+.meas tran rf4_3 find v(rf4) when v(sae)=foot rise=1 td={tread3}
+.meas tran rf5_3 find v(rf5) when v(sae)=foot rise=1 td={tread3}
+.meas tran rf6_3 find v(rf6) when v(sae)=foot rise=1 td={tread3}
+.meas tran rf7_3 find v(rf7) when v(sae)=foot rise=1 td={tread3}
+.meas tran margin_one_mv_3  param='min(min(rf0_3-bl0_3, rf3_3-bl3_3), min(rf4_3-bl4_3, rf6_3-bl6_3))*1000'
+.meas tran margin_zero_mv_3 param='min(min(bl1_3-rf1_3, bl2_3-rf2_3), min(bl5_3-rf5_3, bl7_3-rf7_3))*1000'
+.meas tran store_one_3  find v(xarray.xcell_7_0.store) at={tread3}
+.meas tran store_zero_3 find v(xarray.xcell_7_2.store) at={tread3}
+.meas tran q0_3 find v(q0) at={tread3+18n}
+.meas tran q1_3 find v(q1) at={tread3+18n}
+.meas tran q2_3 find v(q2) at={tread3+18n}
+.meas tran q3_3 find v(q3) at={tread3+18n}
+.meas tran q4_3 find v(q4) at={tread3+18n}
+.meas tran q5_3 find v(q5) at={tread3+18n}
+.meas tran q6_3 find v(q6) at={tread3+18n}
+.meas tran q7_3 find v(q7) at={tread3+18n}
+.meas tran read_errors_3 param='(q0_3<half)+(q1_3>half)+(q2_3>half)+(q3_3<half)+(q4_3<half)+(q5_3>half)+(q6_3<half)+(q7_3>half)'
+
+* read 4, 80 us
+.meas tran hold_us_4 param='80'
+.meas tran bl0_4 find v(bl0) when v(sae)=foot rise=1 td={tread4}
+.meas tran bl1_4 find v(bl1) when v(sae)=foot rise=1 td={tread4}
+.meas tran bl2_4 find v(bl2) when v(sae)=foot rise=1 td={tread4}
+.meas tran bl3_4 find v(bl3) when v(sae)=foot rise=1 td={tread4}
+.meas tran bl4_4 find v(bl4) when v(sae)=foot rise=1 td={tread4}
+.meas tran bl5_4 find v(bl5) when v(sae)=foot rise=1 td={tread4}
+.meas tran bl6_4 find v(bl6) when v(sae)=foot rise=1 td={tread4}
+.meas tran bl7_4 find v(bl7) when v(sae)=foot rise=1 td={tread4}
+.meas tran rf0_4 find v(rf0) when v(sae)=foot rise=1 td={tread4}
+.meas tran rf1_4 find v(rf1) when v(sae)=foot rise=1 td={tread4}
+.meas tran rf2_4 find v(rf2) when v(sae)=foot rise=1 td={tread4}
+.meas tran rf3_4 find v(rf3) when v(sae)=foot rise=1 td={tread4}
+.meas tran rf4_4 find v(rf4) when v(sae)=foot rise=1 td={tread4}
+.meas tran rf5_4 find v(rf5) when v(sae)=foot rise=1 td={tread4}
+.meas tran rf6_4 find v(rf6) when v(sae)=foot rise=1 td={tread4}
+.meas tran rf7_4 find v(rf7) when v(sae)=foot rise=1 td={tread4}
+.meas tran margin_one_mv_4  param='min(min(rf0_4-bl0_4, rf3_4-bl3_4), min(rf4_4-bl4_4, rf6_4-bl6_4))*1000'
+.meas tran margin_zero_mv_4 param='min(min(bl1_4-rf1_4, bl2_4-rf2_4), min(bl5_4-rf5_4, bl7_4-rf7_4))*1000'
+.meas tran store_one_4  find v(xarray.xcell_7_0.store) at={tread4}
+.meas tran store_zero_4 find v(xarray.xcell_7_2.store) at={tread4}
+.meas tran q0_4 find v(q0) at={tread4+18n}
+.meas tran q1_4 find v(q1) at={tread4+18n}
+.meas tran q2_4 find v(q2) at={tread4+18n}
+.meas tran q3_4 find v(q3) at={tread4+18n}
+.meas tran q4_4 find v(q4) at={tread4+18n}
+.meas tran q5_4 find v(q5) at={tread4+18n}
+.meas tran q6_4 find v(q6) at={tread4+18n}
+.meas tran q7_4 find v(q7) at={tread4+18n}
+.meas tran read_errors_4 param='(q0_4<half)+(q1_4>half)+(q2_4>half)+(q3_4<half)+(q4_4<half)+(q5_4>half)+(q6_4<half)+(q7_4>half)'
+
+* read 5, 160 us
+.meas tran hold_us_5 param='160'
+.meas tran bl0_5 find v(bl0) when v(sae)=foot rise=1 td={tread5}
+.meas tran bl1_5 find v(bl1) when v(sae)=foot rise=1 td={tread5}
+.meas tran bl2_5 find v(bl2) when v(sae)=foot rise=1 td={tread5}
+.meas tran bl3_5 find v(bl3) when v(sae)=foot rise=1 td={tread5}
+.meas tran bl4_5 find v(bl4) when v(sae)=foot rise=1 td={tread5}
+.meas tran bl5_5 find v(bl5) when v(sae)=foot rise=1 td={tread5}
+.meas tran bl6_5 find v(bl6) when v(sae)=foot rise=1 td={tread5}
+.meas tran bl7_5 find v(bl7) when v(sae)=foot rise=1 td={tread5}
+.meas tran rf0_5 find v(rf0) when v(sae)=foot rise=1 td={tread5}
+.meas tran rf1_5 find v(rf1) when v(sae)=foot rise=1 td={tread5}
+.meas tran rf2_5 find v(rf2) when v(sae)=foot rise=1 td={tread5}
+.meas tran rf3_5 find v(rf3) when v(sae)=foot rise=1 td={tread5}
+.meas tran rf4_5 find v(rf4) when v(sae)=foot rise=1 td={tread5}
+.meas tran rf5_5 find v(rf5) when v(sae)=foot rise=1 td={tread5}
+.meas tran rf6_5 find v(rf6) when v(sae)=foot rise=1 td={tread5}
+.meas tran rf7_5 find v(rf7) when v(sae)=foot rise=1 td={tread5}
+.meas tran margin_one_mv_5  param='min(min(rf0_5-bl0_5, rf3_5-bl3_5), min(rf4_5-bl4_5, rf6_5-bl6_5))*1000'
+.meas tran margin_zero_mv_5 param='min(min(bl1_5-rf1_5, bl2_5-rf2_5), min(bl5_5-rf5_5, bl7_5-rf7_5))*1000'
+.meas tran store_one_5  find v(xarray.xcell_7_0.store) at={tread5}
+.meas tran store_zero_5 find v(xarray.xcell_7_2.store) at={tread5}
+.meas tran q0_5 find v(q0) at={tread5+18n}
+.meas tran q1_5 find v(q1) at={tread5+18n}
+.meas tran q2_5 find v(q2) at={tread5+18n}
+.meas tran q3_5 find v(q3) at={tread5+18n}
+.meas tran q4_5 find v(q4) at={tread5+18n}
+.meas tran q5_5 find v(q5) at={tread5+18n}
+.meas tran q6_5 find v(q6) at={tread5+18n}
+.meas tran q7_5 find v(q7) at={tread5+18n}
+.meas tran read_errors_5 param='(q0_5<half)+(q1_5>half)+(q2_5>half)+(q3_5<half)+(q4_5<half)+(q5_5>half)+(q6_5<half)+(q7_5>half)'
+
+* read 6, 320 us
+.meas tran hold_us_6 param='320'
+.meas tran bl0_6 find v(bl0) when v(sae)=foot rise=1 td={tread6}
+.meas tran bl1_6 find v(bl1) when v(sae)=foot rise=1 td={tread6}
+.meas tran bl2_6 find v(bl2) when v(sae)=foot rise=1 td={tread6}
+.meas tran bl3_6 find v(bl3) when v(sae)=foot rise=1 td={tread6}
+.meas tran bl4_6 find v(bl4) when v(sae)=foot rise=1 td={tread6}
+.meas tran bl5_6 find v(bl5) when v(sae)=foot rise=1 td={tread6}
+.meas tran bl6_6 find v(bl6) when v(sae)=foot rise=1 td={tread6}
+.meas tran bl7_6 find v(bl7) when v(sae)=foot rise=1 td={tread6}
+.meas tran rf0_6 find v(rf0) when v(sae)=foot rise=1 td={tread6}
+.meas tran rf1_6 find v(rf1) when v(sae)=foot rise=1 td={tread6}
+.meas tran rf2_6 find v(rf2) when v(sae)=foot rise=1 td={tread6}
+.meas tran rf3_6 find v(rf3) when v(sae)=foot rise=1 td={tread6}
+.meas tran rf4_6 find v(rf4) when v(sae)=foot rise=1 td={tread6}
+.meas tran rf5_6 find v(rf5) when v(sae)=foot rise=1 td={tread6}
+.meas tran rf6_6 find v(rf6) when v(sae)=foot rise=1 td={tread6}
+.meas tran rf7_6 find v(rf7) when v(sae)=foot rise=1 td={tread6}
+.meas tran margin_one_mv_6  param='min(min(rf0_6-bl0_6, rf3_6-bl3_6), min(rf4_6-bl4_6, rf6_6-bl6_6))*1000'
+.meas tran margin_zero_mv_6 param='min(min(bl1_6-rf1_6, bl2_6-rf2_6), min(bl5_6-rf5_6, bl7_6-rf7_6))*1000'
+.meas tran store_one_6  find v(xarray.xcell_7_0.store) at={tread6}
+.meas tran store_zero_6 find v(xarray.xcell_7_2.store) at={tread6}
+.meas tran q0_6 find v(q0) at={tread6+18n}
+.meas tran q1_6 find v(q1) at={tread6+18n}
+.meas tran q2_6 find v(q2) at={tread6+18n}
+.meas tran q3_6 find v(q3) at={tread6+18n}
+.meas tran q4_6 find v(q4) at={tread6+18n}
+.meas tran q5_6 find v(q5) at={tread6+18n}
+.meas tran q6_6 find v(q6) at={tread6+18n}
+.meas tran q7_6 find v(q7) at={tread6+18n}
+.meas tran read_errors_6 param='(q0_6<half)+(q1_6>half)+(q2_6>half)+(q3_6<half)+(q4_6<half)+(q5_6>half)+(q6_6<half)+(q7_6>half)'
+
+* read 7, 640 us
+.meas tran hold_us_7 param='640'
+.meas tran bl0_7 find v(bl0) when v(sae)=foot rise=1 td={tread7}
+.meas tran bl1_7 find v(bl1) when v(sae)=foot rise=1 td={tread7}
+.meas tran bl2_7 find v(bl2) when v(sae)=foot rise=1 td={tread7}
+.meas tran bl3_7 find v(bl3) when v(sae)=foot rise=1 td={tread7}
+.meas tran bl4_7 find v(bl4) when v(sae)=foot rise=1 td={tread7}
+.meas tran bl5_7 find v(bl5) when v(sae)=foot rise=1 td={tread7}
+.meas tran bl6_7 find v(bl6) when v(sae)=foot rise=1 td={tread7}
+.meas tran bl7_7 find v(bl7) when v(sae)=foot rise=1 td={tread7}
+.meas tran rf0_7 find v(rf0) when v(sae)=foot rise=1 td={tread7}
+.meas tran rf1_7 find v(rf1) when v(sae)=foot rise=1 td={tread7}
+.meas tran rf2_7 find v(rf2) when v(sae)=foot rise=1 td={tread7}
+.meas tran rf3_7 find v(rf3) when v(sae)=foot rise=1 td={tread7}
+.meas tran rf4_7 find v(rf4) when v(sae)=foot rise=1 td={tread7}
+.meas tran rf5_7 find v(rf5) when v(sae)=foot rise=1 td={tread7}
+.meas tran rf6_7 find v(rf6) when v(sae)=foot rise=1 td={tread7}
+.meas tran rf7_7 find v(rf7) when v(sae)=foot rise=1 td={tread7}
+.meas tran margin_one_mv_7  param='min(min(rf0_7-bl0_7, rf3_7-bl3_7), min(rf4_7-bl4_7, rf6_7-bl6_7))*1000'
+.meas tran margin_zero_mv_7 param='min(min(bl1_7-rf1_7, bl2_7-rf2_7), min(bl5_7-rf5_7, bl7_7-rf7_7))*1000'
+.meas tran store_one_7  find v(xarray.xcell_7_0.store) at={tread7}
+.meas tran store_zero_7 find v(xarray.xcell_7_2.store) at={tread7}
+.meas tran q0_7 find v(q0) at={tread7+18n}
+.meas tran q1_7 find v(q1) at={tread7+18n}
+.meas tran q2_7 find v(q2) at={tread7+18n}
+.meas tran q3_7 find v(q3) at={tread7+18n}
+.meas tran q4_7 find v(q4) at={tread7+18n}
+.meas tran q5_7 find v(q5) at={tread7+18n}
+.meas tran q6_7 find v(q6) at={tread7+18n}
+.meas tran q7_7 find v(q7) at={tread7+18n}
+.meas tran read_errors_7 param='(q0_7<half)+(q1_7>half)+(q2_7>half)+(q3_7<half)+(q4_7<half)+(q5_7>half)+(q6_7<half)+(q7_7>half)'
+
+.end
