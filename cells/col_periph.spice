@@ -87,7 +87,7 @@ XCBL14  rbl14  vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 XCBL15  rbl15  vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 
 * reference plate, trimmed so that REF with Cc is three data bitlines
-XCREF ref vss sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65
+XCREF ref vss sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
 
 * wire loads
 CREFW ref vss 9.6f    $ 64 um across eight amplifiers at 0.15 fF/um

@@ -14,25 +14,32 @@ Xlower   dn    rd    lowerb vdd vss nand2
 Xloweron lowerb lower vdd   vss inv
 
 * header, off while no shift is selected
-XMH      top   idle  vdd    vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH      top   idle  vdd    vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* six equal segments, about 12 kohm each
-XR6      top   tap5  vss    sky130_fd_pr__res_high_po w=0.35 l=12
-XR5      tap5  tap4  vss    sky130_fd_pr__res_high_po w=0.35 l=12
-XR4      tap4  tap3  vss    sky130_fd_pr__res_high_po w=0.35 l=12
-XR3      tap3  tap2  vss    sky130_fd_pr__res_high_po w=0.35 l=12
-XR2      tap2  tap1  vss    sky130_fd_pr__res_high_po w=0.35 l=12
-XR1      tap1  vss   vss    sky130_fd_pr__res_high_po w=0.35 l=12
+* six equal segments, about 6 kohm each
+XR6      top   tap5  vss    sky130_fd_pr__res_high_po w=0.35 l=6
+XR5      tap5  tap4  vss    sky130_fd_pr__res_high_po w=0.35 l=6
+XR4      tap4  tap3  vss    sky130_fd_pr__res_high_po w=0.35 l=6
+XR3      tap3  tap2  vss    sky130_fd_pr__res_high_po w=0.35 l=6
+XR2      tap2  tap1  vss    sky130_fd_pr__res_high_po w=0.35 l=6
+XR1      tap1  vss   vss    sky130_fd_pr__res_high_po w=0.35 l=6
 
 * tap switches onto S
-Xswmid   tap3  s     mid    midb   vdd vss tgate wn=0.84 wp=0.84
-Xswup    tap4  s     raise  raiseb vdd vss tgate wn=0.84 wp=0.84
-Xswdn    tap2  s     lower  lowerb vdd vss tgate wn=0.84 wp=0.84
+* The upper tap sits where both halves of a gate are weak at 1.62 V and 0 C,
+* so its PMOS is wide, and the lower tap's NMOS likewise.
+Xswmid   tap3  s     mid    midb   vdd vss tgate wn=1.68 wp=1.68
+Xswup    tap4  s     raise  raiseb vdd vss tgate wn=1.68 wp=12.0
+Xswdn    tap2  s     lower  lowerb vdd vss tgate wn=4.0  wp=1.68
+
+* tap reservoirs
+XCT2     tap2  vss   sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
+XCT3     tap3  vss   sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
+XCT4     tap4  vss   sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
 
 * S held at vss while idle
 XMG      s     idle  vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * coupling capacitor Cc
-XCC      s     ref   sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCC      s     ref   sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 
 .ends ref_ladder
