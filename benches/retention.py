@@ -113,19 +113,26 @@ def level_at(values, state, series, hold_us):
 
 
 def state_figures(values, series, hold_us):
-    """Droop at the trip and mean leakage of each state, where the log allows."""
+    """Droop at the trip and mean leakage of each state, where the log allows.
+
+    Both count from the first read. A zero starts below vss after the write
+    wordline falls and recovers within microseconds through its own write
+    device, which is no leakage of the hold.
+    """
     lines = []
+    first_us = series[0][0]
     for state, sign in (("one", 1.0), ("zero", -1.0)):
-        fresh = values.get(f"store_{state}_fresh")
+        start = level_at(values, state, series, first_us)
         held = level_at(values, state, series, hold_us)
-        if not isinstance(fresh, float) or held is None:
+        if start is None or held is None:
             continue
-        droop_mv = sign * (fresh - held) * 1000.0
+        droop_mv = sign * (start - held) * 1000.0
         lines.append(f"droop_{state}_mv = {droop_mv:.4g}")
         cap_ff = values.get(f"cap_{state}_ff")
-        if isinstance(cap_ff, float):
+        if isinstance(cap_ff, float) and hold_us > first_us:
             # fF * mV / us is pA
-            lines.append(f"leakage_{state}_pa = {cap_ff * droop_mv / hold_us:.4g}")
+            leakage_pa = cap_ff * droop_mv / (hold_us - first_us)
+            lines.append(f"leakage_{state}_pa = {leakage_pa:.4g}")
     return lines
 
 

@@ -102,13 +102,14 @@ def test_no_crossing_is_a_lower_bound(tmp_path):
 
 def test_droop_and_leakage(tmp_path):
     text = ngspice_log(HOLDS, [300, 200, 100, 20, -50], [250] * 5)
-    text += "store_one_fresh = 1.2\ncap_one_ff = 20\n"
+    text += "cap_one_ff = 20\n"
     text += "".join(f"store_one_{k} = {1.2 - 0.01 * k}\n" for k in range(1, 6))
     result = run(tmp_path, text)
     hold = 40 * 2 ** 0.75
-    droop = (0.03 + 0.75 * 0.01) * 1000
+    # from 1.19 V at the first read to three quarters of the way from 1.17 to 1.16 V
+    droop = (0.02 + 0.75 * 0.01) * 1000
     assert figure(result.stdout, "droop_one_mv") == pytest.approx(droop, rel=1e-3)
-    assert figure(result.stdout, "leakage_one_pa") == pytest.approx(20 * droop / hold, rel=1e-3)
+    assert figure(result.stdout, "leakage_one_pa") == pytest.approx(20 * droop / (hold - 10), rel=1e-3)
 
 
 # ----------------------------------------------------------------------------
