@@ -161,6 +161,7 @@ Xsaeb  sae   saeb  vdd 0 inv
 .meas tran rbl_one_det find v(rbl0) when v(det)=half rise=1 td=240n
 .meas tran swing_det_mv param='(vdd-rbl_one_det)*1000'
 .meas tran swing_ref_mv param='(vdd-ref_v)*1000'
+* sampled inputs at the foot of the strobe, ahead of the latch's own kickback
 .meas tran bl0 find v(bl0) when v(sae)=foot rise=1 td=240n
 .meas tran bl1 find v(bl1) when v(sae)=foot rise=1 td=240n
 .meas tran bl2 find v(bl2) when v(sae)=foot rise=1 td=240n

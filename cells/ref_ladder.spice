@@ -16,7 +16,7 @@ Xloweron lowerb lower vdd   vss inv
 * header, off while no shift is selected
 XMH      top   idle  vdd    vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* six equal segments, about 6 kohm each
+* six equal segments, about 7 kohm each with the heads
 XR6      top   tap5  vss    sky130_fd_pr__res_high_po w=0.35 l=6
 XR5      tap5  tap4  vss    sky130_fd_pr__res_high_po w=0.35 l=6
 XR4      tap4  tap3  vss    sky130_fd_pr__res_high_po w=0.35 l=6
@@ -32,6 +32,8 @@ Xswup    tap4  s     raise  raiseb vdd vss tgate wn=1.68 wp=12.0
 Xswdn    tap2  s     lower  lowerb vdd vss tgate wn=4.0  wp=1.68
 
 * tap reservoirs
+* They hold the taps while S steps and while REF pulls on S through Cc
+* during the read, which the ladder alone is too slow to follow.
 XCT2     tap2  vss   sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
 XCT3     tap3  vss   sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
 XCT4     tap4  vss   sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
