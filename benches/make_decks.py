@@ -10,13 +10,19 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests/cases/sine32.txt"
 
+# Device bypass and a relative tolerance of 3e-3 cut the CPU time of a whole-macro run about three
+# times against ngspice's defaults.
+OPTIONS = ".options klu bypass=1 reltol=3e-3"
+
 PERIOD = 100e-9
 HOLD = 5e-9
 EDGE = 0.2e-9
 START = 400e-9
 
-# Refresh edges of the sine deck on write falling edges, as (cycle, row).
-WRITE_REFRESH = [(8, 0), (9, 0), (20, 5), (21, 5)]
+# Refresh edges of the sine deck on SRAM_clock falling edges, as (cycle, row): two rows during
+# the writes, and one edge after every fourth read, each followed by a port read that must not see
+# the refreshed row on the pad.
+SINE_REFRESH = [(8, 0), (9, 0), (20, 5), (21, 5)] + [(32 + 4 * j, 8 + (j >> 1)) for j in range(8)]
 
 
 def samples(path=CASE):
@@ -33,7 +39,7 @@ def pwl(events, start=0):
         if new != level:
             points += [(time, level), (time + EDGE, new)]
             level = new
-    return " ".join(f"{time * 1e9:.6g}n {{{level}*vhost}}" for time, level in points)
+    return " ".join(f"{time * 1e9:.6g}n {{{level}*vdd}}" for time, level in points)
 
 
 class Host:
@@ -135,14 +141,14 @@ def sine(values):
         host.cycle(edge[k], values[k])
     for k in range(32, 64):
         host.cycle(edge[k])
-    for cycle, row in WRITE_REFRESH + [(32 + j, j >> 1) for j in range(32)]:
+    for cycle, row in SINE_REFRESH:
         host.refresh_edge(edge[cycle] + PERIOD / 2, row)
 
     lines = header("sine readback, whole macro: 32 port writes, address_reset, 32 port reads")
     lines += section("host") + host.lines() + macro()
     lines += section("readback, each bit sampled 1 ns before the next rising edge")
-    lines += [".options klu", f".tran 1n {(edge[63] + PERIOD) * 1e9:.0f}n",
-              ".save " + " ".join(f"v(d{bit})" for bit in range(8))]
+    lines += [OPTIONS, f".tran 1n {(edge[63] + PERIOD) * 1e9:.0f}n 0 5n",
+              ".save " + " ".join(f"v(d{bit})" for bit in range(8)) + " v(vdd)"]
     errors = []
     for k in range(32):
         at = edge[32 + k] + PERIOD - 1e-9
@@ -175,7 +181,7 @@ def access():
     lines = header("access time, whole macro: a one read 50 us after it was written, d low before")
     lines += section("host") + host.lines() + macro()
     lines += section("clock at vdd/2 to the slowest bit at 90% of its swing")
-    lines += [".options klu gmin=1e-15", f".tran 1n {(read1 + PERIOD) * 1e9:.0f}n 0 50n",
+    lines += [OPTIONS + " gmin=1e-15", f".tran 1n {(read1 + PERIOD) * 1e9:.0f}n 0 50n",
               ".save v(SRAM_clock) " + " ".join(f"v(d{bit})" for bit in range(8))]
     for bit in range(8):
         lines.append(f".meas tran t{bit} trig v(SRAM_clock) val={{vdd/2}} td={(read1 - 1e-9) * 1e9:.6g}n rise=1 "
@@ -202,7 +208,7 @@ def power():
     lines = header("average supply power, whole macro: no access, one row refreshed every 3.125 us")
     lines += section("host") + host.lines() + macro()
     lines += section("average power over 16 refresh intervals, after the ramp")
-    lines += [".options klu", f".tran 1n {(window[1] + 0.2e-6) * 1e9:.0f}n 0 50n", ".save i(vdd)",
+    lines += [OPTIONS, f".tran 1n {(window[1] + 0.2e-6) * 1e9:.0f}n 0 50n", ".save i(vdd)",
               f".meas tran supply avg i(vdd) from={window[0] * 1e9:.6g}n to={window[1] * 1e9:.6g}n",
               ".meas tran power_uw param='-1e6*vdd*supply'", ".end"]
     return lines
@@ -222,7 +228,7 @@ def energy():
     lines = header("read energy, whole macro: eight port reads less the idle energy")
     lines += section("host") + host.lines() + macro()
     lines += section("energy per byte read")
-    lines += [".options klu", f".tran 1n {(busy[1] + 50e-9) * 1e9:.0f}n", ".save i(vdd)",
+    lines += [OPTIONS, f".tran 1n {(busy[1] + 50e-9) * 1e9:.0f}n 0 5n", ".save i(vdd)",
               f".meas tran idle avg i(vdd) from={idle[0] * 1e9:.6g}n to={idle[1] * 1e9:.6g}n",
               f".meas tran busy avg i(vdd) from={busy[0] * 1e9:.6g}n to={busy[1] * 1e9:.6g}n",
               f".meas tran read_energy_pj param='-1e12*vdd*(busy-idle)*{(busy[1] - busy[0]) / reads:.6g}'", ".end"]

@@ -44,7 +44,7 @@ def test_expected_bits_follow_the_samples():
 
 def test_pwl_steps_once_per_change():
     text = make_decks.pwl([(10e-9, 1), (20e-9, 1), (30e-9, 0)])
-    assert text == "0n {0*vhost} 10n {0*vhost} 10.2n {1*vhost} 30n {1*vhost} 30.2n {0*vhost}"
+    assert text == "0n {0*vdd} 10n {0*vdd} 10.2n {1*vdd} 30n {1*vdd} 30.2n {0*vdd}"
 
 
 def test_refresh_moves_address_right_after_the_hold():
