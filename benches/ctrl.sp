@@ -15,7 +15,7 @@ vclk  clks  0 pwl 0 {vdd} 200n {vdd} {200n+tr} 0 250n 0 {250n+tr} {vdd} 300n {vd
 + 400n {vdd} {400n+tr} 0 450n 0 {450n+tr} {vdd} 500n {vdd} {500n+tr} 0 550n 0 {550n+tr} {vdd}
 vref  refs  0 pwl 0 {vdd} 250n {vdd} {250n+tr} 0 350n 0 {350n+tr} {vdd} {500.3n} {vdd} {500.3n+tr} 0
 vwe   wes   0 pwl 0 {vdd} 302n {vdd} {302n+tr} 0 402n 0 {402n+tr} {vdd}
-vra0  ra0s  0 pwl 0 {vdd} 240n {vdd} {240n+tr} 0
+vra0  ra0s  0 pwl 0 {vdd} 240n {vdd} {240n+tr} 0 255n 0 {255n+tr} {vdd}
 xhck  clks clk  vdd vss inv
 xhrf  refs refr vdd vss inv
 xhwe  wes  we   vdd vss inv
@@ -51,12 +51,31 @@ cl8 cap  0 20f
 cl9 ph   0 60f
 cl10 phb 0 60f
 
-.tran 20p 600n
-.meas tran t_rd1   trig v(clk) val={vdd/2} rise=1 targ v(sae) val={vdd/2} rise=1
-.meas tran t_rwen  trig v(clk) val={vdd/2} rise=1 targ v(rwen) val={vdd/2} rise=1
-.meas tran t_ld    trig v(clk) val={vdd/2} rise=1 targ v(ld) val={vdd/2} rise=1
-.meas tran ld_w    trig v(ld) val={vdd/2} rise=1 targ v(ld) val={vdd/2} fall=1
-.meas tran ww_w    trig v(wwen) val={vdd/2} rise=1 targ v(wwen) val={vdd/2} fall=1
-.meas tran rwbl_w  trig v(rwbl) val={vdd/2} fall=1 targ v(rwbl) val={vdd/2} rise=1
-.meas tran ref_cyc trig v(refr) val={vdd/2} rise=1 targ v(wwen) val={vdd/2} fall=1
+.options klu
+.tran 0.1n 600n 0 0.5n
+.save v(clk) v(refr) v(rwen) v(wwen) v(sae) v(ld) v(rwbl) v(a0)
+
+* port read at 200 ns
+.meas tran read_strobe  trig v(clk) val={vdd/2} td=190n rise=1 targ v(sae) val={vdd/2} td=190n rise=1
+.meas tran read_load    trig v(clk) val={vdd/2} td=190n rise=1 targ v(ld) val={vdd/2} td=190n rise=1
+.meas tran read_strobe_ns param='1e9*read_strobe'
+.meas tran read_load_ns   param='1e9*read_load'
+
+* refresh at 250 ns: ra0 moves back 5 ns after the edge, the write must keep row 1
+.meas tran write_pulse  trig v(wwen) val={vdd/2} td=250n rise=1 targ v(wwen) val={vdd/2} td=250n fall=1
+.meas tran replica_low  trig v(rwbl) val={vdd/2} td=250n fall=1 targ v(rwbl) val={vdd/2} td=250n rise=1
+.meas tran refresh      trig v(refr) val={vdd/2} td=240n rise=1 targ v(wwen) val={vdd/2} td=250n fall=1
+.meas tran write_pulse_ns param='1e9*write_pulse'
+.meas tran replica_low_ns param='1e9*replica_low'
+.meas tran refresh_ns     param='1e9*refresh'
+.meas tran row_at_write    find v(a0) when v(wwen)={vdd/2} td=250n rise=1
+.meas tran ra_hold_ratio   param='row_at_write/vdd'
+
+* port read and refresh edge 0.3 ns apart at 500 ns: one cycle after the other
+.meas tran first_end   when v(rwen)={vdd/2} td=499n fall=1
+.meas tran second_start when v(rwen)={vdd/2} td=499n rise=2
+.meas tran collision_gap_ns param='1e9*(second_start-first_end)'
+.meas tran collision_load  when v(ld)={vdd/2} td=499n rise=1
+.meas tran collision_write when v(wwen)={vdd/2} td=499n rise=1
+.meas tran collision_order_ns param='1e9*(collision_write-collision_load)'
 .end

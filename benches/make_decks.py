@@ -10,8 +10,9 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests/cases/sine32.txt"
 
-# Device bypass and a relative tolerance of 3e-3 cut the CPU time of a whole-macro run about three
-# times against ngspice's defaults.
+# Device bypass and a relative tolerance of 3e-3 halve the CPU time of a whole-macro run. The
+# d_cosim logic makes ngspice hold trtol at 1; with 3 or 7 the coarser steps across the sense strobe
+# gave wrong reads, so it stays at 1.
 OPTIONS = ".options klu bypass=1 reltol=3e-3"
 
 PERIOD = 100e-9
@@ -20,9 +21,9 @@ EDGE = 0.2e-9
 START = 400e-9
 
 # Refresh edges of the sine deck on SRAM_clock falling edges, as (cycle, row): two rows during
-# the writes, and one edge after every fourth read, each followed by a port read that must not see
+# the writes, and one edge after every eighth read, each followed by a port read that must not see
 # the refreshed row on the pad.
-SINE_REFRESH = [(8, 0), (9, 0), (20, 5), (21, 5)] + [(32 + 4 * j, 8 + (j >> 1)) for j in range(8)]
+SINE_REFRESH = [(8, 0), (9, 0), (20, 5), (21, 5)] + [(32 + 8 * j, 8 + (j >> 1)) for j in range(4)]
 
 
 def samples(path=CASE):

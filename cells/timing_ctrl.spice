@@ -231,9 +231,9 @@ xs1    s1set gob   s1    s1b    vdd vss ctrl_sr
 
 xiso1  s1    isob  vdd vss inv
 xiso2  isob  iso   vdd vss inv wn=0.84 wp=1.68
-* sae follows iso by two more stages, so the sampled pair is isolated first
-xsae1  iso   saed  vdd vss inv
-xsae1b saed  saedd vdd vss inv
+* sae follows iso by about 0.5 ns, so the mux and reference gates are fully
+* open before the latch kicks its inputs
+xsae1  iso   saedd vdd vss ctrl_short l=0.5
 xsae2  saedd saeb  vdd vss inv wn=0.84 wp=1.68
 xsae3  saeb  sae   vdd vss inv wn=2 wp=4
 
@@ -259,7 +259,7 @@ xneedb needw needwb vdd vss inv
 xw     needw s1d1  w     vdd vss ctrl_and2
 
 xwd3   w     wd3   vdd vss ctrl_delay lp=2 cw=2
-xwd20  w     wd20  vdd vss ctrl_delay lp=2 cw=7
+xwd20  w     wd20  vdd vss ctrl_delay lp=2 cw=8
 xwd21  wd20  wd21  vdd vss ctrl_short l=1
 xwd22  wd21  wd22  vdd vss ctrl_short l=0.5
 xwd3b  wd3   wd3b  vdd vss inv

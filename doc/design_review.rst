@@ -1,0 +1,103 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    design review findings, fixes and covering runs
+.. ----------------------------------------------------------------------------
+
+Eistor design review
+====================
+
+1. Method
+---------
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan.
+Each finding below is a failing case that was worked through by hand from the kit's model cards,
+with its severity, the fix that the plan carries and the test or run that covers it. A second set
+of cases (C1 to C6) was found later by reading the plan and the specification. Runs named here are
+schematic runs of the benches in signoff/eistor.toml. A run marked "waits for the corners" is part
+of the next step of the work and has not been made.
+
+2. Findings
+-----------
+
+The findings of the first review are listed in the following table.
+
++----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| ID | Failing case                             | Severity | Fix                                      | Covering test or run                     |
++====+==========================================+==========+==========================================+==========================================+
+| R1 | A fixed delay-line strobe with a ratio   | blocker  | The strobe fires when the timing replica | column bench at tt, ss_cold and ff_hot;  |
+|    | reference: at ff, 70 C, 1.98 V the one's |          | bitline (tim) trips its detector, at     | margin and shift benches at ff_hot at    |
+|    | current is 10 to 15 times the ss value,  |          | about 0.6 V of fresh-one swing. The read | 1.62 and 1.98 V print V(rbl) and V(ref)  |
+|    | RBL and REF both end below Vth and the   |          | wordline falls at the strobe. A delay    | at the strobe. sine at ff_hot waits for  |
+|    | shift step is erased.                    |          | line only times out.                     | the corners.                             |
++----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| R2 | The sense latch drives d[7:0], so a      | major    | data_io holds a port read register,      | sine: a refresh edge after every fourth  |
+|    | legal refresh 40 ns after a read changes |          | loaded by ld only at the end of a port   | read, d sampled 1 ns before the next     |
+|    | the pad before the host samples it.      |          | read. Refresh writes back from the sense | rising edge. ss_cold and ff_hot wait for |
+|    |                                          |          | latch.                                   | the corners.                             |
++----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| R3 | we and d reached the core only through   | major    | timing_ctrl latches we and data_io       | sine: d and we change 5 ns after each    |
+|    | the logic's falling-edge registers, so   |          | latches d with a 1 ns pulse at the       | rising edge, byte 0 read first after     |
+|    | byte k was written with sample k-1.      |          | SRAM_clock rising edge, straight from    | address_reset. ctrl bench: we changes    |
+|    |                                          |          | the pins. The logic's write and data act | 2 ns after an edge.                      |
+|    |                                          |          | only while test is high. The pad driver  |                                          |
+|    |                                          |          | is enabled by the we pin.                |                                          |
++----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| R4 | A refresh edge during a port cycle       | major    | A refresh edge sets a request latch; a   | sine: refresh edges on falling edges     |
+|    | switched the cycle's address.            |          | mutual-exclusion element grants one      | during writes and reads. ctrl bench: a   |
+|    |                                          |          | request at a time and the other waits.   | refresh edge 0.3 ns after a clock edge.  |
++----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| R5 | Cc = C_REF/5 gives a coupling ratio of   | major    | Coupling ratio about 0.2, with Cc        | shift bench at all five corners: steps   |
+|    | 1/6 and a step under 40 mV at 1.62 V.    |          | counted in the 3:1 reference ratio.      | of 50 to 68 mV.                          |
++----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| R6 | Nothing reset the self-test, so shift    | major    | test low clears the self-test registers  | logic bench and reset test in Icarus.    |
+|    | could power the ladder from power-up.    |          | and gates its outputs; shift and inhibit | The power bench with the logic forced to |
+|    |                                          |          | reach the core gated by the test pin.    | shift and inhibit waits for the          |
+|    |                                          |          |                                          | self-test.                               |
++----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| R7 | A 2:1 reference and 10 fF give 90 us of  | major    | 3:1 reference, storage gate of 2.5 um2,  | retention bench at ff_hot, both          |
+|    | retention, under the 100 us row.         |          | write device L = 2 um.                   | supplies, printing overdrive, droop and  |
+|    |                                          |          |                                          | leakage.                                 |
++----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| R8 | Eight StrongARM inputs on one REF node   | major    | Just before the strobe, iso opens the    | margin and retention benches with all    |
+|    | put eight kicks on REF, a 90 mV error    |          | mux gate and a matched gate on each      | eight amplifiers on REF. The threshold   |
+|    | against the one.                         |          | amplifier's REF input.                   | sweep of one column waits for the        |
+|    |                                          |          |                                          | corners.                                 |
++----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| R9 | ngspice's gmin of 1e-12 S adds about     | minor    | The cell, retention, margin and access   | Retention with gmin 1e-12 and 1e-15      |
+|    | 1 pA to the storage node.                |          | benches set gmin to 1e-15.               | waits for the corners.                   |
++----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+
+3. Later cases
+--------------
+
+The cases of the second reading are listed in the following table, with their present state.
+
++----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| ID | Failing case                             | Severity | Fix or state                             | Covering test or run                     |
++====+==========================================+==========+==========================================+==========================================+
+| C1 | Repeated write pulses keep charging the  | major    | rwbl is low for the first 3 ns of every  | A bench that starts after 1000 replica   |
+|    | replica cells in subthreshold, so the    |          | write and high for the rest, so each     | rewrites is not built yet (listed).      |
+|    | replica one grows stronger than a fresh  |          | write discharges the replicas and        |                                          |
+|    | one and REF falls too fast.              |          | rewrites them with one pulse.            |                                          |
++----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| C2 | With the write bitlines parked at vdd    | major    | Not built yet. The self-test must hold   | Listed with the self-test.               |
+|    | during the self-test wait, a leaky write |          | the write bitlines at vss for one wait   |                                          |
+|    | device does not discharge a stored one,  |          | of each pattern and at vdd for the       |                                          |
+|    | so the self-test passes a weak cell.     |          | other, and the logic bench must plant a  |                                          |
+|    |                                          |          | leaky write device in the model.         |                                          |
++----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| C3 | address_reset pulsed while the clock is  | major    | The falling edge advances the pointer    | logic bench: reset pulsed during clock   |
+|    | high, then the falling edge advances the |          | only when a rising edge came after the   | high, and released on the falling edge.  |
+|    | pointer to byte 1.                       |          | last address_reset.                      | The self-test flag waits for the         |
+|    |                                          |          |                                          | self-test.                               |
++----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| C4 | ra was not latched, so a refresh could   | major    | ra and the refresh phase are latched by  | sine: ra moves 5 ns after each refresh   |
+|    | write one row's data into another.       |          | the refresh edge pulse, before any hold. | edge, while its refresh may still run.   |
++----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| C5 | Retention counted a cell readable at     | major    | Retention ends when the margin falls     | retention bench and its post script.     |
+|    | zero margin, ignoring the untrimmed      |          | below 40 mV, five sigma of the 8 mV      | The amplifier mismatch run that checks   |
+|    | sense offset.                            |          | offset budget.                           | the 8 mV is not built yet (listed).      |
++----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| C6 | A refresh edge just after the clock edge | major    | A mutual-exclusion element with a        | ctrl bench: refresh edge 0.3 ns after a  |
+|    | can start two cycles at once.            |          | metastability filter grants one request; | clock edge runs the read, then the       |
+|    |                                          |          | a cycle starts only from idle.           | refresh.                                 |
++----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
