@@ -32,6 +32,24 @@ went in. Figures come from schematic runs of the benches named.
     of the cycle, and a new cycle starts only from idle. This was found by working through the
     netlist before simulation.
 
+1.4 Wrong reads with coarse time steps across the strobe
+    In the whole macro a zero read back as a one (short four-byte deck, tt) while the column bench
+    read it correctly. The sampled amplifier inputs are small, and the latch's kickback moves them
+    by about 0.8 V when sae rises. With the d_cosim logic in the circuit ngspice holds trtol at 1;
+    with that override raised to 3 or 7 a single step spanned the strobe and the latch resolved on
+    a wrong waveform. Fix: trtol stays at 1 in the whole-macro decks, and sae now follows iso by
+    about 0.5 ns (four slow inverters) instead of two gate delays, so the mux and reference gates
+    are open before the latch fires. Device bypass and reltol = 3e-3 keep the run time down and
+    read every byte of the short deck correctly.
+
+1.5 Write pulse spread over the corners
+    The write delay line (a long-channel PMOS charging a MIM capacitor) gives 15.5 ns at tt with
+    a 7 um plate, 11.6 ns at ff_hot and 38 ns at ss_cold (ctrl bench). Cause: the PMOS current
+    follows process and supply. Fix for now: an 8 um plate, about 20 ns at tt. A refresh then
+    takes 48 ns from its edge at ss_cold, inside the 50 ns from a falling edge to the next rising
+    edge at a 100 ns period, but over the 40 ns host rule; the port edge then waits in the
+    arbiter. Tightening the spread belongs to the corner work.
+
 2. Row path and port
 --------------------
 
@@ -46,18 +64,57 @@ went in. Figures come from schematic runs of the benches named.
     long (0.256 against 0.221 ns). Fix: trtol=1 in the block benches, within 1% of a fixed 20 ps
     step at about a seventh of its CPU time.
 
-3. Logic
+3. Column
+---------
+
+3.1 REF could not reach three data bitlines
+    The eight amplifier inputs and their reference gates put about 100 fF on REF against a 21 fF
+    bare data bitline. Fix: a 23.8 fF MIM plate on every read bitline (44 fF in all at tt) and the
+    REF plate trimmed to 26 fF, for a ratio of 2.98 at tt, 2.91 at ss_cold and 3.06 at ff_hot.
+
+3.2 Zeros read as ones at ss_cold in the column bench
+    A single 1 ns step spanned both iso and sae. Fix: trtol=1 in every column bench, so the strobe
+    edges get their own time points.
+
+3.3 Margins distorted by kickback
+    Measured at the 50% point of sae, the sampled pair had already been pulled down about 0.6 V by
+    the latch, unevenly between the two sides. Fix: the margin is read at the foot of the sae edge
+    (10% of vdd).
+
+3.4 Slow column benches
+    A 0.05 ns print step limited the time step, and a separate wordline source added breakpoints
+    to every read (149 s for 290 ns of column). Fix: a 1 ns print step with 20 us allowed during
+    holds, and the bench's read wordline follows pcb through a delay and a NAND gate.
+
+3.5 Up step too small
+    The up step was 34 mV at tt and 22 mV at sf_cold. The switch near 2/3 VDD measured 25 kOhm at
+    sf_cold, and REF's fall dragged the slow 12 kOhm ladder through Cc. Fix: about 7 kOhm segments,
+    100 to 200 fF tap reservoirs, a 12 um PMOS on the up switch, a 4 um NMOS on the down switch and
+    a 4 um header. Steps are 50 to 68 mV at all five corners (shift bench).
+
+3.6 Stored zero below vss after a write
+    The channel charge of the L = 2 um write device goes onto the node when the write wordline
+    falls, so a zero starts near -0.3 V. It recovers through its own write device within
+    microseconds. No change, and the retention droop is counted from the first read.
+
+4. Logic
 --------
 
-3.1 Self-test outputs unknown from power-up
+4.1 Self-test outputs unknown from power-up
     The logic bench found the self-test outputs unknown after power-up with test low. Cause: the
     registers were cleared only by a falling edge of test, and a pin held low from power-up gives
     no edge. Fix: the outputs are also gated by test, so they are low while test is low whatever
     the registers hold.
 
-4. Benches
+5. Benches
 ----------
 
-4.1 Host sources referred to a node as a parameter
+5.1 Host sources referred to a node as a parameter
     The first generated whole-macro decks wrote the host's PWL levels in terms of vhost, which is a
     node, not a parameter, and ngspice refused them. Fix: the levels are written in terms of vdd.
+
+5.2 Whole-macro runs far over the CPU budget
+    A four-byte deck of the whole macro (about 3,300 MOSFETs, 1.2 us) took 1,400 s of CPU. Its
+    time step was held to 1 ns in idle stretches, and every timepoint costs about 0.15 to 0.2 s.
+    Fix: device bypass, reltol = 3e-3 and a 5 ns step limit in idle stretches, which gave 700 s
+    for the same deck. The full sine deck is still the longest run of the sign-off.

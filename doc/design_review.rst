@@ -29,7 +29,7 @@ The findings of the first review are listed in the following table.
 |    | RBL and REF both end below Vth and the   |          | wordline falls at the strobe. A delay    | at the strobe. sine at ff_hot waits for  |
 |    | shift step is erased.                    |          | line only times out.                     | the corners.                             |
 +----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
-| R2 | The sense latch drives d[7:0], so a      | major    | data_io holds a port read register,      | sine: a refresh edge after every fourth  |
+| R2 | The sense latch drives d[7:0], so a      | major    | data_io holds a port read register,      | sine: a refresh edge after every eighth  |
 |    | legal refresh 40 ns after a read changes |          | loaded by ld only at the end of a port   | read, d sampled 1 ns before the next     |
 |    | the pad before the host samples it.      |          | read. Refresh writes back from the sense | rising edge. ss_cold and ff_hot wait for |
 |    |                                          |          | latch.                                   | the corners.                             |
@@ -74,10 +74,10 @@ The cases of the second reading are listed in the following table, with their pr
 +----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | ID | Failing case                             | Severity | Fix or state                             | Covering test or run                     |
 +====+==========================================+==========+==========================================+==========================================+
-| C1 | Repeated write pulses keep charging the  | major    | rwbl is low for the first 3 ns of every  | A bench that starts after 1000 replica   |
-|    | replica cells in subthreshold, so the    |          | write and high for the rest, so each     | rewrites is not built yet (listed).      |
-|    | replica one grows stronger than a fresh  |          | write discharges the replicas and        |                                          |
-|    | one and REF falls too fast.              |          | rewrites them with one pulse.            |                                          |
+| C1 | Repeated write pulses keep charging the  | major    | rwbl is low for the first 3 ns of every  | replica bench, row replica_rewrite: the  |
+|    | replica cells in subthreshold, so the    |          | write and high for the rest, so each     | one rises by 0.9 to 7.4 mV over 1000     |
+|    | replica one grows stronger than a fresh  |          | write discharges the replicas and        | rewrites at the five corners, against    |
+|    | one and REF falls too fast.              |          | rewrites them with one pulse.            | 257 to 313 mV without the discharge.     |
 +----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | C2 | With the write bitlines parked at vdd    | major    | Not built yet. The self-test must hold   | Listed with the self-test.               |
 |    | during the self-test wait, a leaky write |          | the write bitlines at vss for one wait   |                                          |

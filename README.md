@@ -1,0 +1,130 @@
+<!-- ------------------------------------------------------------------------
+     README.md    Eistor datasheet and how to run it
+     ------------------------------------------------------------------------ -->
+
+# Eistor
+
+Eistor is a 32-byte gain-cell eDRAM macro on SKY130 that stores one period of an implantable
+stimulator's waveform, 32 samples of 8 bits for the stimulator's current DAC. It is loaded and read
+through the stimulator's serial loader port, keeps its data for 50 us at 70 C between refreshes,
+and idles at a few microwatts. A retention self-test (not built yet) lets a production tester
+screen weak cells.
+
+## 1. Design
+
+The array holds 16 rows of 16 three-transistor gain cells. Each cell has a long-channel write
+device (nfet_01v8, W 0.42 um, L 2 um), a storage device whose 2.5 um2 gate holds about 20 fF, and
+an nfet_01v8_lvt read device on its own read wordline. A row holds two bytes, interleaved bit by
+bit, so bit i of phase p sits in column 2i + p and a 2:1 mux feeds eight StrongARM sense
+amplifiers. The byte at address b lies in row b >> 1 and phase b & 1.
+
+Three choices set the design apart.
+
+- Write bitlines are parked at vdd except during a write, so a stored one sees its write device
+  reverse biased and a stored zero rises only by subthreshold charge that shuts itself off.
+- The sense reference (REF) is a replica column that holds a freshly written one and discharges
+  about three times a data bitline's capacitance, so REF sits near a third of a fresh one's swing
+  at every corner. Every write discharges the replicas for its first 3 ns and rewrites them for the
+  rest, so the replica one never grows past a fresh one.
+- The strobe is fired by a second replica bitline (tim) when a fresh one has swung about 0.6 V, and
+  the read wordline falls at the strobe. Just before the strobe each amplifier's data and
+  reference inputs are isolated, so each latch decides on its own sampled pair.
+
+The block diagram follows.
+
+```
+ SRAM_clock, address_reset, test        d[7:0], we            ra[3:0], refresh
+        |                                   |                          |
+ +------v-----------------+  row, phase +---v--------------------------v---------------+
+ | eistor_ctrl (SV)       |------------>| timing_ctrl: edge pulses, arbiter, latches,  |
+ | byte pointer,          |  test write | PRE, RWL, ISO, SAE, WWL, replica write       |
+ | self-test (not built)  |  shift, inh |                                              |
+ +------------------------+------------>+--+-----------------+--------------------+-----+
+                                           |                 |                    |
+          +----------------+  RWL[15:0]  +-v-----------------v-----------+   +----v-------------+
+          | row_decoder +  |------------>| gc_array: 16 x 16 cells, REF  |   | write_driver x 8 |
+          | wl_driver x 16 |  WWL a/b    | replica, timing replica,      |   | WBL park at vdd  |
+          +----------------+             | dummy edge rows               |   +------------------+
+                                         +---+----------------------+----+
+          +---------------+  S               | RBL[15:0], REF       | tim
+          | ref_ladder    |--Cc on REF--+----v--------------+   +---v--------+
+          | res_high_po   |             | col_periph, 8 SA  |   | detector   |
+          +---------------+             +----+--------------+   +------------+
+                                             | sense latch
+                                        +----v---------------------+
+                                        | data_io x 8: port        |<----> d[7:0]
+                                        | register, pad driver     |
+                                        +--------------------------+
+```
+
+Each block is one SPICE subcircuit in cells/, with the reasons for its sizes beside the devices.
+The logic is SystemVerilog in rtl/ and runs in every transistor bench through ngspice's d_cosim
+with Icarus Verilog.
+
+## 2. Ports
+
+The macro's pins are listed in the following table.
+
+| Pin           | Dir   | Function |
+|---------------|-------|----------|
+| d[7:0]        | inout | written byte in, read byte out; driven by the macro while we is low |
+| we            | in    | high: the SRAM_clock rising edge writes d[7:0] |
+| address_reset | in    | high: clears the byte pointer to byte 0 |
+| SRAM_clock    | in    | rising edge starts one access; the pointer advances on the falling edge |
+| ra[3:0]       | in    | row to refresh, latched by each refresh edge |
+| refresh       | in    | rising edge refreshes phase 0 of row ra, falling edge phase 1 |
+| test          | in    | high: the self-test owns the array; low: clears the self-test |
+| fail_out      | out   | row fail map of the self-test (low while the self-test is not built) |
+| vdd, vss      | power | 1.62 to 1.98 V |
+
+The port timing is given in the following table.
+
+| Parameter                                       | Value |
+|-------------------------------------------------|-------|
+| clock edge to d[7:0] valid, read                | 20 ns max |
+| d[7:0], we setup and hold to the rising edge    | 5 ns, 5 ns |
+| ra setup and hold to a refresh edge             | 5 ns, 5 ns |
+| address_reset and test setup to the rising edge | 10 ns |
+| clock high time, clock period                   | 25 ns min, 100 ns min |
+| refresh high and low times                      | 50 ns min |
+| refresh edge to the next SRAM_clock rising edge | 40 ns min |
+
+A refresh edge that arrives while a port cycle runs waits in the arbiter and runs when that cycle
+ends, and a port edge that arrives during a refresh waits likewise. Refresh never changes what the
+pad shows.
+
+## 3. Results
+
+RESULTS_TABLE
+
+## 4. Running it
+
+The tools come with the chip machine image: ngspice 45 with d_cosim, Icarus Verilog 13, and
+`signoff`, the project's sign-off command, which this project needs and does not contain. Python
+packages are in requirements.txt.
+
+The main job loads the sinusoid of tests/cases/sine32.txt through the port at the typical corner,
+reads it back, prints the bytes written and read, and plots them to doc/sine_readback.png:
+
+    make sine
+
+The test command runs the pytest tests and `signoff run` on every configuration in signoff/, then
+prints the open items:
+
+    make check
+
+The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the list of open items, signoff/pending.
+
+## 5. Files
+
+The repository is laid out as in the following table.
+
+| Folder     | Content |
+|------------|---------|
+| cells/     | one SPICE subcircuit a block; eistor.spice is the macro |
+| rtl/       | eistor_ctrl.sv, the byte pointer and self-test logic |
+| benches/   | ngspice decks, the generator of the whole-macro decks, Python post scripts, the logic bench |
+| signoff/   | eistor.toml, the locked limits copy, pending |
+| tests/     | pytest tests, cases/ (own test inputs), fixtures/, faults/ |
+| doc/       | design review, design notes, plots |
