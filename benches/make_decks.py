@@ -200,6 +200,7 @@ def power():
     interval = 3.125e-6
     first = 1e-6
     host.reset += [(250e-9, 1), (280e-9, 0)]
+    host.release.append((1e-9, 1))
     for row in range(16):
         time = first + interval * row
         host.refresh_edge(time, row)
@@ -222,6 +223,7 @@ def energy():
     idle = (START - 100e-9, START + 400e-9)
     first = START + 500e-9
     host.reset += [(250e-9, 1), (280e-9, 0)]
+    host.release.append((1e-9, 1))
     for k in range(reads):
         host.cycle(first + PERIOD * k)
     busy = (first - 1e-9, first - 1e-9 + reads * PERIOD)

@@ -118,3 +118,22 @@ went in. Figures come from schematic runs of the benches named.
     time step was held to 1 ns in idle stretches, and every timepoint costs about 0.15 to 0.2 s.
     Fix: device bypass, reltol = 3e-3 and a 5 ns step limit in idle stretches, which gave 700 s
     for the same deck. The full sine deck is still the longest run of the sign-off.
+
+5.3 Host driving the pad in the power and energy decks
+    The first energy run gave -55 pJ per read. Cause: the host's tristate drivers stayed enabled
+    while we was low, so they fought the macro's pad drivers in both the idle and the busy window.
+    Fix: the host releases d from 1 ns on in the power and energy decks, as it does before the
+    reads of the sine and access decks.
+
+6. Open misses
+--------------
+
+6.1 Readback at ss_cold
+    The sine run at ss_cold (sign-off run of commit ba644ab) read five zero bits as ones, in bytes
+    10 and 22, while tt, ff_hot, sf_cold and fs_hot read back exactly. The cause is not yet found.
+    The column bench reads zeros correctly at ss_cold with a 191 mV zero margin, so the whole-macro
+    strobe timing and the amplifier's kickback on its sampled inputs are the first suspects.
+
+6.2 Supply power at tt
+    The power bench gives 4.28 uW against the 4 uW limit: 77 nA of idle current and about 6.5 pJ
+    for each of the 32 refresh cycles in 50 us. No fix yet.

@@ -95,7 +95,65 @@ pad shows.
 
 ## 3. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no layout is drawn yet), in the sign-off run
+`signoff run signoff/eistor.toml` of commit ba644ab, except where the run column names a later
+`signoff sim` run. Mismatch rows draw 30 fixed-seed samples at each supply.
+
+| Row | Limit | Result | Conditions | Run | Status |
+|-----|-------|--------|------------|-----|--------|
+| readback_typical | 0 bit errors | 0 | tt | sine | met |
+| readback | 0 bit errors | 0 at tt, ff_hot, sf_cold, fs_hot; 5 at ss_cold | five corners | sine | missed (open) |
+| retention | >= 100 us | >= 640 us in every sample (no read up to 640 us falls below the 40 mV trip) | ff_hot, 1.62 and 1.98 V, 30 samples each | retention | met |
+| retention_stretch | >= 300 us | >= 640 us | as above | retention | met |
+| margin_one | >= 100 mV | 371 mV worst | ff_hot, 1.62 and 1.98 V, 30 samples each, 50 us hold | margin | met |
+| margin_zero | >= 100 mV | 148 mV worst | as above | margin | met |
+| access | <= 20 ns | 13.3 ns at 0 C, 12.4 ns at 70 C | ss_cold (ss, 1.62 V) | access | met |
+| power | <= 4 uW | 4.28 uW | tt, 1.8 V, 37 C | power, `signoff sim` of commit 80672a4 with the host released from the pad | missed (open) |
+| read_energy (stretch) | <= 3 pJ | 4.0 pJ per byte | tt | energy, `signoff sim` of commit 80672a4 with the host released from the pad | missed, gates nothing |
+| shift_up | 40 to 80 mV | 50.5 to 61.9 mV | five corners | shift | met |
+| shift_down | 40 to 80 mV | 61.7 to 68.2 mV | five corners | shift | met |
+| model_retention | <= 20% | not built | | | open |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | Icarus | logic | met |
+| route, setup and hold slacks | 0 violations, >= 0 ns | not built | | | open |
+
+The project's own rows cover cases from the design review. They are listed in the following
+table.
+
+| Row | Limit | Result | Conditions | Run |
+|-----|-------|--------|------------|-----|
+| arbitration | >= 0.5 ns | 9.4 to 17.0 ns between the port read and the held refresh | five corners | ctrl |
+| arbitration_order | >= 0.5 ns | port register loaded before the refresh writes back | five corners | ctrl |
+| refresh_address_latched | >= 0.9 | 0.999 to 1.000 of vdd on the latched row bit | five corners | ctrl |
+| replica_rewrite | <= 10 mV | 0.9 to 7.4 mV after 1000 rewrites (257 to 313 mV without the discharge) | five corners | replica, `signoff sim` of commit 80672a4 |
+
+At the typical corner the sinusoid reads back bit-exact, as the following plot of the sine run at
+tt shows.
+
+![sine readback at tt](doc/sine_readback.png)
+
+Other figures of that run: the fresh one's bitline swings 683 mV by the strobe at ff_hot and
+1.62 V, with V(rbl) 0.94 V for a one, 1.64 V for a zero and V(ref) 1.44 V at the strobe (margin
+bench). The refresh cycle takes 21.6 ns from its edge at tt and 47.9 ns at ss_cold (ctrl bench).
+The macro draws 77 nA from vdd while idle at tt (energy bench).
+
+The CPU time of each bench, from the logs of the sign-off run, is given in the following table.
+The sign-off run of commit ba644ab took about 70 minutes on eight cores, against an aim of 30,
+and the sine runs at the five corners set that time.
+
+| Bench | Runs | CPU time of one run |
+|-------|------|---------------------|
+| sine | 5 | 2,630 to 3,070 s, plus about 150 s of netlist expansion |
+| retention | 60 | 95 to 160 s |
+| margin | 60 | 31 to 46 s |
+| access | 2 | 250 to 267 s |
+| power | 1 | 939 s |
+| energy | 1 | 244 s |
+| shift | 5 | 70 to 77 s |
+| ctrl | 5 | 51 to 64 s |
+| replica | 5 | about 20 s |
+| logic | 1 | under 1 s |
+
+What is still open is listed, with its reason, in signoff/pending, which CI prints.
 
 ## 4. Running it
 
