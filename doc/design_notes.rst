@@ -43,12 +43,12 @@ went in. Figures come from schematic runs of the benches named.
     read every byte of the short deck correctly.
 
 1.5 Write pulse spread over the corners
-    The write delay line (a long-channel PMOS charging a MIM capacitor) gives 15.5 ns at tt with
-    a 7 um plate, 11.6 ns at ff_hot and 38 ns at ss_cold (ctrl bench). Cause: the PMOS current
-    follows process and supply. Fix for now: an 8 um plate, about 20 ns at tt. A refresh then
-    takes 48 ns from its edge at ss_cold, inside the 50 ns from a falling edge to the next rising
-    edge at a 100 ns period, but over the 40 ns host rule; the port edge then waits in the
-    arbiter. Tightening the spread belongs to the corner work.
+    The write delay line (a long-channel PMOS charging a MIM capacitor) gave 15.5 ns at tt with
+    a 7 um plate (ctrl bench). Fix for now: an 8 um plate, which gives 19.0 ns at tt, 11.9 ns at
+    ff_hot and 38.2 ns at ss_cold (sign-off run of commit ba644ab), because the PMOS current
+    follows process and supply. A refresh then takes 48.9 ns from its edge at ss_cold, inside the
+    50 ns from a falling edge to the next rising edge at a 100 ns period, but over the 40 ns host
+    rule; a port edge then waits in the arbiter. The spread is still open.
 
 2. Row path and port
 --------------------

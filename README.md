@@ -133,7 +133,8 @@ tt shows.
 
 Other figures of that run: the fresh one's bitline swings 683 mV by the strobe at ff_hot and
 1.62 V, with V(rbl) 0.94 V for a one, 1.64 V for a zero and V(ref) 1.44 V at the strobe (margin
-bench). The refresh cycle takes 21.6 ns from its edge at tt and 47.9 ns at ss_cold (ctrl bench).
+bench). The refresh cycle takes 25.7 ns from its edge at tt and 48.9 ns at ss_cold, with a write pulse of
+19.0 ns at tt, 11.9 ns at ff_hot and 38.2 ns at ss_cold (ctrl bench).
 The macro draws 77 nA from vdd while idle at tt (energy bench).
 
 The CPU time of each bench, from the logs of the sign-off run, is given in the following table.
