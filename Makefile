@@ -22,9 +22,11 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # every sign-off configuration, then the list of open items
+# A whole-macro ngspice run holds about 3 GB, so six runs at once keep the
+# sign-off inside the machine's 24 GB.
 check: test
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	    signoff run $$config || status=1; \
+	    signoff run -j 6 $$config || status=1; \
 	done; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # the sinusoid at the typical corner, with its bytes and a plot
