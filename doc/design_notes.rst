@@ -137,3 +137,9 @@ went in. Figures come from schematic runs of the benches named.
 6.2 Supply power at tt
     The power bench gives 4.28 uW against the 4 uW limit: 77 nA of idle current and about 6.5 pJ
     for each of the 32 refresh cycles in 50 us. No fix yet.
+
+5.4 Sine run killed for memory
+    In the clean-clone run of .ci/run of commit d25838e the kernel killed the sine run at ff_hot
+    for lack of memory, while two extra whole-macro runs were started by hand beside the sign-off.
+    Cause: each whole-macro ngspice run holds about 3 GB, and eight of them at once exceed the
+    machine's 24 GB. Fix: make check runs the sign-off with six jobs at a time.
