@@ -31,6 +31,7 @@ Xarray
 + 0 0 0 0 0 0 0 rwl7 0 0 0 0 0 0 0 0
 + wwother wwother wwother wwother wwother wwother wwother wwa7 wwother wwother wwother wwother wwother wwother wwother wwother
 + wwother wwother wwother wwother wwother wwother wwother 0 wwother wwother wwother wwother wwother wwother wwother wwother
++ wwother wwother wwother wwother wwother wwother wwother wwa7 wwother wwother wwother wwother wwother wwother wwother wwother
 + ref tim rwbl 0 gc_array
 
 * ----------------------------------------------------------------------------

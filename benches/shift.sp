@@ -30,6 +30,7 @@ Xarray
 + 0 0 0 0 0 0 0 rwl7 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 wwa7 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0    0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 wwa7 0 0 0 0 0 0 0 0
 + ref tim rwbl 0 gc_array
 
 * ----------------------------------------------------------------------------

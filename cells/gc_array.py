@@ -46,6 +46,7 @@ def netlist():
              + [f"rwl{r}" for r in range(ROWS)]
              + [f"wwa{r}" for r in range(ROWS)]
              + [f"wwb{r}" for r in range(ROWS)]
+             + [f"wwr{r}" for r in range(ROWS)]
              + ["ref", "tim", "rwbl", "vss"])
 
     lines = [BANNER, ".include gc3t.spice", ""]
@@ -56,6 +57,7 @@ def netlist():
 
     bitline_um = (ROWS + 2) * ROW_PITCH_UM
     wordline_um = (COLUMNS + 1 + TIMING_STACKS) * COLUMN_PITCH_UM
+    replica_wordline_um = (1 + TIMING_STACKS) * COLUMN_PITCH_UM
 
     # data cells
     lines.append("* data cells, column c holds bit c>>1 of phase c&1")
@@ -65,17 +67,17 @@ def netlist():
             lines.append(cell(f"cell_{r}_{c}", f"wbl{c}", wwl, f"rbl{c}", f"rwl{r}"))
     lines.append("")
 
-    # reference replica
+    # replicas, rewritten by every write of their row in either phase
     lines.append("* reference replica column")
     for r in range(ROWS):
-        lines.append(cell(f"ref_{r}", "rwbl", f"wwa{r}", "ref", f"rwl{r}"))
+        lines.append(cell(f"ref_{r}", "rwbl", f"wwr{r}", "ref", f"rwl{r}"))
     lines.append("")
 
     # timing replica
     lines.append("* timing replica column")
     for r in range(ROWS):
         for k in range(TIMING_STACKS):
-            lines.append(cell(f"tim_{r}_{k}", "rwbl", f"wwa{r}", "tim", f"rwl{r}"))
+            lines.append(cell(f"tim_{r}_{k}", "rwbl", f"wwr{r}", "tim", f"rwl{r}"))
     lines.append("")
 
     # dummy rows
@@ -107,6 +109,7 @@ def netlist():
     for r in range(ROWS):
         for prefix in ("rwl", "wwa", "wwb"):
             lines.append(wire(f"{prefix}{r}", f"{prefix}{r}", wordline_um))
+        lines.append(wire(f"wwr{r}", f"wwr{r}", replica_wordline_um))
     lines.append("")
     lines.append(".ends gc_array")
     return "\n".join(lines) + "\n"
