@@ -2,6 +2,7 @@
 .control
 set num_threads=1
 .endc
+.include ../cells/timing_ctrl.spice
 
 * ----------------------------------------------------------------------------
 * supply and pins

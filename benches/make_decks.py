@@ -51,6 +51,7 @@ class Host:
         self.address = [[] for _ in range(4)]
         self.data = [[] for _ in range(8)]
         self.release = []
+        self.released = 0
         self.row, self.refresh_level, self.last_refresh = 0, 0, None
 
     def cycle(self, time, write=None):
@@ -75,7 +76,7 @@ class Host:
     def lines(self):
         out = [
             "vhost vhost 0 pwl 0 0 100n {vdd}",
-            f"vrel release 0 pwl {pwl(self.release)}",
+            f"vrel release 0 pwl {pwl(self.release, self.released)}",
             "vtest test_s 0 0",
         ]
 
@@ -135,9 +136,13 @@ def section(title):
 def sine(values):
     host = Host()
     edge = [START + PERIOD * k for k in range(64)]
-    host.reset += [(250e-9, 1), (280e-9, 0), (edge[31] + 60e-9, 1), (edge[31] + 80e-9, 0)]
-    host.write += [(edge[0] - PERIOD + HOLD, 1), (edge[31] + HOLD, 0)]
-    host.release.append((edge[31] + HOLD - 1e-9, 1))
+    # A read of byte 0 before the writes turns the bus around at the rule's limit: we rises 10 ns
+    # before the first write edge, and the host drives d from 5 ns after we rises.
+    host.cycle(START - PERIOD)
+    host.reset += [(START - 40e-9, 1), (START - 20e-9, 0), (edge[31] + 60e-9, 1), (edge[31] + 80e-9, 0)]
+    host.write += [(edge[0] - 10e-9, 1), (edge[31] + HOLD, 0)]
+    host.released = 1
+    host.release += [(edge[0] - 5e-9, 0), (edge[31] + HOLD - 1e-9, 1)]
     for k in range(32):
         host.cycle(edge[k], values[k])
     for k in range(32, 64):
@@ -178,8 +183,10 @@ def access():
     host.cycle(write1, 0xFF)
     host.cycle(read0)
     host.cycle(read1)
+    # a refresh of a row that was never written, so its strobe comes from the time-out
+    host.refresh_edge(read1 - 40e-9, 5)
 
-    lines = header("access time, whole macro: a one read 50 us after it was written, d low before")
+    lines = header("access time, whole macro: a one read 50 us after it was written, 40 ns after a refresh edge")
     lines += section("host") + host.lines() + macro()
     lines += section("clock at vdd/2 to the slowest bit at 90% of its swing")
     lines += [OPTIONS + " gmin=1e-15", f".tran 1n {(read1 + PERIOD) * 1e9:.0f}n 0 50n",
@@ -194,17 +201,23 @@ def access():
     return lines
 
 
-def power():
-    """No port access, shift off, one refresh pulse (both phases of a row) every 3.125 us for 50 us."""
+def power(values):
+    """The sinusoid written through the port, then no port access, shift off, one refresh pulse
+    (both phases of a row) every 3.125 us for 50 us. Data must be stored, because an empty array
+    discharges no bitline and its replicas time the strobe out."""
     host = Host()
     interval = 3.125e-6
-    first = 1e-6
+    edge = [START + PERIOD * k for k in range(32)]
+    first = edge[31] + 0.5e-6
     host.reset += [(250e-9, 1), (280e-9, 0)]
-    host.release.append((1e-9, 1))
+    host.write += [(edge[0] - PERIOD + HOLD, 1), (edge[31] + HOLD, 0)]
+    host.release.append((edge[31] + HOLD - 1e-9, 1))
+    for k in range(32):
+        host.cycle(edge[k], values[k])
     for row in range(16):
         time = first + interval * row
         host.refresh_edge(time, row)
-        host.refresh_edge(time + PERIOD / 2, row)
+        host.refresh_edge(time + PERIOD, row)
     window = (first - 0.5e-6, first - 0.5e-6 + 16 * interval)
 
     lines = header("average supply power, whole macro: no access, one row refreshed every 3.125 us")
@@ -238,8 +251,155 @@ def energy():
     return lines
 
 
+def powerup():
+    """After power-up, a read of byte 0, a write of byte 1 only, then byte 1 read back."""
+    host = Host()
+    value = 0xA5
+    read0, write1, again0, again1 = START, START + PERIOD, START + 3 * PERIOD, START + 4 * PERIOD
+    host.reset += [(250e-9, 1), (280e-9, 0), (write1 + 60e-9, 1), (write1 + 80e-9, 0)]
+    host.write += [(write1 - 10e-9, 1), (write1 + HOLD, 0)]
+    host.released = 1
+    host.release += [(write1 - 5e-9, 0), (write1 + HOLD - 1e-9, 1)]
+    host.cycle(read0)
+    host.cycle(write1, value)
+    host.cycle(again0)
+    host.cycle(again1)
+
+    lines = header("power-up, whole macro: byte 1 written alone and read back")
+    lines += section("host") + host.lines() + macro()
+    lines += section("byte 1 sampled 1 ns before the next rising edge")
+    lines += [OPTIONS, f".tran 1n {(again1 + PERIOD) * 1e9:.0f}n 0 5n",
+              ".save " + " ".join(f"v(d{bit})" for bit in range(8))]
+    terms = []
+    for bit in range(8):
+        lines.append(f".meas tran b{bit} find v(d{bit}) at={(again1 + PERIOD - 1e-9) * 1e9:.6g}n")
+        wrong = "0 : 1" if (value >> bit) & 1 else "1 : 0"
+        terms.append(f"(b{bit} > vdd/2 ? {wrong})")
+    lines += [f".meas tran bit_errors param='{' + '.join(terms)}'", ".end"]
+    return lines
+
+
+# Densest legal sequence of the cycle bench: 100 ns clock, refresh high and low for one clock period,
+# alternating rows. Port cycles as (row, phase, write); refresh edges as (clock cycle, offset, row).
+# The first refresh row has never been written, so its strobe comes from the time-out, and the edges
+# at cycles 2 and 3 come 5 ns after a port write edge, so they wait behind it.
+CYCLE_PORT = [(0, 1, 1), (7, 0, 1), (2, 1, 1), (9, 0, 1), (4, 1, 1), (11, 0, 1), (6, 1, 1), (13, 0, 1),
+              (0, 1, 0), (7, 0, 0), (2, 1, 0), (9, 0, 0)]
+CYCLE_REFRESH = [(0, 50e-9, 5), (1, 50e-9, 5), (2, 5e-9, 10), (3, 5e-9, 10), (4, 50e-9, 3), (5, 50e-9, 3),
+                 (6, 50e-9, 12), (7, 50e-9, 12), (8, 50e-9, 1), (9, 50e-9, 1), (10, 50e-9, 14), (11, 50e-9, 14)]
+
+
+def cycle():
+    """Timing control, row path, array and column under the densest legal pin sequence."""
+    edge = [START + PERIOD * k for k in range(len(CYCLE_PORT))]
+    clock, write, rows, phases = [], [], [[] for _ in range(4)], []
+    for k, (row, phase, we) in enumerate(CYCLE_PORT):
+        clock += [(edge[k], 1), (edge[k] + PERIOD / 2, 0)]
+        # row and phase move on the falling edge before their cycle, we 10 ns ahead of the edge
+        moved = edge[k] - PERIOD / 2
+        for bit in range(4):
+            rows[bit].append((moved, (row >> bit) & 1))
+        phases.append((moved, phase))
+        write.append((edge[k] - 10e-9 if we else edge[k - 1] + HOLD, we))
+    refresh, address, level = [], [[] for _ in range(4)], 0
+    for j, (k, offset, row) in enumerate(CYCLE_REFRESH):
+        time = edge[k] + offset
+        level ^= 1
+        refresh.append((time, level))
+        moved = time - 20e-9 if j == 0 else edge[CYCLE_REFRESH[j - 1][0]] + CYCLE_REFRESH[j - 1][1] + HOLD
+        for bit in range(4):
+            address[bit].append((moved, (row >> bit) & 1))
+    end = edge[-1] + PERIOD
+
+    lines = header("cycle bench: timing control, row path, array and column, densest legal pin sequence")
+    lines[5] = ".include ../cells/timing_ctrl.spice"
+    lines += section("host, through standard cells on their own supply")
+    lines += ["vhost vhost 0 pwl 0 0 100n {vdd}"]
+
+    def source(name, node, events):
+        lines.extend([f"v{name} {node}_s 0 pwl {pwl(events)}",
+                      f"xh{name} {node}_s vss vss vhost vhost {node} sky130_fd_sc_hd__buf_2"])
+
+    source("clk", "clk", clock)
+    source("we", "we", write)
+    source("ref", "refr", refresh)
+    for bit in range(4):
+        source(f"ra{bit}", f"ra{bit}", address[bit])
+        source(f"row{bit}", f"row{bit}", rows[bit])
+    source("ph", "phl", phases)
+    lines += ["xhlo vss vss vss vhost vhost lo sky130_fd_sc_hd__buf_2"]
+
+    lines += section("timing control and row path")
+    lines += ["xctrl clk we refr ra0 ra1 ra2 ra3 lo row0 row1 row2 row3 phl lo lo lo lo lo",
+              "+ tim a0 a1 a2 a3 ph phb rwen wwen pcb iso sae wen sel ld cap rwbl up dn rd web tsto tdo vdd vss timing_ctrl",
+              "xdec a0 a1 a2 a3 " + " ".join(f"selb{r}" for r in range(16)) + " vdd vss row_decoder"]
+    for r in range(16):
+        lines.append(f"xwl{r} selb{r} rwen wwen ph phb rwl{r} wwa{r} wwb{r} wwr{r} vdd vss wl_driver")
+
+    lines += section("array, column and amplifiers")
+    lines += ["xarray " + " ".join(f"wbl{c}" for c in range(16)) + " " + " ".join(f"rbl{c}" for c in range(16)),
+              "+ " + " ".join(f"rwl{r}" for r in range(16)) + " " + " ".join(f"wwa{r}" for r in range(16)),
+              "+ " + " ".join(f"wwb{r}" for r in range(16)) + " " + " ".join(f"wwr{r}" for r in range(16)),
+              "+ ref tim rwbl vss gc_array",
+              "xcol " + " ".join(f"rbl{c}" for c in range(16)) + " ref tim pcb ph iso",
+              "+ " + " ".join(f"bl{b}" for b in range(8)) + " " + " ".join(f"rf{b}" for b in range(8)) + " vdd vss col_periph",
+              "xladder ref up dn rd vdd vss ref_ladder"]
+    for b in range(8):
+        lines += [f"xsa{b} bl{b} rf{b} sae q{b} qb{b} vdd vss sense_amp",
+                  f"xwd{b} {'vdd' if (0x5A >> b) & 1 else 'vss'} q{b} sel wen ph wbl{2 * b} wbl{2 * b + 1} vdd vss write_driver"]
+    lines += ["* eight port bits on ld, cap, tsto, tdo and web, and the estimated control wires",
+              "cl_ld ld vss 40f", "cl_cap cap vss 40f", "cl_tsto tsto vss 30f", "cl_tdo tdo vss 30f", "cl_web web vss 40f",
+              "cw_pcb pcb vss 12f", "cw_iso iso vss 12f", "cw_sae sae vss 12f", "cw_ph ph vss 12f", "cw_phb phb vss 12f",
+              "cw_wen wen vss 12f", "cw_sel sel vss 12f", "cw_rwen rwen vss 7f", "cw_wwen wwen vss 7f"]
+
+    lines += section("one cycle per edge, each on its own row and phase, within 40 ns")
+    lines += [".options klu trtol=1", f".tran 1n {end * 1e9:.0f}n 0 2n",
+              ".save v(xctrl.xarb.idle) " + " ".join(f"v(rwl{r}) v(wwa{r}) v(wwb{r}) v(wwr{r})" for r in range(16))]
+    expected, lost = {}, []
+
+    def expect(name, node, start, stop, least_ns):
+        lines.append(f".meas tran {name} integ v({node}) from={start * 1e9:.6g}n to={stop * 1e9:.6g}n")
+        lost.append(f"({name} < {least_ns * 1e-9:.3g}*vdd ? 1 : 0)")
+        expected.setdefault(node, []).append(name)
+
+    for k, (row, phase, we) in enumerate(CYCLE_PORT):
+        if we:
+            expect(f"port{k}_write", f"ww{'ab'[phase]}{row}", edge[k], edge[k] + 48e-9, 8)
+            expect(f"port{k}_replica", f"wwr{row}", edge[k], edge[k] + 48e-9, 8)
+        else:
+            expect(f"port{k}_read", f"rwl{row}", edge[k], edge[k] + 45e-9, 0.5)
+    for j, (k, offset, row) in enumerate(CYCLE_REFRESH):
+        start = edge[k] + offset
+        expect(f"refresh{j}_read", f"rwl{row}", start, start + 95e-9, 0.5)
+        expect(f"refresh{j}_write", f"ww{'ab'[j & 1]}{row}", start, start + 95e-9, 8)
+        expect(f"refresh{j}_replica", f"wwr{row}", start, start + 95e-9, 8)
+    lines.append(f".meas tran lost_cycles param='{' + '.join(lost)}'")
+
+    window = (START - 50e-9, end)
+    for kind, prefixes in (("write", ("wwa", "wwb", "wwr")), ("read", ("rwl",))):
+        terms = []
+        for prefix in prefixes:
+            for r in range(16):
+                node = f"{prefix}{r}"
+                lines.append(f".meas tran all_{node} integ v({node}) from={window[0] * 1e9:.6g}n to={window[1] * 1e9:.6g}n")
+                terms.append(f"all_{node}" + "".join(f" - {name}" for name in expected.get(node, [])))
+        lines.append(f".meas tran stray_{kind}_ns param='1e9*({' + '.join(terms)})/vdd'")
+
+    busy = []
+    for i in range(1, len(CYCLE_PORT) + len(CYCLE_REFRESH) + 1):
+        lines.append(f".meas tran busy{i} trig v(xctrl.xarb.idle) val={{vdd/2}} td={(START - 20e-9) * 1e9:.6g}n fall={i} "
+                     f"targ v(xctrl.xarb.idle) val={{vdd/2}} td={(START - 20e-9) * 1e9:.6g}n rise={i}")
+        busy.append(f"busy{i}")
+    longest = busy[0]
+    for name in busy[1:]:
+        longest = f"max({longest}, {name})"
+    lines += [f".meas tran longest_cycle_ns param='1e9*{longest}'", ".end"]
+    return lines
+
+
 def main():
-    decks = {"sine": sine(samples()), "access": access(), "power": power(), "energy": energy()}
+    decks = {"sine": sine(samples()), "access": access(), "power": power(samples()), "energy": energy(),
+             "cycle": cycle(), "powerup": powerup()}
     for name, lines in decks.items():
         (ROOT / "benches" / f"{name}.sp").write_text("\n".join(lines) + "\n")
     return 0

@@ -2,6 +2,8 @@
 * eistor.spice    Eistor macro, 32-byte gain-cell eDRAM
 * ----------------------------------------------------------------------------
 
+.include timing_ctrl.spice
+
 .subckt eistor d0 d1 d2 d3 d4 d5 d6 d7 we address_reset SRAM_clock ra0 ra1 ra2 ra3 refresh test fail_out vdd vss
 
 * ------------------------------------------------------------------
@@ -29,29 +31,30 @@ xctrl SRAM_clock we refresh ra0 ra1 ra2 ra3 test row0 row1 row2 row3 phase twe t
 * row path
 * ------------------------------------------------------------------
 xdec a0 a1 a2 a3 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 vdd vss row_decoder
-xwl0  selb0  rwen wwen ph phb rwl0  wwa0  wwb0  vdd vss wl_driver
-xwl1  selb1  rwen wwen ph phb rwl1  wwa1  wwb1  vdd vss wl_driver
-xwl2  selb2  rwen wwen ph phb rwl2  wwa2  wwb2  vdd vss wl_driver
-xwl3  selb3  rwen wwen ph phb rwl3  wwa3  wwb3  vdd vss wl_driver
-xwl4  selb4  rwen wwen ph phb rwl4  wwa4  wwb4  vdd vss wl_driver
-xwl5  selb5  rwen wwen ph phb rwl5  wwa5  wwb5  vdd vss wl_driver
-xwl6  selb6  rwen wwen ph phb rwl6  wwa6  wwb6  vdd vss wl_driver
-xwl7  selb7  rwen wwen ph phb rwl7  wwa7  wwb7  vdd vss wl_driver
-xwl8  selb8  rwen wwen ph phb rwl8  wwa8  wwb8  vdd vss wl_driver
-xwl9  selb9  rwen wwen ph phb rwl9  wwa9  wwb9  vdd vss wl_driver
-xwl10 selb10 rwen wwen ph phb rwl10 wwa10 wwb10 vdd vss wl_driver
-xwl11 selb11 rwen wwen ph phb rwl11 wwa11 wwb11 vdd vss wl_driver
-xwl12 selb12 rwen wwen ph phb rwl12 wwa12 wwb12 vdd vss wl_driver
-xwl13 selb13 rwen wwen ph phb rwl13 wwa13 wwb13 vdd vss wl_driver
-xwl14 selb14 rwen wwen ph phb rwl14 wwa14 wwb14 vdd vss wl_driver
-xwl15 selb15 rwen wwen ph phb rwl15 wwa15 wwb15 vdd vss wl_driver
+xwl0  selb0  rwen wwen ph phb rwl0  wwa0  wwb0 wwr0  vdd vss wl_driver
+xwl1  selb1  rwen wwen ph phb rwl1  wwa1  wwb1 wwr1  vdd vss wl_driver
+xwl2  selb2  rwen wwen ph phb rwl2  wwa2  wwb2 wwr2  vdd vss wl_driver
+xwl3  selb3  rwen wwen ph phb rwl3  wwa3  wwb3 wwr3  vdd vss wl_driver
+xwl4  selb4  rwen wwen ph phb rwl4  wwa4  wwb4 wwr4  vdd vss wl_driver
+xwl5  selb5  rwen wwen ph phb rwl5  wwa5  wwb5 wwr5  vdd vss wl_driver
+xwl6  selb6  rwen wwen ph phb rwl6  wwa6  wwb6 wwr6  vdd vss wl_driver
+xwl7  selb7  rwen wwen ph phb rwl7  wwa7  wwb7 wwr7  vdd vss wl_driver
+xwl8  selb8  rwen wwen ph phb rwl8  wwa8  wwb8 wwr8  vdd vss wl_driver
+xwl9  selb9  rwen wwen ph phb rwl9  wwa9  wwb9 wwr9  vdd vss wl_driver
+xwl10 selb10 rwen wwen ph phb rwl10 wwa10 wwb10 wwr10 vdd vss wl_driver
+xwl11 selb11 rwen wwen ph phb rwl11 wwa11 wwb11 wwr11 vdd vss wl_driver
+xwl12 selb12 rwen wwen ph phb rwl12 wwa12 wwb12 wwr12 vdd vss wl_driver
+xwl13 selb13 rwen wwen ph phb rwl13 wwa13 wwb13 wwr13 vdd vss wl_driver
+xwl14 selb14 rwen wwen ph phb rwl14 wwa14 wwb14 wwr14 vdd vss wl_driver
+xwl15 selb15 rwen wwen ph phb rwl15 wwa15 wwb15 wwr15 vdd vss wl_driver
 
 * ------------------------------------------------------------------
 * array and column
 * ------------------------------------------------------------------
 xarray wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwa0 wwa1 wwa2 wwa3 wwa4 wwa5 wwa6 wwa7 wwa8 wwa9 wwa10 wwa11 wwa12 wwa13 wwa14 wwa15
-+ wwb0 wwb1 wwb2 wwb3 wwb4 wwb5 wwb6 wwb7 wwb8 wwb9 wwb10 wwb11 wwb12 wwb13 wwb14 wwb15 ref tim rwbl vss gc_array
++ wwb0 wwb1 wwb2 wwb3 wwb4 wwb5 wwb6 wwb7 wwb8 wwb9 wwb10 wwb11 wwb12 wwb13 wwb14 wwb15
++ wwr0 wwr1 wwr2 wwr3 wwr4 wwr5 wwr6 wwr7 wwr8 wwr9 wwr10 wwr11 wwr12 wwr13 wwr14 wwr15 ref tim rwbl vss gc_array
 xcol rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 ref tim pcb ph iso
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 rf0 rf1 rf2 rf3 rf4 rf5 rf6 rf7 vdd vss col_periph
 xladder ref up dn rd vdd vss ref_ladder
