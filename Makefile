@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/eistor.toml
 
-.PHONY: all rtl decks test check sine clean
+.PHONY: all rtl gds decks test check sine clean
 
 all: rtl
 
@@ -14,6 +14,12 @@ rtl: build/rtl/eistor_ctrl.vvp
 build/rtl/eistor_ctrl.vvp: rtl/eistor_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the drawn gain-cell array
+gds: build/gds/gc_array.gds
+
+build/gds/gc_array.gds: layout/gc_array.py
+	$(PYTHON) layout/gc_array.py --out $@
 
 decks:
 	$(PYTHON) benches/make_decks.py
@@ -24,7 +30,7 @@ test: rtl
 # every sign-off configuration, then the list of open items
 # A whole-macro ngspice run holds about 3 GB, so six runs at once keep the
 # sign-off inside the machine's 24 GB.
-check: test
+check: test gds
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run -j 6 $$config || status=1; \
 	done; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
