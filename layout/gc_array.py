@@ -240,7 +240,7 @@ def draw_array():
         square(top, VIA, x + RBL_X, tim_y, 150)
     box(top, MET1, replica_x[1] + RBL_X - 160, tim_y - 160, replica_x[-1] + RBL_X + 160, tim_y + 160)
 
-    draw_timing_plate(top, replica_x[-1], height, tim_y)
+    draw_timing_plate(top, replica_x[1], height)
 
     # implants: nsdm everywhere but the taps
     psdm = kdb.Region(top.begin_shapes_rec(layout.layer(*PSDM)))
@@ -249,34 +249,36 @@ def draw_array():
     return top
 
 
-def draw_timing_plate(top, column_x, height, tim_y):
-    """MIM plate on tim: top plate (met4) to tim, bottom plate (met3) to vss."""
-    # tim up to met4 through a met3 island below the plate
-    island_x = column_x + RBL_X
-    island_y = tim_y + 500
-    box(top, MET2, island_x - 150, tim_y, island_x + 150, island_y + 300)
-    square(top, VIA2, island_x, island_y, 200)
-    square(top, MET3, island_x, island_y, 600)
-    square(top, VIA3, island_x, island_y, 200)
+def draw_timing_plate(top, column_x, height):
+    """MIM plate on tim over the first timing column's top rows.
 
-    # The bottom plate keeps 1.2 um from the island, as the kit's capm.2b asks.
-    left = column_x - 1000
-    bottom = island_y + 300 + 1200 + 200
+    The top plate (met4) reaches tim through a met3 island on that column's
+    read bitline, and the bottom plate (met3) drops to the top vss track.
+    """
+    left = column_x + 600
+    bottom = height - 400 - MIM_SIDE
     box(top, CAPM, left, bottom, left + MIM_SIDE, bottom + MIM_SIDE)
     box(top, MET3, left - 200, bottom - 200, left + MIM_SIDE + 200, bottom + MIM_SIDE + 200)
     box(top, MET4, left, bottom, left + MIM_SIDE, bottom + MIM_SIDE)
-    box(top, MET4, island_x - 300, island_y - 300, island_x + 300, bottom + 300)
     for i in range(5):
         for j in range(5):
             square(top, VIA3, left + 500 + 700 * i, bottom + 500 + 700 * j, 200)
 
-    # bottom plate down to the top vss track, its via2 clear of the plate
-    stub_x = column_x + 2750
-    box(top, MET3, stub_x - 300, bottom - 600, stub_x + 300, bottom)
-    box(top, MET2, stub_x - 150, height - 160, stub_x + 150, bottom - 200)
+    # The island keeps 1.2 um from the bottom plate, as the kit's capm.2b asks.
+    island_x = column_x + RBL_X
+    island_y = bottom - 200 - 1200 - 600
+    square(top, VIA2, island_x, island_y, 200)
+    square(top, MET3, island_x, island_y, 600)
+    square(top, VIA3, island_x, island_y, 200)
+    box(top, MET4, island_x - 300, island_y - 300, island_x + 300, bottom + 300)
+
+    # bottom plate to vss, between the column's bitlines and clear of the plate
+    stub_x = column_x + 3000
+    box(top, MET3, stub_x - 300, bottom + MIM_SIDE, stub_x + 300, height + 200)
     square(top, MET1, stub_x, height, 320)
     square(top, VIA, stub_x, height, 150)
-    square(top, VIA2, stub_x, bottom - 400, 200)
+    square(top, MET2, stub_x, height, 400)
+    square(top, VIA2, stub_x, height, 200)
 
 
 def main():
