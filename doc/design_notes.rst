@@ -143,3 +143,18 @@ went in. Figures come from schematic runs of the benches named.
     for lack of memory, while two extra whole-macro runs were started by hand beside the sign-off.
     Cause: each whole-macro ngspice run holds about 3 GB, and eight of them at once exceed the
     machine's 24 GB. Fix: make check runs the sign-off with six jobs at a time.
+
+7. Array layout
+---------------
+
+7.1 NPC of the read gate contacts too close in mirrored rows
+    The first drawing of gc_array failed the kit's KLayout deck with 171 npc.2 errors (sign-off
+    DRC of the first drawing). Rows are mirrored in pairs about the read bitline contact, and the
+    nitride cut around each read gate contact came 0.18 um from its twin in the row above, under
+    the 0.27 um spacing. Fix: the cut is drawn up to the row edge, so the two merge into one.
+
+7.2 Via2 under the timing plate
+    Magic reported capm.8 and via2.4 where the bottom plate's via2 to vss sat under the MIM top
+    plate, and via2.4a with KLayout's via2.5 where the met2 below it ended 0.05 um past the via.
+    Fix: the via2 moved onto a met3 tab beside the plate, 0.3 um clear of the top plate, and the
+    met2 under it runs 0.1 um past the via.

@@ -61,6 +61,13 @@ Each block is one SPICE subcircuit in cells/, with the reasons for its sizes bes
 The logic is SystemVerilog in rtl/ and runs in every transistor bench through ngspice's d_cosim
 with Icarus Verilog.
 
+The array is drawn with klayout.db by layout/gc_array.py, and every bench that holds it simulates
+its capacitance-only extraction. The cell pitch is 3.4 um by 3.6 um, and rows are mirrored in
+pairs, so each vss contact with its substrate tap and each read bitline contact serves two cells.
+The reference column and the two timing columns are drawn as data columns at the right-hand edge,
+and the 3.85 um MIM plate on tim lies over the top of the timing columns. The block measures
+66.7 um by 67.1 um (4,476 um2), or 17.5 um2 for each of its 256 bits (doc/gc_array.png).
+
 ## 2. Ports
 
 The macro's pins are listed in the following table.
@@ -183,7 +190,8 @@ The repository is laid out as in the following table.
 |------------|---------|
 | cells/     | one SPICE subcircuit a block; eistor.spice is the macro |
 | rtl/       | eistor_ctrl.sv, the byte pointer and self-test logic |
+| layout/    | gc_array.py, the drawing of the gain-cell array |
 | benches/   | ngspice decks, the generator of the whole-macro decks, Python post scripts, the logic bench |
-| signoff/   | eistor.toml, the locked limits copy, pending |
+| signoff/   | eistor.toml, gc_array.toml, the locked limits copies, pending |
 | tests/     | pytest tests, cases/ (own test inputs), fixtures/, faults/ |
 | doc/       | design review, design notes, plots |
