@@ -116,6 +116,8 @@ def gain_cell(name, write_track):
     box(cell, LI, 705, 2230, 1450, 2780)
 
     # read device, low threshold
+    # The lvtn and the nitride cut run to the row edge and merge with the
+    # mirrored row's, since apart they would break lvtn.2 and npc.2.
     box(cell, DIFF, 1600, 3000, 2020, top + 145)
     box(cell, POLY, 1470, 3250, 3050, 3400)
     box(cell, POLY, 2720, 3190, 3050, 3460)
