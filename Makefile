@@ -5,9 +5,17 @@
 PYTHON  ?= python3
 CONFIG  := signoff/eistor.toml
 
-.PHONY: all rtl gds decks test check sine clean
+.PHONY: all deps rtl gds decks test check sine crossings clean
 
 all: rtl
+
+# Python packages of the benches, tests and layout script
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 rtl: build/rtl/eistor_ctrl.vvp
 
@@ -18,13 +26,13 @@ build/rtl/eistor_ctrl.vvp: rtl/eistor_ctrl.sv
 # the drawn gain-cell array
 gds: build/gds/gc_array.gds
 
-build/gds/gc_array.gds: layout/gc_array.py
+build/gds/gc_array.gds: layout/gc_array.py build/deps.stamp
 	$(PYTHON) layout/gc_array.py --out $@
 
 decks:
 	$(PYTHON) benches/make_decks.py
 
-test: rtl
+test: rtl deps
 	$(PYTHON) -m pytest -q tests
 
 # every sign-off configuration, then the list of open items
@@ -36,7 +44,7 @@ check: test gds
 	done; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # the sinusoid at the typical corner, with its bytes and a plot
-sine: rtl
+sine: rtl deps gds
 	signoff sim $(CONFIG) sine --corner tt
 	$(PYTHON) benches/readback.py build/signoff/eistor.sim.sine/spec/sine/tt/run.log --png doc/sine_readback.png
 

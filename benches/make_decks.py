@@ -281,17 +281,24 @@ def powerup():
 
 # Densest legal sequence of the cycle bench: 100 ns clock, refresh high and low for one clock period,
 # alternating rows. Port cycles as (row, phase, write); refresh edges as (clock cycle, offset, row).
-# The first refresh row has never been written, so its strobe comes from the time-out, and the edges
-# at cycles 2 and 3 come 5 ns after a port write edge, so they wait behind it.
-CYCLE_PORT = [(0, 1, 1), (7, 0, 1), (2, 1, 1), (9, 0, 1), (4, 1, 1), (11, 0, 1), (6, 1, 1), (13, 0, 1),
-              (0, 1, 0), (7, 0, 0), (2, 1, 0), (9, 0, 0)]
+# Each refresh row's phase 0 comes before its timing replica was ever written, so its strobe comes
+# from the time-out, and the edges at cycles 2 and 3 come 5 ns after a port write edge, so they wait.
+CYCLE_START = 200e-9
+CYCLE_PORT = [(0, 1, 1), (7, 0, 1), (2, 1, 1), (9, 0, 1), (4, 1, 1), (0, 1, 0), (7, 0, 0), (2, 1, 0)]
 CYCLE_REFRESH = [(0, 50e-9, 5), (1, 50e-9, 5), (2, 5e-9, 10), (3, 5e-9, 10), (4, 50e-9, 3), (5, 50e-9, 3),
-                 (6, 50e-9, 12), (7, 50e-9, 12), (8, 50e-9, 1), (9, 50e-9, 1), (10, 50e-9, 14), (11, 50e-9, 14)]
+                 (6, 50e-9, 12), (7, 50e-9, 12)]
+
+# Wordline loads of the array that the bench leaves out: read gates of 16 data cells and the
+# reference replica, write gates of 8 data cells or the reference replica, and the drawn wires.
+ARRAY_RWL_FF = 31
+ARRAY_WW_FF = 70
+ARRAY_WWR_FF = 10
 
 
 def cycle():
-    """Timing control, row path, array and column under the densest legal pin sequence."""
-    edge = [START + PERIOD * k for k in range(len(CYCLE_PORT))]
+    """Timing control and row path under the densest legal pin sequence, with the timing replica
+    column built from the gain cell and the rest of the array as its wordline loads."""
+    edge = [CYCLE_START + PERIOD * k for k in range(len(CYCLE_PORT))]
     clock, write, rows, phases = [], [], [[] for _ in range(4)], []
     for k, (row, phase, we) in enumerate(CYCLE_PORT):
         clock += [(edge[k], 1), (edge[k] + PERIOD / 2, 0)]
@@ -309,10 +316,10 @@ def cycle():
         moved = time - 20e-9 if j == 0 else edge[CYCLE_REFRESH[j - 1][0]] + CYCLE_REFRESH[j - 1][1] + HOLD
         for bit in range(4):
             address[bit].append((moved, (row >> bit) & 1))
-    end = edge[-1] + PERIOD
+    end = edge[-1] + 1.5 * PERIOD
 
-    lines = header("cycle bench: timing control, row path, array and column, densest legal pin sequence")
-    lines[5] = ".include ../cells/timing_ctrl.spice"
+    lines = header("cycle bench: timing control and row path, densest legal pin sequence")
+    lines[5] = ".include ../cells/timing_ctrl.spice\n.include ../cells/gc3t.spice"
     lines += section("host, through standard cells on their own supply")
     lines += ["vhost vhost 0 pwl 0 0 100n {vdd}"]
 
@@ -334,26 +341,26 @@ def cycle():
               "+ tim a0 a1 a2 a3 ph phb rwen wwen pcb iso sae wen sel ld cap rwbl up dn rd web tsto tdo vdd vss timing_ctrl",
               "xdec a0 a1 a2 a3 " + " ".join(f"selb{r}" for r in range(16)) + " vdd vss row_decoder"]
     for r in range(16):
-        lines.append(f"xwl{r} selb{r} rwen wwen ph phb rwl{r} wwa{r} wwb{r} wwr{r} vdd vss wl_driver")
+        lines += [f"xwl{r} selb{r} rwen wwen ph phb rwl{r} wwa{r} wwb{r} wwr{r} vdd vss wl_driver",
+                  f"cl_rwl{r} rwl{r} vss {ARRAY_RWL_FF}f", f"cl_wwa{r} wwa{r} vss {ARRAY_WW_FF}f",
+                  f"cl_wwb{r} wwb{r} vss {ARRAY_WW_FF}f", f"cl_wwr{r} wwr{r} vss {ARRAY_WWR_FF}f"]
 
-    lines += section("array, column and amplifiers")
-    lines += ["xarray " + " ".join(f"wbl{c}" for c in range(16)) + " " + " ".join(f"rbl{c}" for c in range(16)),
-              "+ " + " ".join(f"rwl{r}" for r in range(16)) + " " + " ".join(f"wwa{r}" for r in range(16)),
-              "+ " + " ".join(f"wwb{r}" for r in range(16)) + " " + " ".join(f"wwr{r}" for r in range(16)),
-              "+ ref tim rwbl vss gc_array",
-              "xcol " + " ".join(f"rbl{c}" for c in range(16)) + " ref tim pcb ph iso",
-              "+ " + " ".join(f"bl{b}" for b in range(8)) + " " + " ".join(f"rf{b}" for b in range(8)) + " vdd vss col_periph",
-              "xladder ref up dn rd vdd vss ref_ladder"]
-    for b in range(8):
-        lines += [f"xsa{b} bl{b} rf{b} sae q{b} qb{b} vdd vss sense_amp",
-                  f"xwd{b} {'vdd' if (0x5A >> b) & 1 else 'vss'} q{b} sel wen ph wbl{2 * b} wbl{2 * b + 1} vdd vss write_driver"]
-    lines += ["* eight port bits on ld, cap, tsto, tdo and web, and the estimated control wires",
-              "cl_ld ld vss 40f", "cl_cap cap vss 40f", "cl_tsto tsto vss 30f", "cl_tdo tdo vss 30f", "cl_web web vss 40f",
-              "cw_pcb pcb vss 12f", "cw_iso iso vss 12f", "cw_sae sae vss 12f", "cw_ph ph vss 12f", "cw_phb phb vss 12f",
-              "cw_wen wen vss 12f", "cw_sel sel vss 12f", "cw_rwen rwen vss 7f", "cw_wwen wwen vss 7f"]
+    lines += section("timing replica column, precharged like the array's")
+    for r in range(16):
+        for stack in range(2):
+            lines.append(f"xtim{r}_{stack} rwbl wwr{r} tim rwl{r} vss gc3t")
+    lines += ["xpretim tim pcb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26",
+              "xctim tim vss sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0",
+              "cw_tim tim vss 24f", "cw_rwbl rwbl vss 38f"]
+    lines += ["* eight amplifiers, port bits, write drivers and ladder, and the estimated control wires",
+              "cl_sae sae vss 40f", "cl_iso iso vss 30f", "cl_pcb pcb vss 60f", "cl_ph ph vss 40f", "cl_phb phb vss 40f",
+              "cl_wen wen vss 40f", "cl_sel sel vss 30f", "cl_ld ld vss 40f", "cl_cap cap vss 40f", "cl_tsto tsto vss 30f",
+              "cl_tdo tdo vss 30f", "cl_web web vss 40f", "cl_rd rd vss 10f", "cl_up up vss 6f", "cl_dn dn vss 6f"]
 
     lines += section("one cycle per edge, each on its own row and phase, within 40 ns")
-    lines += [".options klu trtol=1", f".tran 1n {end * 1e9:.0f}n 0 2n",
+    # Steps of 1 ns across the write pulse's detector let latches settle in a wrong state, so the
+    # step is held to 0.5 ns here.
+    lines += [OPTIONS, f".tran 0.5n {end * 1e9:.0f}n 0 0.5n",
               ".save v(xctrl.xarb.idle) " + " ".join(f"v(rwl{r}) v(wwa{r}) v(wwb{r}) v(wwr{r})" for r in range(16))]
     expected, lost = {}, []
 
@@ -375,7 +382,7 @@ def cycle():
         expect(f"refresh{j}_replica", f"wwr{row}", start, start + 95e-9, 8)
     lines.append(f".meas tran lost_cycles param='{' + '.join(lost)}'")
 
-    window = (START - 50e-9, end)
+    window = (CYCLE_START - 50e-9, end)
     for kind, prefixes in (("write", ("wwa", "wwb", "wwr")), ("read", ("rwl",))):
         terms = []
         for prefix in prefixes:
@@ -387,15 +394,14 @@ def cycle():
 
     busy = []
     for i in range(1, len(CYCLE_PORT) + len(CYCLE_REFRESH) + 1):
-        lines.append(f".meas tran busy{i} trig v(xctrl.xarb.idle) val={{vdd/2}} td={(START - 20e-9) * 1e9:.6g}n fall={i} "
-                     f"targ v(xctrl.xarb.idle) val={{vdd/2}} td={(START - 20e-9) * 1e9:.6g}n rise={i}")
+        lines.append(f".meas tran busy{i} trig v(xctrl.xarb.idle) val={{vdd/2}} td={(CYCLE_START - 20e-9) * 1e9:.6g}n fall={i} "
+                     f"targ v(xctrl.xarb.idle) val={{vdd/2}} td={(CYCLE_START - 20e-9) * 1e9:.6g}n rise={i}")
         busy.append(f"busy{i}")
     longest = busy[0]
     for name in busy[1:]:
         longest = f"max({longest}, {name})"
     lines += [f".meas tran longest_cycle_ns param='1e9*{longest}'", ".end"]
     return lines
-
 
 def main():
     decks = {"sine": sine(samples()), "access": access(), "power": power(samples()), "energy": energy(),

@@ -31,11 +31,17 @@ xidle  rest  gob   idle  vdd vss and2
 * the cycle registers settle in the 0.5 ns between idle and the start
 xidd   idle  idled vdd vss delay_chain l=0.5
 xida   idle  idled idlest vdd vss and2
-xst    gany  idlest start vdd vss and2
+* The start waits about 0.5 ns after the grant, so the latched row and phase
+* of the granted request have passed the mux before the registers close.
+xgand  gany  ganyd vdd vss delay_chain l=0.5
+xgst   gany  ganyd gst   vdd vss and2
+xst    gst   idlest start vdd vss and2
 xgo    start done  go    gob    vdd vss srlatch
 
-* request clear, a pulse at the start
-xgod   go    godl  vdd vss delay_chain l=0.5
+* The request is cleared by a pulse at the start. Its chain is longer than
+* the edge pulse's, so an edge pulse that is still high when its own cycle
+* starts cannot set the request again.
+xgod   go    godl  vdd vss delay_chain l=1.5
 xgodb  godl  godlb vdd vss inv
 xclr   go    godlb clr   vdd vss and2
 xclp   clr   ownp  clrp  vdd vss and2

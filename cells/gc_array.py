@@ -16,8 +16,8 @@ COLUMNS = 16
 
 # fresh-one stacks per row on the timing bitline, and its added MIM plate
 TIMING_STACKS = 2
-TIMING_MIM_W_UM = 3.85
-TIMING_MIM_L_UM = 3.85
+TIMING_MIM_W_UM = 3.0
+TIMING_MIM_L_UM = 3.0
 
 BANNER = """\
 * ----------------------------------------------------------------------------

@@ -54,7 +54,7 @@ WBL_X = 790
 RBL_X = 1810
 BITLINE_WIDTH = 300
 
-MIM_SIDE = 3850
+MIM_SIDE = 3000
 
 
 def box(cell, layer, x1, y1, x2, y2):
@@ -262,8 +262,9 @@ def draw_timing_plate(top, column_x, height):
     box(top, CAPM, left, bottom, left + MIM_SIDE, bottom + MIM_SIDE)
     box(top, MET3, left - 200, bottom - 200, left + MIM_SIDE + 200, bottom + MIM_SIDE + 200)
     box(top, MET4, left, bottom, left + MIM_SIDE, bottom + MIM_SIDE)
-    for i in range(5):
-        for j in range(5):
+    vias = (MIM_SIDE - 1000) // 700 + 1
+    for i in range(vias):
+        for j in range(vias):
             square(top, VIA3, left + 500 + 700 * i, bottom + 500 + 700 * j, 200)
 
     # The island keeps 1.2 um from the bottom plate, as the kit's capm.2b asks.
