@@ -358,15 +358,19 @@ def cycle():
               "cl_tdo tdo vss 30f", "cl_web web vss 40f", "cl_rd rd vss 10f", "cl_up up vss 6f", "cl_dn dn vss 6f"]
 
     lines += section("one cycle per edge, each on its own row and phase, within 40 ns")
-    # Steps of 1 ns across the write pulse's detector let latches settle in a wrong state, so the
-    # step is held to 0.5 ns here.
-    lines += [OPTIONS, f".tran 0.5n {end * 1e9:.0f}n 0 0.5n",
+    # Steps of 0.3 to 1 ns with device bypass let the start, request and strobe latches settle in
+    # a wrong state, so this bench runs without bypass and holds its step to 0.5 ns.
+    lines += [".options klu reltol=3e-3", f".tran 0.5n {end * 1e9:.0f}n 0 0.5n",
               ".save v(xctrl.xarb.idle) " + " ".join(f"v(rwl{r}) v(wwa{r}) v(wwb{r}) v(wwr{r})" for r in range(16))]
-    expected, lost = {}, []
+    expected, wrong = {}, []
 
+    # A wordline that never pulsed in its cycle's window is a lost cycle, and a write wordline
+    # with more than 1.5 times the first port write's pulse ran twice.
     def expect(name, node, start, stop, least_ns):
         lines.append(f".meas tran {name} integ v({node}) from={start * 1e9:.6g}n to={stop * 1e9:.6g}n")
-        lost.append(f"({name} < {least_ns * 1e-9:.3g}*vdd ? 1 : 0)")
+        wrong.append(f"({name} < {least_ns * 1e-9:.3g}*vdd ? 1 : 0)")
+        if not node.startswith("rwl"):
+            wrong.append(f"({name} > 1.5*port0_write ? 1 : 0)")
         expected.setdefault(node, []).append(name)
 
     for k, (row, phase, we) in enumerate(CYCLE_PORT):
@@ -380,7 +384,7 @@ def cycle():
         expect(f"refresh{j}_read", f"rwl{row}", start, start + 95e-9, 0.5)
         expect(f"refresh{j}_write", f"ww{'ab'[j & 1]}{row}", start, start + 95e-9, 8)
         expect(f"refresh{j}_replica", f"wwr{row}", start, start + 95e-9, 8)
-    lines.append(f".meas tran lost_cycles param='{' + '.join(lost)}'")
+    lines.append(f".meas tran wrong_cycles param='{' + '.join(wrong)}'")
 
     window = (CYCLE_START - 50e-9, end)
     for kind, prefixes in (("write", ("wwa", "wwb", "wwr")), ("read", ("rwl",))):
@@ -390,7 +394,7 @@ def cycle():
                 node = f"{prefix}{r}"
                 lines.append(f".meas tran all_{node} integ v({node}) from={window[0] * 1e9:.6g}n to={window[1] * 1e9:.6g}n")
                 terms.append(f"all_{node}" + "".join(f" - {name}" for name in expected.get(node, [])))
-        lines.append(f".meas tran stray_{kind}_ns param='1e9*({' + '.join(terms)})/vdd'")
+        lines.append(f".meas tran stray_{kind}_ns param='abs(1e9*({' + '.join(terms)})/vdd)'")
 
     busy = []
     for i in range(1, len(CYCLE_PORT) + len(CYCLE_REFRESH) + 1):

@@ -59,22 +59,22 @@ XDEC a0 a1 a2 a3
 + selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15
 + vdd 0 row_decoder
 
-XWL0  selb0  rwen wwen ph phb rwl0  wwa0  wwb0  vdd 0 wl_driver
-XWL1  selb1  rwen wwen ph phb rwl1  wwa1  wwb1  vdd 0 wl_driver
-XWL2  selb2  rwen wwen ph phb rwl2  wwa2  wwb2  vdd 0 wl_driver
-XWL3  selb3  rwen wwen ph phb rwl3  wwa3  wwb3  vdd 0 wl_driver
-XWL4  selb4  rwen wwen ph phb rwl4  wwa4  wwb4  vdd 0 wl_driver
-XWL5  selb5  rwen wwen ph phb rwl5  wwa5  wwb5  vdd 0 wl_driver
-XWL6  selb6  rwen wwen ph phb rwl6  wwa6  wwb6  vdd 0 wl_driver
-XWL7  selb7  rwen wwen ph phb rwl7  wwa7  wwb7  vdd 0 wl_driver
-XWL8  selb8  rwen wwen ph phb rwl8  wwa8  wwb8  vdd 0 wl_driver
-XWL9  selb9  rwen wwen ph phb rwl9  wwa9  wwb9  vdd 0 wl_driver
-XWL10 selb10 rwen wwen ph phb rwl10 wwa10 wwb10 vdd 0 wl_driver
-XWL11 selb11 rwen wwen ph phb rwl11 wwa11 wwb11 vdd 0 wl_driver
-XWL12 selb12 rwen wwen ph phb rwl12 wwa12 wwb12 vdd 0 wl_driver
-XWL13 selb13 rwen wwen ph phb rwl13 wwa13 wwb13 vdd 0 wl_driver
-XWL14 selb14 rwen wwen ph phb rwl14 wwa14 wwb14 vdd 0 wl_driver
-XWL15 selb15 rwen wwen ph phb rwl15 wwa15 wwb15 vdd 0 wl_driver
+XWL0  selb0  rwen wwen ph phb rwl0  wwa0  wwb0 wwr0  vdd 0 wl_driver
+XWL1  selb1  rwen wwen ph phb rwl1  wwa1  wwb1 wwr1  vdd 0 wl_driver
+XWL2  selb2  rwen wwen ph phb rwl2  wwa2  wwb2 wwr2  vdd 0 wl_driver
+XWL3  selb3  rwen wwen ph phb rwl3  wwa3  wwb3 wwr3  vdd 0 wl_driver
+XWL4  selb4  rwen wwen ph phb rwl4  wwa4  wwb4 wwr4  vdd 0 wl_driver
+XWL5  selb5  rwen wwen ph phb rwl5  wwa5  wwb5 wwr5  vdd 0 wl_driver
+XWL6  selb6  rwen wwen ph phb rwl6  wwa6  wwb6 wwr6  vdd 0 wl_driver
+XWL7  selb7  rwen wwen ph phb rwl7  wwa7  wwb7 wwr7  vdd 0 wl_driver
+XWL8  selb8  rwen wwen ph phb rwl8  wwa8  wwb8 wwr8  vdd 0 wl_driver
+XWL9  selb9  rwen wwen ph phb rwl9  wwa9  wwb9 wwr9  vdd 0 wl_driver
+XWL10 selb10 rwen wwen ph phb rwl10 wwa10 wwb10 wwr10 vdd 0 wl_driver
+XWL11 selb11 rwen wwen ph phb rwl11 wwa11 wwb11 wwr11 vdd 0 wl_driver
+XWL12 selb12 rwen wwen ph phb rwl12 wwa12 wwb12 wwr12 vdd 0 wl_driver
+XWL13 selb13 rwen wwen ph phb rwl13 wwa13 wwb13 wwr13 vdd 0 wl_driver
+XWL14 selb14 rwen wwen ph phb rwl14 wwa14 wwb14 wwr14 vdd 0 wl_driver
+XWL15 selb15 rwen wwen ph phb rwl15 wwa15 wwb15 wwr15 vdd 0 wl_driver
 
 * ----------------------------------------------------------------------------
 * array loads
@@ -90,96 +90,112 @@ XLB0  0 wwb0  0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd
 CWR0  rwl0  0 11.25f
 CWA0  wwa0  0 11.25f
 CWB0  wwb0  0 11.25f
+CWQ0  wwr0  0 10f   $ three replica write gates and 12 um
 XLR1  0 rwl1  0 0 sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=21
 XLA1  0 wwa1  0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=12
 XLB1  0 wwb1  0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
 CWR1  rwl1  0 11.25f
 CWA1  wwa1  0 11.25f
 CWB1  wwb1  0 11.25f
+CWQ1  wwr1  0 10f   $ three replica write gates and 12 um
 XLR2  0 rwl2  0 0 sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=21
 XLA2  0 wwa2  0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=12
 XLB2  0 wwb2  0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
 CWR2  rwl2  0 11.25f
 CWA2  wwa2  0 11.25f
 CWB2  wwb2  0 11.25f
+CWQ2  wwr2  0 10f   $ three replica write gates and 12 um
 XLR3  0 rwl3  0 0 sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=21
 XLA3  0 wwa3  0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=12
 XLB3  0 wwb3  0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
 CWR3  rwl3  0 11.25f
 CWA3  wwa3  0 11.25f
 CWB3  wwb3  0 11.25f
+CWQ3  wwr3  0 10f   $ three replica write gates and 12 um
 XLR4  0 rwl4  0 0 sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=21
 XLA4  0 wwa4  0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=12
 XLB4  0 wwb4  0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
 CWR4  rwl4  0 11.25f
 CWA4  wwa4  0 11.25f
 CWB4  wwb4  0 11.25f
+CWQ4  wwr4  0 10f   $ three replica write gates and 12 um
 XLR5  0 rwl5  0 0 sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=21
 XLA5  0 wwa5  0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=12
 XLB5  0 wwb5  0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
 CWR5  rwl5  0 11.25f
 CWA5  wwa5  0 11.25f
 CWB5  wwb5  0 11.25f
+CWQ5  wwr5  0 10f   $ three replica write gates and 12 um
 XLR6  0 rwl6  0 0 sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=21
 XLA6  0 wwa6  0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=12
 XLB6  0 wwb6  0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
 CWR6  rwl6  0 11.25f
 CWA6  wwa6  0 11.25f
 CWB6  wwb6  0 11.25f
+CWQ6  wwr6  0 10f   $ three replica write gates and 12 um
 XLR7  0 rwl7  0 0 sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=21
 XLA7  0 wwa7  0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=12
 XLB7  0 wwb7  0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
 CWR7  rwl7  0 11.25f
 CWA7  wwa7  0 11.25f
 CWB7  wwb7  0 11.25f
+CWQ7  wwr7  0 10f   $ three replica write gates and 12 um
 XLR8  0 rwl8  0 0 sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=21
 XLA8  0 wwa8  0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=12
 XLB8  0 wwb8  0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
 CWR8  rwl8  0 11.25f
 CWA8  wwa8  0 11.25f
 CWB8  wwb8  0 11.25f
+CWQ8  wwr8  0 10f   $ three replica write gates and 12 um
 XLR9  0 rwl9  0 0 sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=21
 XLA9  0 wwa9  0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=12
 XLB9  0 wwb9  0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
 CWR9  rwl9  0 11.25f
 CWA9  wwa9  0 11.25f
 CWB9  wwb9  0 11.25f
+CWQ9  wwr9  0 10f   $ three replica write gates and 12 um
 XLR10 0 rwl10 0 0 sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=21
 XLA10 0 wwa10 0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=12
 XLB10 0 wwb10 0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
 CWR10 rwl10 0 11.25f
 CWA10 wwa10 0 11.25f
 CWB10 wwb10 0 11.25f
+CWQ10  wwr10  0 10f   $ three replica write gates and 12 um
 XLR11 0 rwl11 0 0 sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=21
 XLA11 0 wwa11 0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=12
 XLB11 0 wwb11 0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
 CWR11 rwl11 0 11.25f
 CWA11 wwa11 0 11.25f
 CWB11 wwb11 0 11.25f
+CWQ11  wwr11  0 10f   $ three replica write gates and 12 um
 XLR12 0 rwl12 0 0 sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=21
 XLA12 0 wwa12 0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=12
 XLB12 0 wwb12 0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
 CWR12 rwl12 0 11.25f
 CWA12 wwa12 0 11.25f
 CWB12 wwb12 0 11.25f
+CWQ12  wwr12  0 10f   $ three replica write gates and 12 um
 XLR13 0 rwl13 0 0 sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=21
 XLA13 0 wwa13 0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=12
 XLB13 0 wwb13 0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
 CWR13 rwl13 0 11.25f
 CWA13 wwa13 0 11.25f
 CWB13 wwb13 0 11.25f
+CWQ13  wwr13  0 10f   $ three replica write gates and 12 um
 XLR14 0 rwl14 0 0 sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=21
 XLA14 0 wwa14 0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=12
 XLB14 0 wwb14 0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
 CWR14 rwl14 0 11.25f
 CWA14 wwa14 0 11.25f
 CWB14 wwb14 0 11.25f
+CWQ14  wwr14  0 10f   $ three replica write gates and 12 um
 XLR15 0 rwl15 0 0 sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=21
 XLA15 0 wwa15 0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=12
 XLB15 0 wwb15 0 0 sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
 CWR15 rwl15 0 11.25f
 CWA15 wwa15 0 11.25f
 CWB15 wwb15 0 11.25f
+CWQ15  wwr15  0 10f   $ three replica write gates and 12 um
 
 * ----------------------------------------------------------------------------
 * highest line of each row, for the unselected check

@@ -38,10 +38,18 @@ xgst   gany  ganyd gst   vdd vss and2
 xst    gst   idlest start vdd vss and2
 xgo    start done  go    gob    vdd vss srlatch
 
-* The request is cleared by a pulse at the start. Its chain is longer than
-* the edge pulse's, so an edge pulse that is still high when its own cycle
-* starts cannot set the request again.
-xgod   go    godl  vdd vss delay_chain l=1.5
+* The request is cleared by a pulse at the start, about 1.5 ns wide, so an
+* edge pulse that is still high when its own cycle starts cannot set it
+* again. Every stage of the chain falls as soon as go does, so a cycle that
+* starts 1 ns after the last one still gets its pulse.
+xcw1   go    go    cw1n  vdd vss nand2 l=0.5
+xcw1i  cw1n  cw1   vdd vss inv l=0.5
+xcw2   go    cw1   cw2n  vdd vss nand2 l=0.5
+xcw2i  cw2n  cw2   vdd vss inv l=0.5
+xcw3   go    cw2   cw3n  vdd vss nand2 l=0.5
+xcw3i  cw3n  cw3   vdd vss inv l=0.5
+xcw4   go    cw3   cw4n  vdd vss nand2 l=0.5
+xcw4i  cw4n  godl  vdd vss inv l=0.5
 xgodb  godl  godlb vdd vss inv
 xclr   go    godlb clr   vdd vss and2
 xclp   clr   ownp  clrp  vdd vss and2

@@ -15,7 +15,7 @@ xgob   go    gob   vdd vss inv
 xdet   tim   det   vdd vss inv wn=0.42 wp=0.84
 * The time-out ramp runs only while the wordline is up, so it stops at the
 * strobe and costs no energy for the rest of the cycle.
-xtout  rwenl tout  vdd vss delay_rc rl=85 cw=7
+xtout  rwenl tout  vdd vss delay_rc rl=75 cw=7
 xtrig  det   tout  trig  vdd vss or2
 xs1s   rgo   trig  s1set vdd vss and2
 xs1    s1set gob   s1    s1b    vdd vss srlatch

@@ -16,10 +16,10 @@ xw     go    wneed w     vdd vss and2
 * ------------------------------------------------------------------
 * pulse lengths
 * ------------------------------------------------------------------
-* The write pulse is about 18 ns at tt. Its poly resistor and MIM plate
-* keep it within 14 to 22 ns over the corners, where a chain of
+* The write pulse is about 17 ns at tt. Its poly resistor and MIM plate
+* keep it within 14 to 21 ns over the corners, where a chain of
 * long-channel inverters would follow the transistors by 3:1.
-xt20   w     t20   vdd vss delay_rc rl=200 cw=7
+xt20   w     t20   vdd vss delay_rc rl=185 cw=7
 xt3    w     t3    vdd vss delay_rc rl=30 cw=4 ldet=4
 
 * ------------------------------------------------------------------

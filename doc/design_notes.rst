@@ -43,12 +43,46 @@ went in. Figures come from schematic runs of the benches named.
     read every byte of the short deck correctly.
 
 1.5 Write pulse spread over the corners
-    The write delay line (a long-channel PMOS charging a MIM capacitor) gave 15.5 ns at tt with
-    a 7 um plate (ctrl bench). Fix for now: an 8 um plate, which gives 19.0 ns at tt, 11.9 ns at
-    ff_hot and 38.2 ns at ss_cold (sign-off run of commit ba644ab), because the PMOS current
-    follows process and supply. A refresh then takes 48.9 ns from its edge at ss_cold, inside the
-    50 ns from a falling edge to the next rising edge at a 100 ns period, but over the 40 ns host
-    rule; a port edge then waits in the arbiter. The spread is still open.
+    The first write delay line (a long-channel PMOS charging a MIM capacitor) gave 19.0 ns at tt,
+    11.9 ns at ff_hot and 38.2 ns at ss_cold (sign-off run of commit ba644ab), because the PMOS
+    current follows process and supply. A refresh then took 48.9 ns from its edge at ss_cold.
+    Fix: the write pulse, the replica discharge and the read time-out are timed by delay_rc, a
+    res_high_po resistor charging a MIM plate. Its detector trips near vdd - abs(Vtp), which sits
+    lower at the slow corner and higher at the fast one and so offsets part of the resistor and
+    MIM spread (1.8:1 between ss_cold and ff_hot). With a 200 um resistor the ctrl bench gave
+    18.2 ns at tt, 20.7 ns at ss_cold, 15.7 ns at ff_hot, 15.0 ns at sf_cold and 22.0 ns at
+    fs_hot, a spread of 1.47:1 (schematic, signoff sim of the ctrl bench at each corner). The
+    trip also rises with temperature, so ss at 70 C gave 23.1 ns.
+
+1.6 Port row lost between the capture latch and the cycle register
+    In the cycle bench at tt every port cycle after the second used the row of the cycle before.
+    Cause: a cycle started about 0.3 ns after its grant, and the cycle registers closed before the
+    newly captured row had passed the port/refresh mux. Fix: the start waits about 0.5 ns after
+    the grant (a four-inverter chain), as the first cut had done.
+
+1.7 A refresh ran twice
+    In the cycle bench at tt the first refresh of the sequence ran two cycles. Cause: the cycle
+    started while the refresh edge pulse that set its request was still high, and the clear pulse
+    at the start (0.5 ns) ended before it, so the request was set again. Fix: the clear pulse comes
+    from a chain longer than the edge pulse's.
+
+1.8 Clear pulse missing for a cycle that starts right after the last
+    In the cycle bench at ss_cold and 70 C each refresh that waited behind a port write ran twice.
+    Cause: the clear pulse was go AND NOT (go delayed by four inverters), and the refresh's go rose
+    2.2 ns after the port cycle's go fell, while the delayed copy was still high, so no pulse came.
+    Fix: a chain of NAND stages that each take go as an input, so the whole chain falls with go.
+
+1.9 Latches settled in a wrong state with 1 ns time steps
+    In the first cycle bench (2 ns step limit, device bypass, reltol 3e-3) a refresh wrote twice at
+    tt. Across the single 1 ns step in which the write pulse's detector tripped, the strobe, request
+    and result latches all fell together, which no circuit path allows. Without bypass the same
+    happened with 2 ns steps. Fix: the cycle bench holds its step to 0.5 ns. The whole-macro decks
+    keep their settings, and their readback rows are the check that they read correctly.
+
+1.10 Longest cycle at ss and 70 C
+    The cycle bench gave 39.5 ns for a refresh whose strobe comes from the time-out at ss_cold and
+    70 C: 10.9 ns of read wordline and a 23.3 ns write pulse. Fix: the write resistor from 200 to
+    185 um and the time-out resistor from 85 to 75 um.
 
 2. Row path and port
 --------------------
