@@ -284,9 +284,8 @@ def powerup():
 # Each refresh row's phase 0 comes before its timing replica was ever written, so its strobe comes
 # from the time-out, and the edges at cycles 2 and 3 come 5 ns after a port write edge, so they wait.
 CYCLE_START = 200e-9
-CYCLE_PORT = [(0, 1, 1), (7, 0, 1), (2, 1, 1), (9, 0, 1), (4, 1, 1), (0, 1, 0), (7, 0, 0), (2, 1, 0)]
-CYCLE_REFRESH = [(0, 50e-9, 5), (1, 50e-9, 5), (2, 5e-9, 10), (3, 5e-9, 10), (4, 50e-9, 3), (5, 50e-9, 3),
-                 (6, 50e-9, 12), (7, 50e-9, 12)]
+CYCLE_PORT = [(0, 1, 1), (7, 0, 1), (2, 1, 1), (9, 0, 1), (0, 1, 0), (7, 0, 0)]
+CYCLE_REFRESH = [(0, 50e-9, 5), (1, 50e-9, 5), (2, 5e-9, 10), (3, 5e-9, 10), (4, 50e-9, 3), (5, 50e-9, 3)]
 
 # Wordline loads of the array that the bench leaves out: read gates of 16 data cells and the
 # reference replica, write gates of 8 data cells or the reference replica, and the drawn wires.
@@ -336,12 +335,13 @@ def cycle():
     source("ph", "phl", phases)
     lines += ["xhlo vss vss vss vhost vhost lo sky130_fd_sc_hd__buf_2"]
 
-    lines += section("timing control and row path")
-    lines += ["xctrl clk we refr ra0 ra1 ra2 ra3 lo row0 row1 row2 row3 phl lo lo lo lo lo",
-              "+ tim a0 a1 a2 a3 ph phb rwen wwen pcb iso sae wen sel ld cap rwbl up dn rd web tsto tdo vdd vss timing_ctrl",
-              "xdec a0 a1 a2 a3 " + " ".join(f"selb{r}" for r in range(16)) + " vdd vss row_decoder"]
+    lines += section("timing control and row path, each on its own supply for the energy table")
+    lines += ["vctl vctl 0 pwl 0 0 100n {vdd}", "vrow vrow 0 pwl 0 0 100n {vdd}",
+              "xctrl clk we refr ra0 ra1 ra2 ra3 lo row0 row1 row2 row3 phl lo lo lo lo lo",
+              "+ tim a0 a1 a2 a3 ph phb rwen wwen pcb iso sae wen sel ld cap rwbl up dn rd web tsto tdo vctl vss timing_ctrl",
+              "xdec a0 a1 a2 a3 " + " ".join(f"selb{r}" for r in range(16)) + " vrow vss row_decoder"]
     for r in range(16):
-        lines += [f"xwl{r} selb{r} rwen wwen ph phb rwl{r} wwa{r} wwb{r} wwr{r} vdd vss wl_driver",
+        lines += [f"xwl{r} selb{r} rwen wwen ph phb rwl{r} wwa{r} wwb{r} wwr{r} vrow vss wl_driver",
                   f"cl_rwl{r} rwl{r} vss {ARRAY_RWL_FF}f", f"cl_wwa{r} wwa{r} vss {ARRAY_WW_FF}f",
                   f"cl_wwb{r} wwb{r} vss {ARRAY_WW_FF}f", f"cl_wwr{r} wwr{r} vss {ARRAY_WWR_FF}f"]
 
@@ -358,10 +358,11 @@ def cycle():
               "cl_tdo tdo vss 30f", "cl_web web vss 40f", "cl_rd rd vss 10f", "cl_up up vss 6f", "cl_dn dn vss 6f"]
 
     lines += section("one cycle per edge, each on its own row and phase, within 40 ns")
-    # Steps of 0.3 to 1 ns with device bypass let the start, request and strobe latches settle in
-    # a wrong state, so this bench runs without bypass and holds its step to 0.5 ns.
-    lines += [".options klu reltol=3e-3", f".tran 0.5n {end * 1e9:.0f}n 0 0.5n",
-              ".save v(xctrl.xarb.idle) " + " ".join(f"v(rwl{r}) v(wwa{r}) v(wwb{r}) v(wwr{r})" for r in range(16))]
+    # With the default truncation error, steps of 0.3 to 1 ns across the control's self-timed loops
+    # let the start, request and strobe latches settle in a wrong state. The whole-macro decks run
+    # with trtol held at 1 by their d_cosim logic, and so does this one, with a 0.5 ns step limit.
+    lines += [OPTIONS + " trtol=1", f".tran 0.5n {end * 1e9:.0f}n 0 0.5n",
+              ".save i(vctl) i(vrow) v(xctrl.xarb.idle) " + " ".join(f"v(rwl{r}) v(wwa{r}) v(wwb{r}) v(wwr{r})" for r in range(16))]
     expected, wrong = {}, []
 
     # A wordline that never pulsed in its cycle's window is a lost cycle, and a write wordline
@@ -404,7 +405,20 @@ def cycle():
     longest = busy[0]
     for name in busy[1:]:
         longest = f"max({longest}, {name})"
-    lines += [f".meas tran longest_cycle_ns param='1e9*{longest}'", ".end"]
+    lines.append(f".meas tran longest_cycle_ns param='1e9*{longest}'")
+
+    # energy of one cycle of each kind, from the supply of each block
+    refresh = edge[5] + 50e-9
+    windows = {"refresh": (refresh - 2e-9, refresh + 45e-9), "write": (edge[1] - 2e-9, edge[1] + 45e-9),
+               "read": (edge[4] - 2e-9, edge[4] + 45e-9), "idle": (CYCLE_START - 50e-9, CYCLE_START - 5e-9)}
+    for kind, (start, stop) in windows.items():
+        for block, supply in (("ctrl", "vctl"), ("row", "vrow")):
+            lines.append(f".meas tran q_{kind}_{block} integ i({supply}) from={start * 1e9:.6g}n to={stop * 1e9:.6g}n")
+            if kind == "idle":
+                lines.append(f".meas tran idle_{block}_na param='-1e9*q_{kind}_{block}/{stop - start:.6g}'")
+            else:
+                lines.append(f".meas tran energy_{kind}_{block}_pj param='-1e12*vdd*q_{kind}_{block}'")
+    lines.append(".end")
     return lines
 
 def main():

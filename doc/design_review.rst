@@ -101,3 +101,82 @@ The cases of the second reading are listed in the following table, with their pr
 |    | can start two cycles at once.            |          | metastability filter grants one request; | clock edge runs the read, then the       |
 |    |                                          |          | a cycle starts only from idle.           | refresh.                                 |
 +----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+
+4. Review of the first cut
+--------------------------
+
+The first transistor-level cut of the whole macro was reviewed after it landed, by reading its
+netlists and benches, by reduced decks of the core at ss_cold and by a profile of the
+whole-macro transient. A further reading of the revised plan worked legal pin sequences through
+the first-cut netlists at ss_cold (V10 to V16). The findings and their fixes are listed in the
+following table. Figures named here come from schematic runs, except where the extracted array
+is named.
+
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| ID  | Failing case                             | Severity | Fix                                      | Covering test or run                     |
++=====+==========================================+==========+==========================================+==========================================+
+| V1  | At ss_cold a port write took about 71 ns | blocker  | timing_ctrl is split into ctrl_input,    | sine at five corners (readback); cycle   |
+|     | and a refresh phase about 63 ns, and a   |          | arbiter, read_timing and write_timing.   | bench rows cycles_run and cycle_length   |
+|     | request latch cleared at the end of its  |          | A port write has no read. The write      | at every corner, 0 and 70 C.             |
+|     | cycle merged the next edge, so bytes 10  |          | pulse comes from delay_rc (poly resistor |                                          |
+|     | and 22 were never written.               |          | and MIM). Requests are cleared at the    |                                          |
+|     |                                          |          | start of their cycle.                    |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| V2  | A 50 ns refresh high time lost phase 1   | major    | As V1, and refresh high and low times    | cycle bench: refresh high and low for    |
+|     | at ss_cold.                              |          | of one clock period.                     | one clock period, both phases of every   |
+|     |                                          |          |                                          | refreshed row written back.              |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| V3  | A read 40 ns after a refresh edge of an  | major    | The cycle budget of V1.                  | access bench: the one stored 50 us       |
+|     | unwritten row took 45.7 ns (0 C) and     |          |                                          | earlier is read 40 ns after a refresh    |
+|     | 49.3 ns (70 C) at ss_cold.               |          |                                          | edge of a row that was never written,    |
+|     |                                          |          |                                          | ss_cold at 0 and 70 C.                   |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| V4  | The reference replica was written only   | major    | Every write of a row, in either phase,   | powerup deck at tt and ss_cold: byte 1   |
+|     | by phase-0 writes, so a row whose phase  |          | rewrites its replicas (V14).             | written alone and read back, row         |
+|     | 0 was never written read against an      |          |                                          | powerup_readback.                        |
+|     | empty replica.                           |          |                                          |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| V5  | The power deck had no data in the array, | major    | The power deck writes the sinusoid       | power bench at tt; energy table in the   |
+|     | so every strobe timed out, and about 60% |          | through the port first. Delay elements   | design notes from the cycle bench.       |
+|     | of 6.5 pJ per refresh phase was control. |          | stop at their event; no chains of        |                                          |
+|     |                                          |          | long-channel inverters in the tail.      |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| V6  | The column benches used stand-ins for    | major    | The column benches instantiate the       | margin, retention and shift benches; row |
+|     | the timing control and read the margin   |          | macro's own timing control and row path. | shifted_reads.                           |
+|     | before the latch's kickback.             |          | Reads after the hold are port reads.     |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| V7  | The whole-macro transient cost 45 CPU    | major    | Fewer internal edges per cycle; each     | CPU table of the README.                 |
+|     | minutes a corner and the sign-off about  |          | bench's CPU time and the sign-off's core |                                          |
+|     | 500 core minutes.                        |          | minutes recorded.                        |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| V8  | Retention stopped at 640 us and reported | minor    | Holds run on until the worst cell        | retention bench and its post script.     |
+|     | a bound.                                 |          | crosses the trip level.                  |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| V9  | The README's main command failed to plot | minor    | make deps installs requirements.txt      | make sine and make check on a fresh      |
+|     | on a fresh clone.                        |          | before the first simulation.             | clone with an empty HOME.                |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| V10 | A waiting refresh's row and phase were   | major    | Two stages: the edge captures row,       | cycle bench: refresh edges 5 ns after a  |
+|     | reloaded by the next refresh edge while  |          | phase and we; the start copies them into | port write edge, at every corner.        |
+|     | it ran.                                  |          | cycle registers held to the end.         |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| V11 | With refresh toggling every 50 ns a      | major    | Refresh high and low times of one clock  | cycle bench; sine and power decks follow |
+|     | backlog grew without end.                |          | period.                                  | the rule.                                |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| V12 | After a read the host and the pad driver | major    | we setup 10 ns; the host drives d only   | sine deck: a read of byte 0, then the    |
+|     | fought through the whole d setup.        |          | from 5 ns after we rises.                | first write with we 10 ns ahead and d    |
+|     |                                          |          |                                          | driven 5 ns ahead.                       |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| V13 | A refresh held during the self-test's    | minor    | A refresh edge that comes while the      | The logic bench and the self-test run    |
+|     | inhibit started when test fell, 10 ns    |          | inhibit is on is dropped (arbiter).      | wait for the self-test.                  |
+|     | before a read.                           |          |                                          |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| V14 | The replica cells had one write gate, on | major    | A third write wordline per row (wwr)     | powerup deck, as V4.                     |
+|     | the phase-0 write wordline.              |          | drives both replica columns.             |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| V15 | The cycle budget did not count a read    | minor    | The read time-out fits the budget at 0   | cycle bench: the phase-0 refresh of each |
+|     | ended by the time-out.                   |          | and 70 C.                                | row comes before its timing replica was  |
+|     |                                          |          |                                          | ever written, row cycle_length.          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| V16 | address_reset, test and ra had no setup  | minor    | The port timing table of the README.     | logic bench (reset during clock high).   |
+|     | and hold at the edges that use them.     |          |                                          |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+

@@ -86,19 +86,29 @@ The macro's pins are listed in the following table.
 
 The port timing is given in the following table.
 
-| Parameter                                       | Value |
-|-------------------------------------------------|-------|
-| clock edge to d[7:0] valid, read                | 20 ns max |
-| d[7:0], we setup and hold to the rising edge    | 5 ns, 5 ns |
-| ra setup and hold to a refresh edge             | 5 ns, 5 ns |
-| address_reset and test setup to the rising edge | 10 ns |
-| clock high time, clock period                   | 25 ns min, 100 ns min |
-| refresh high and low times                      | 50 ns min |
-| refresh edge to the next SRAM_clock rising edge | 40 ns min |
+| Parameter                                                   | Value |
+|-------------------------------------------------------------|-------|
+| clock edge to d[7:0] valid, read                            | 20 ns max |
+| d[7:0] setup and hold to the rising edge                    | 5 ns, 5 ns |
+| we setup and hold to the rising edge                        | 10 ns, 5 ns |
+| we low to d[7:0] driven, we high to d[7:0] released         | 10 ns, 5 ns |
+| host drives d[7:0] after we rises                           | 5 ns min |
+| address_reset and test setup to the rising edge             | 10 ns |
+| address_reset and test setup and hold to the falling edge   | 5 ns, 5 ns |
+| clock high time, clock low time, clock period               | 25 ns min, 40 ns min, 100 ns min |
+| ra setup and hold to a refresh edge                         | 5 ns, 5 ns |
+| refresh high time, refresh low time                         | 100 ns min |
+| refresh edge or test falling to the next SRAM_clock rising edge | 40 ns min |
 
-A refresh edge that arrives while a port cycle runs waits in the arbiter and runs when that cycle
-ends, and a port edge that arrives during a refresh waits likewise. Refresh never changes what the
-pad shows.
+Each rising clock edge and each refresh edge sets a request and captures its row, phase, we and
+d. When its cycle starts, these are copied into cycle registers that hold them to the end of the
+cycle, and the request is cleared, so an edge that arrives while a cycle runs is kept and runs
+next. A refresh edge that arrives during a port cycle therefore runs when that cycle ends, and a
+port edge waits likewise. Every internal cycle (port read, port write or refresh phase) ends within
+40 ns at ss, 1.62 V, 0 and 70 C, so a read 40 ns after a refresh edge never waits. A port write has
+no read. Every write of a row, in either phase, also rewrites that row's reference and timing
+replicas through a third write wordline. Refresh never changes what the pad shows. The host is
+expected to move refresh on SRAM_clock falling edges.
 
 ## 3. Results
 
