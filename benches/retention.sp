@@ -9,7 +9,8 @@ set num_threads=1
 
 * Tight truncation error so that the strobe edges get their own time
 * points; gmin off the storage nodes for the hold.
-.options trtol=1 gmin=1e-15
+.param junction_gmin=1e-15
+.options trtol=1 gmin={junction_gmin}
 
 .param half={vdd/2}
 .param foot={vdd/10}
@@ -193,6 +194,7 @@ XMcwzero vdd 0     czero 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 
 .tran 1u {tread7+20n} 0 20u
 
 * fixtures
+.meas tran gmin_s param='junction_gmin'
 .meas tran vth_store find v(vth) at={tread1}
 .meas tran i_cap_one  avg i(vcone)  from=2.02u to=2.08u
 .meas tran i_cap_zero avg i(vczero) from=2.02u to=2.08u

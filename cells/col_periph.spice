@@ -66,6 +66,20 @@ Xrefgate5 ref    rf5 pass passb vdd vss tgate wn=0.42 wp=0.84
 Xrefgate6 ref    rf6 pass passb vdd vss tgate wn=0.42 wp=0.84
 Xrefgate7 ref    rf7 pass passb vdd vss tgate wn=0.42 wp=0.84
 
+* reference dummies
+* Each data input carries two mux gates, the selected one and the off one of
+* the other phase. An off gate on each reference input matches its
+* capacitance, because the latch's kickback of about 0.8 V on the isolated
+* inputs otherwise turns a few percent of mismatch into a 50 mV offset.
+Xrefdummy0 ref    rf0 vss  vdd   vdd vss tgate wn=0.42 wp=0.84
+Xrefdummy1 ref    rf1 vss  vdd   vdd vss tgate wn=0.42 wp=0.84
+Xrefdummy2 ref    rf2 vss  vdd   vdd vss tgate wn=0.42 wp=0.84
+Xrefdummy3 ref    rf3 vss  vdd   vdd vss tgate wn=0.42 wp=0.84
+Xrefdummy4 ref    rf4 vss  vdd   vdd vss tgate wn=0.42 wp=0.84
+Xrefdummy5 ref    rf5 vss  vdd   vdd vss tgate wn=0.42 wp=0.84
+Xrefdummy6 ref    rf6 vss  vdd   vdd vss tgate wn=0.42 wp=0.84
+Xrefdummy7 ref    rf7 vss  vdd   vdd vss tgate wn=0.42 wp=0.84
+
 * data bitline plates
 * Each read bitline is loaded to a third of REF, because the eight amplifier
 * inputs on REF cannot be made smaller.
@@ -86,8 +100,9 @@ XCBL13  rbl13  vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 XCBL14  rbl14  vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 XCBL15  rbl15  vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 
-* reference plate, trimmed so that REF with Cc is three data bitlines
-XCREF ref vss sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
+* reference plate, trimmed so that REF with Cc and the dummies is three data
+* bitlines
+XCREF ref vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * wire loads
 CREFW ref vss 9.6f    $ 64 um across eight amplifiers at 0.15 fF/um
