@@ -42,6 +42,9 @@ XCT4     tap4  vss   sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
 XMG      s     idle  vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * coupling capacitor Cc
-XCC      s     ref   sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+* Sized so that the down step stays under 80 mV at ff, 1.98 V and 70 C with
+* the MIM plates high, where the kit's REF has the most plate and the least
+* junction capacitance.
+XCC      s     ref   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 
 .ends ref_ladder

@@ -23,8 +23,15 @@ XMNR   outr  outb  xr    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0
 XMPB   outb  outr  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMPR   outr  outb  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
+* output buffers
+* The latch outputs drive only these inverters, whose load does not depend on
+* the stored bit. Driving the result latch's gates directly loaded outb and
+* outr by its state and gave 67 mV of hysteresis at the read's common mode.
+Xbufr  outr  setq        vdd vss inv   wn=0.42 wp=0.84
+Xbufb  outb  resetq      vdd vss inv   wn=0.42 wp=0.84
+
 * result latch: outr falls for a one (rf above bl) and sets q
-Xset   outr  qb    q     vdd vss nand2 wn=0.64 wp=0.84
-Xreset outb  q     qb    vdd vss nand2 wn=0.64 wp=0.84
+Xset   resetq qb   q     vdd vss nor2  wn=0.64 wp=1.68
+Xreset setq   q    qb    vdd vss nor2  wn=0.64 wp=1.68
 
 .ends sense_amp
