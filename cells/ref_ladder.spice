@@ -43,8 +43,7 @@ XMG      s     idle  vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 a
 
 * coupling capacitor Cc
 * Sized so that the down step stays under 80 mV at ff, 1.98 V and 70 C with
-* the MIM plates high, where the kit's REF has the most plate and the least
-* junction capacitance.
+* the MIM plates at their high corner.
 XCC      s     ref   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 
 .ends ref_ladder

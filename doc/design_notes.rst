@@ -97,6 +97,34 @@ went in. Figures come from schematic runs of the benches named.
     falls, so a zero starts near -0.3 V. It recovers through its own write device within
     microseconds. No change, and the retention droop is counted from the first read.
 
+3.7 Offset of 50 mV from unequal input capacitance
+    The first offset run (offset bench, tt, no mismatch) found no amplifier that flipped within
+    48 mV of REF. A copy of the bench with a 400 mV ramp put the threshold 49 mV below REF. Cause:
+    each data input carries two mux gates, the selected one and the off one of the other phase,
+    while each reference input carried one gate. When sae rises, the latch pulls both isolated
+    inputs down by about 0.75 V, and the smaller reference node falls further. Fix: an off dummy
+    gate from REF on every reference input, and the REF plate cut from 3.45 to 2.5 um to keep the
+    REF swing at the strobe (231.6 mV before, 230.5 mV after and 233.4 mV with the Cc of 3.9,
+    margin bench at tt and 1.8 V). The wide copy then gave 1.9 mV.
+
+3.8 Hysteresis of the result latch
+    With the offset bench's common mode set to REF at the strobe (vdd - 0.23 V, from the margin
+    bench at tt), the amplifier without mismatch flipped at +26.6 mV on the rising ramp and at
+    -40.4 mV on the falling one, 67 mV of hysteresis (offset bench at commit 67b54dc, tt). A 30 ns
+    strobe period gave the same, so the bench's sources had settled. Cause: outb and outr drove
+    the gates of the NAND result latch, whose input capacitance depends on the level of the other
+    input, so the stored bit loaded the two sides unequally. Fix: each latch output drives one
+    inverter, and the inverters set a NOR result latch. The nominal offset at tt is then -0.82 mV
+    with 0.28 mV of hysteresis.
+
+3.9 Down step over 80 mV with the MIM plates high
+    The design review's shift run at ff, 1.98 V and 70 C with the MIM plates at their high corner
+    gave a down step of 81.45 mV at commit d3f24a3, and 81.55 mV with the dummies of 3.7. The step
+    follows Cc over the rest of REF, and the plates move with the MIM corner while REF's junction
+    and gate capacitance do not. Fix: Cc cut from 3.7 to 3.6 um, which gives 79.90 mV there and an
+    up step of 44.76 mV at ss, 1.62 V and 0 C with the plates low (commit c9812d7). The high side
+    keeps only 0.1 mV, so the steps are still to be centred (6.3).
+
 4. Logic
 --------
 
@@ -137,6 +165,12 @@ went in. Figures come from schematic runs of the benches named.
 6.2 Supply power at tt
     The power bench gives 4.28 uW against the 4 uW limit: 77 nA of idle current and about 6.5 pJ
     for each of the 32 refresh cycles in 50 us. No fix yet.
+
+6.3 Shift steps at the MIM corners
+    With Cc at 3.6 um the down step is 79.90 mV at ff, 1.98 V and 70 C with the MIM plates high,
+    against the 80 mV limit, and the up step is 44.76 mV at ss, 1.62 V and 0 C with them low (3.9).
+    The down step is the larger at both, so the two steps are to be balanced in the ladder before
+    Cc is trimmed again.
 
 5.4 Sine run killed for memory
     In the clean-clone run of .ci/run of commit d25838e the kernel killed the sine run at ff_hot

@@ -46,7 +46,9 @@ The findings of the first review are listed in the following table.
 |    |                                          |          | request at a time and the other waits.   | refresh edge 0.3 ns after a clock edge.  |
 +----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | R5 | Cc = C_REF/5 gives a coupling ratio of   | major    | Coupling ratio about 0.2, with Cc        | shift bench at all five corners: steps   |
-|    | 1/6 and a step under 40 mV at 1.62 V.    |          | counted in the 3:1 reference ratio.      | of 50 to 68 mV.                          |
+|    | 1/6 and a step under 40 mV at 1.62 V.    |          | counted in the 3:1 reference ratio. Cc   | of 50 to 68 mV before the trim. Runs at  |
+|    |                                          |          | trimmed to a 3.6 um plate for the high   | 1.62 V with the MIM plates low and 1.98  |
+|    |                                          |          | MIM corner.                              | V with them high in section 4.           |
 +----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | R6 | Nothing reset the self-test, so shift    | major    | test low clears the self-test registers  | logic bench and reset test in Icarus.    |
 |    | could power the ladder from power-up.    |          | and gates its outputs; shift and inhibit | The power bench with the logic forced to |
@@ -58,12 +60,15 @@ The findings of the first review are listed in the following table.
 |    |                                          |          |                                          | leakage.                                 |
 +----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | R8 | Eight StrongARM inputs on one REF node   | major    | Just before the strobe, iso opens the    | margin and retention benches with all    |
-|    | put eight kicks on REF, a 90 mV error    |          | mux gate and a matched gate on each      | eight amplifiers on REF. The threshold   |
-|    | against the one.                         |          | amplifier's REF input.                   | sweep of one column waits for the        |
-|    |                                          |          |                                          | corners.                                 |
+|    | put eight kicks on REF, a 90 mV error    |          | mux gate and a matched gate on each      | eight amplifiers on REF. Threshold bench |
+|    | against the one.                         |          | amplifier's REF input. An off dummy gate | sweeping one column, section 4.          |
+|    |                                          |          | on each REF input matches the data       |                                          |
+|    |                                          |          | input's second mux gate.                 |                                          |
 +----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
-| R9 | ngspice's gmin of 1e-12 S adds about     | minor    | The cell, retention, margin and access   | Retention with gmin 1e-12 and 1e-15      |
-|    | 1 pA to the storage node.                |          | benches set gmin to 1e-15.               | waits for the corners.                   |
+| R9 | ngspice's gmin of 1e-12 S adds about 1   | minor    | The cell, retention, margin and access   | Retention at ff_hot with gmin 1e-12 and  |
+|    | pA to the storage node.                  |          | benches set gmin to 1e-15. The retention | 1e-15, section 4.                        |
+|    |                                          |          | bench takes it as the parameter          |                                          |
+|    |                                          |          | junction_gmin.                           |                                          |
 +----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 
 3. Later cases
@@ -93,11 +98,60 @@ The cases of the second reading are listed in the following table, with their pr
 | C4 | ra was not latched, so a refresh could   | major    | ra and the refresh phase are latched by  | sine: ra moves 5 ns after each refresh   |
 |    | write one row's data into another.       |          | the refresh edge pulse, before any hold. | edge, while its refresh may still run.   |
 +----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
-| C5 | Retention counted a cell readable at     | major    | Retention ends when the margin falls     | retention bench and its post script.     |
-|    | zero margin, ignoring the untrimmed      |          | below 40 mV, five sigma of the 8 mV      | The amplifier mismatch run that checks   |
-|    | sense offset.                            |          | offset budget.                           | the 8 mV is not built yet (listed).      |
+| C5 | Retention counted a cell readable at     | major    | Retention ends when the margin falls     | retention bench and its post script. The |
+|    | zero margin, ignoring the untrimmed      |          | below 40 mV, five sigma of the 8 mV      | offset bench and its row offset_sigma,   |
+|    | sense offset.                            |          | offset budget.                           | section 5.                               |
 +----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | C6 | A refresh edge just after the clock edge | major    | A mutual-exclusion element with a        | ctrl bench: refresh edge 0.3 ns after a  |
 |    | can start two cycles at once.            |          | metastability filter grants one request; | clock edge runs the read, then the       |
 |    |                                          |          | a cycle starts only from idle.           | refresh.                                 |
 +----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+
+4. Review runs
+--------------
+
+The covering runs of R5, R8 and R9 were made once each with ``signoff sim`` on the schematic at
+commit c9812d7, one ngspice thread a run, without mismatch. Two corners were added for R5 in a
+review configuration that includes the sign-off's: mim_low is ss at 1.62 V and 0 C with the MIM
+plates low and the resistors high, and mim_high is ff at 1.98 V and 70 C with the plates high and
+the resistors low, since the kit moves the two together. CPU time is the user and system time of
+the whole command, in seconds. The runs are listed in the following table.
+
++----+------------------------------------+----------------+------------------------------------------------------+--------+
+| ID | Run                                | Corner         | Figures                                              | CPU s  |
++====+====================================+================+======================================================+========+
+| R5 | shift bench                        | mim_low        | Step up 44.76 mV, step down 51.36 mV, no read        | 55     |
+|    |                                    |                | errors.                                              |        |
++----+------------------------------------+----------------+------------------------------------------------------+--------+
+| R5 | shift bench                        | mim_high       | Step up 65.52 mV, step down 79.90 mV against the 80  | 59     |
+|    |                                    |                | mV limit, no read errors. Before the Cc trim (commit |        |
+|    |                                    |                | d3f24a3) the step down was 81.45 mV.                 |        |
++----+------------------------------------+----------------+------------------------------------------------------+--------+
+| R8 | threshold bench: column 0 ramped,  | tt             | Threshold -6.06 mV beside ones and -3.10 mV beside   | 87     |
+|    | the other seven bitlines at a      |                | zeros, a trip shift of 2.95 mV against the 10 mV     |        |
+|    | strong one (vdd - 0.7 V), then at  |                | aim.                                                 |        |
+|    | a zero (vdd)                       |                |                                                      |        |
++----+------------------------------------+----------------+------------------------------------------------------+--------+
+| R9 | retention bench, gmin 1e-15        | ff_hot, 1.98 V | retention_us 640, a lower bound (no read fell below  | 79     |
+|    |                                    |                | 40 mV). After 640 us: margin of a one 462.1 mV,      |        |
+|    |                                    |                | stored one 1.1563 V.                                 |        |
++----+------------------------------------+----------------+------------------------------------------------------+--------+
+| R9 | retention bench, gmin 1e-12        | ff_hot, 1.98 V | retention_us 640, a lower bound. After 640 us:       | 63     |
+|    |                                    |                | margin of a one 452.6 mV, stored one 1.1187 V.       |        |
++----+------------------------------------+----------------+------------------------------------------------------+--------+
+
+The commands were the following.
+
+::
+
+    signoff sim benches/review.toml shift --corner mim_low -j 1
+    signoff sim benches/review.toml shift --corner mim_high -j 1
+    signoff sim signoff/eistor.toml threshold --corner tt -j 1
+    signoff sim signoff/eistor.toml retention --corner ff_hot --samples 0 --at vdd=1.98 --at junction_gmin=1e-15 -j 1
+    signoff sim signoff/eistor.toml retention --corner ff_hot --samples 0 --at vdd=1.98 --at junction_gmin=1e-12 -j 1
+
+The R5 steps stay inside 40 to 80 mV at both corners, but the high side keeps only 0.1 mV. R9
+could not be judged on retention_us, which reached the end of the bench's last hold in both runs.
+The margins after 640 us differ by 2.1%, while the droop of the stored one from its fresh
+1.2089 V is 52.6 mV with gmin 1e-15 and 90.2 mV with 1e-12, so the benches need the 1e-15
+setting.
