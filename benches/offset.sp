@@ -5,19 +5,24 @@ Eistor sense amplifier offset
 
 * REF at the strobe, from the margin bench at tt
 .param common={vdd-0.23}
-.param span=48m
+.param span=120m
+.param force=400m
 .param period=10n
 .param isohigh=3n
 .param tfirst=200n
-.param nramp=32
+.param nramp=48
 
-* Two lead-in strobes at the low end, one ramp up and one down. The down
-* ramp is held half a period at the top so that its strobes fall midway
-* between those of the up ramp.
-.param tup={tfirst+1.5*period}
+* The first strobe is forced to a one and two more wait at the low end. The
+* ramp up ends in a strobe forced to a zero, and the ramp down in one forced
+* to a one, so every amplifier flips in each direction and every measure
+* finds its event. The ramp down starts half a period later than the ramp
+* up, so its strobes fall midway between the up ramp's.
+.param tlow={tfirst+0.5*period}
+.param tup={tfirst+2.5*period}
 .param tpeak={tup+nramp*period}
-.param tdown={tpeak+0.5*period}
+.param tdown={tpeak+2.5*period}
 .param tend={tdown+nramp*period}
+.param tstop={tend+2*period}
 
 * ----------------------------------------------------------------------------
 * supply
@@ -83,8 +88,10 @@ Cq7 q7 0 3f
 * Each source sees its plate through its own resistor, with about 2.7 ns on
 * either side, so the gates close onto capacitance as they do in a read and
 * the charge left by each strobe has settled by the next.
-Vdata data 0 pwl(0 0 100n {common-span} {tup} {common-span} {tpeak} {common+span}
-+ {tdown} {common+span} {tend} {common-span})
+Vdata data 0 pwl(0 0 100n {common-force} {tlow} {common-force} {tlow+0.2n} {common-span}
++ {tup} {common-span} {tpeak} {common+span} {tpeak+0.2n} {common+force}
++ {tpeak+period} {common+force} {tpeak+period+0.2n} {common+span} {tdown} {common+span}
++ {tend} {common-span} {tend+0.5*period} {common-span} {tend+0.5*period+0.2n} {common-force})
 Rdata0  data rbl0  60k
 Rdata2  data rbl2  60k
 Rdata4  data rbl4  60k
@@ -133,17 +140,16 @@ Cwsae sae 0 12f
 * thresholds
 * ----------------------------------------------------------------------------
 
-.save v(vdd) v(iso_in) v(ref) v(rbl0) v(rbl2) v(rbl4) v(rbl6) v(rbl8) v(rbl10) v(rbl12) v(rbl14)
+.save v(vdd) v(iso_in) v(data) v(reference) v(ref) v(rbl0) v(rbl2) v(rbl4) v(rbl6) v(rbl8) v(rbl10) v(rbl12) v(rbl14)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 
-.tran 0.1n {tend+2*period}
+.tran 0.1n {tstop}
 
-* The up ramp turns a one into a zero, the down ramp back. Each threshold is
-* the mean of the differences (data minus REF, at the plates) at the strobe
-* that flipped q and at the one before, taken at the isolation edge. The
-* offset is the mean of the up and down thresholds, so the ramp's slope and
-* the latch's memory of its last decision cancel. Every measure starts from
-* a sentinel, so a missed event is counted and never reuses the last value.
+* Each threshold is the mean of the differences (data minus REF, at the
+* plates at the isolation edge) at the strobe that flipped q and at the one
+* before. The offset is the mean of the up and down thresholds, so the ramp's
+* slope and the latch's memory of its last decision cancel. A flip found only
+* at a forced strobe lies outside the ramp and is counted, not printed.
 .control
 set num_threads=1
 run
@@ -153,40 +159,52 @@ let half = supply/2
 meas tran first when v(iso_in)=$&half rise=1
 meas tran second when v(iso_in)=$&half rise=2
 let period = second-first
+meas tran centre find v(reference) at=$&second
+meas tran low find v(data) at=$&second
+let span = centre-low
+let top = centre+span+0.1
+meas tran forced when v(data)=$&top rise=1
+let tsearch = forced+period
 let missed = 0
 let sum_squares = 0
+let found = 0
 
 foreach col 0 1 2 3 4 5 6 7
   let column = $col
   let line = 2*column
-  let tflip = -1
+  let inside = 1
   meas tran tflip when v(q$col)=$&half fall=1 td=$&second
-  let tflip_down = -1
-  if tflip > 0
-    meas tran tflip_down when v(q$col)=$&half rise=1 td=$&tflip
+  meas tran tflip_down when v(q$col)=$&half rise=1 td=$&tsearch
+
+  let count = floor((tflip-first)/period)
+  let tnow = first+count*period
+  let tlast = tnow-period
+  meas tran data_now find v(rbl$&line) at=$&tnow
+  meas tran ref_now find v(ref) at=$&tnow
+  meas tran data_last find v(rbl$&line) at=$&tlast
+  meas tran ref_last find v(ref) at=$&tlast
+  if abs(data_now-ref_now) > span+0.005 | abs(data_last-ref_last) > span+0.05
+    let inside = 0
   end
-  if tflip > 0 & tflip_down > 0
-    let count = floor((tflip-first)/period)
-    let tnow = first+count*period
-    let tlast = tnow-period
-    meas tran data_now find v(rbl$&line) at=$&tnow
-    meas tran ref_now find v(ref) at=$&tnow
-    meas tran data_last find v(rbl$&line) at=$&tlast
-    meas tran ref_last find v(ref) at=$&tlast
-    let up_mv = 500*(data_now-ref_now+data_last-ref_last)
+  let up_mv = 500*(data_now-ref_now+data_last-ref_last)
 
-    let count = floor((tflip_down-first)/period)
-    let tnow = first+count*period
-    let tlast = tnow-period
-    meas tran data_now find v(rbl$&line) at=$&tnow
-    meas tran ref_now find v(ref) at=$&tnow
-    meas tran data_last find v(rbl$&line) at=$&tlast
-    meas tran ref_last find v(ref) at=$&tlast
-    let down_mv = 500*(data_now-ref_now+data_last-ref_last)
+  let count = floor((tflip_down-first)/period)
+  let tnow = first+count*period
+  let tlast = tnow-period
+  meas tran data_now find v(rbl$&line) at=$&tnow
+  meas tran ref_now find v(ref) at=$&tnow
+  meas tran data_last find v(rbl$&line) at=$&tlast
+  meas tran ref_last find v(ref) at=$&tlast
+  if abs(data_now-ref_now) > span+0.005 | abs(data_last-ref_last) > span+0.05
+    let inside = 0
+  end
+  let down_mv = 500*(data_now-ref_now+data_last-ref_last)
 
+  if inside = 1
     let offset = (up_mv+down_mv)/2
     let hysteresis = up_mv-down_mv
     let sum_squares = sum_squares+offset*offset
+    let found = found+1
     if column = 0
       echo "offset_mv = $&offset"
       echo "hysteresis_mv = $&hysteresis"
@@ -198,8 +216,10 @@ foreach col 0 1 2 3 4 5 6 7
   end
 end
 
-let rms = sqrt(sum_squares/8)
-echo "offset_rms_mv = $&rms"
+if found > 0
+  let rms = sqrt(sum_squares/found)
+  echo "offset_rms_mv = $&rms"
+end
 echo "missed_events = $&missed"
 .endc
 
