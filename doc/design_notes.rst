@@ -153,6 +153,14 @@ went in. Figures come from schematic runs of the benches named.
     Fix: the host releases d from 1 ns on in the power and energy decks, as it does before the
     reads of the sine and access decks.
 
+5.5 Offset runs voided by one amplifier outside the ramp
+    The first mismatch run of the offset bench (tt, 30 samples, commit c9812d7) gave no row
+    figure, because in sample 30 amplifier 5 never flipped within its 48 mV ramp and the failed
+    measure voided the whole run. The samples that did run gave a spread near 20 mV, far wider
+    than the ramp was drawn for. Fix: the ramp covers 120 mV each side of REF in 5 mV steps, each
+    direction ends in a strobe forced 400 mV beyond it, and an amplifier whose flip falls outside
+    the ramp is counted in missed_events instead of failing a measure.
+
 6. Open misses
 --------------
 
@@ -171,6 +179,19 @@ went in. Figures come from schematic runs of the benches named.
     against the 80 mV limit, and the up step is 44.76 mV at ss, 1.62 V and 0 C with them low (3.9).
     The down step is the larger at both, so the two steps are to be balanced in the ladder before
     Cc is trimmed again.
+
+6.4 Sense amplifier offset over its budget
+    The offset bench gives a sigma of 16.84 mV at tt and 15.56 mV at ss_cold for amplifier 0 (30
+    samples each, commit 9df7923), against the 8 mV budget behind the 40 mV trip level of the
+    retention row. The review's 6.4 mV counted the input pair alone. The latch pair, the reset
+    devices and the isolation gates are drawn near minimum size, and in the first cut's
+    waveforms at tt the sampled difference fell from 64 mV to 7 mV while sae rose, so their
+    mismatch reaches the input with little gain. Which of them dominates has not been separated
+    yet. At ff_hot every amplifier's falling threshold lies above its rising one, by 75 to 207
+    mV for amplifier 0, so a decision favours the opposite of the one before, and 45 of the 240
+    amplifiers flipped only at the bench's forced strobes. At tt some amplifiers do the same by
+    up to 85 mV, and at ss_cold none by more than 5 mV. The cause of this memory is not found,
+    and it must be understood before the offset itself is sized.
 
 5.4 Sine run killed for memory
     In the clean-clone run of .ci/run of commit d25838e the kernel killed the sine run at ff_hot

@@ -155,3 +155,42 @@ could not be judged on retention_us, which reached the end of the bench's last h
 The margins after 640 us differ by 2.1%, while the droop of the stored one from its fresh
 1.2089 V is 52.6 mV with gmin 1e-15 and 90.2 mV with 1e-12, so the benches need the 1e-15
 setting.
+
+5. Sense amplifier offset
+-------------------------
+
+The offset bench ramps the eight even data bitlines together, each through 60 kOhm, from 120 mV
+below REF to 120 mV above it and back in 5 mV steps, with REF held through 20 kOhm at its level
+at the strobe in the margin bench (vdd - 0.23 V). Each amplifier sees its own mux gate, REF gate
+and dummy gate, the idle ladder on REF, and the gates of its next stage. The offset is the mean of
+the rising and the falling threshold, and the hysteresis their difference. The row offset_sigma
+judges amplifier 0. The runs were made with ``signoff sim signoff/eistor.toml offset --corner
+CORNER --samples 30 -j 2`` on the schematic at commit 9df7923, and their results are given in the
+following table, with the eight amplifiers of each sample pooled beside amplifier 0. CPU time is
+the user and system time of the 30 samples.
+
++------------+------------+------------+------------+------------+----------+---------+------------+--------+
+| Corner     | Sigma of   | Mean of    | Sigma of   | Mean of    | Largest  | Out of  | Hysteresis | CPU s  |
+|            | amplifier  | amplifier  | all eight  | all eight  | (mV)     | ramp    | of         |        |
+|            | 0 (mV)     | 0 (mV)     | (mV)       | (mV)       |          |         | amplifier  |        |
+|            |            |            |            |            |          |         | 0 (mV)     |        |
++============+============+============+============+============+==========+=========+============+========+
+| tt         | 16.84      | 6.84       | 18.12      | 1.83       | 70.0     | 0       | -85.4 to   | 1795   |
+|            |            |            |            |            |          |         | 0.5        |        |
++------------+------------+------------+------------+------------+----------+---------+------------+--------+
+| ss_cold    | 15.56      | 2.33       | 13.83      | -1.72      | 44.9     | 0       | -4.9 to    | 1737   |
+|            |            |            |            |            |          |         | 0.2        |        |
++------------+------------+------------+------------+------------+----------+---------+------------+--------+
+| ff_hot (24 | 12.04      | 18.27      | 11.89      | 14.48      | 41.8     | 45      | -206.8 to  | 1782   |
+| of 30      |            |            |            |            |          |         | -75.0      |        |
+| samples)   |            |            |            |            |          |         |            |        |
++------------+------------+------------+------------+------------+----------+---------+------------+--------+
+
+The sigma is about twice the 8 mV budget at tt and ss_cold, so the row offset_sigma is missed and
+the 40 mV trip level of the retention row is not yet covered (design notes, 6.4). Without
+mismatch (one run at tt, same commit) the offset is -4.4 mV. At ff_hot the row gives no figure, because in 6 of the 30
+samples amplifier 0 flipped only at a forced strobe, as did 45 of the 240 amplifiers; the ff_hot
+line holds the amplifiers that flipped inside the ramp. There every amplifier's falling threshold
+lies above its rising one, by 75 to 207 mV for amplifier 0, so each decision favours the
+opposite of the one before. At tt some amplifiers do the same, by up to 85 mV, and at ss_cold
+none by more than 5 mV. The cause is not found.

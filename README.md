@@ -110,8 +110,8 @@ Every figure below comes from the schematic netlists (no layout is drawn yet), i
 | access | <= 20 ns | 13.3 ns at 0 C, 12.4 ns at 70 C | ss_cold (ss, 1.62 V) | access | met |
 | power | <= 4 uW | 4.28 uW | tt, 1.8 V, 37 C | power, `signoff sim` of commit 80672a4 with the host released from the pad | missed (open) |
 | read_energy (stretch) | <= 3 pJ | 4.0 pJ per byte | tt | energy, `signoff sim` of commit 80672a4 with the host released from the pad | missed, gates nothing |
-| shift_up | 40 to 80 mV | 50.5 to 61.9 mV | five corners | shift | met |
-| shift_down | 40 to 80 mV | 61.7 to 68.2 mV | five corners | shift | met |
+| shift_up | 40 to 80 mV | 47.9 to 59.3 mV | five corners | shift, `signoff sim` of commit 9df7923 | met |
+| shift_down | 40 to 80 mV | 57.9 to 66.1 mV | five corners | shift, `signoff sim` of commit 9df7923 | met |
 | model_retention | <= 20% | not built | | | open |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | Icarus | logic | met |
 | route, setup and hold slacks | 0 violations, >= 0 ns | not built | | | open |
@@ -125,6 +125,7 @@ table.
 | arbitration_order | >= 0.5 ns | port register loaded before the refresh writes back | five corners | ctrl |
 | refresh_address_latched | >= 0.9 | 0.999 to 1.000 of vdd on the latched row bit | five corners | ctrl |
 | replica_rewrite | <= 10 mV | 0.9 to 7.4 mV after 1000 rewrites (257 to 313 mV without the discharge) | five corners | replica, `signoff sim` of commit 80672a4 |
+| offset_sigma | <= 8 mV sigma | 16.8 mV at tt, 15.6 mV at ss_cold (missed); no figure at ff_hot, where amplifiers flip outside the ramp | amplifier 0 behind its mux and REF gate, 30 samples each | offset, `signoff sim` of commit 9df7923 |
 
 At the typical corner the sinusoid reads back bit-exact, as the following plot of the sine run at
 tt shows.
