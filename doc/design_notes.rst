@@ -190,8 +190,11 @@ went in. Figures come from schematic runs of the benches named.
     yet. At ff_hot every amplifier's falling threshold lies above its rising one, by 75 to 207
     mV for amplifier 0, so a decision favours the opposite of the one before, and 45 of the 240
     amplifiers flipped only at the bench's forced strobes. At tt some amplifiers do the same by
-    up to 85 mV, and at ss_cold none by more than 5 mV. The cause of this memory is not found,
-    and it must be understood before the offset itself is sized.
+    up to 85 mV, and at ss_cold none by more than 5 mV. A run at ff_hot without mismatch shows
+    the same memory, with all eight amplifiers outside the ramp, and a hand-edited copy of that
+    run with the first cut's NAND latch and no reference dummies gave -120 mV of hysteresis, so
+    it predates the fixes of 3.7 and 3.8. Its cause is not found, and it must be understood
+    before the offset itself is sized.
 
 5.4 Sine run killed for memory
     In the clean-clone run of .ci/run of commit d25838e the kernel killed the sine run at ff_hot

@@ -187,10 +187,10 @@ the user and system time of the 30 samples.
 +------------+------------+------------+------------+------------+----------+---------+------------+--------+
 
 The sigma is about twice the 8 mV budget at tt and ss_cold, so the row offset_sigma is missed and
-the 40 mV trip level of the retention row is not yet covered (design notes, 6.4). Without
-mismatch (one run at tt, same commit) the offset is -4.4 mV. At ff_hot the row gives no figure, because in 6 of the 30
-samples amplifier 0 flipped only at a forced strobe, as did 45 of the 240 amplifiers; the ff_hot
-line holds the amplifiers that flipped inside the ramp. There every amplifier's falling threshold
-lies above its rising one, by 75 to 207 mV for amplifier 0, so each decision favours the
-opposite of the one before. At tt some amplifiers do the same, by up to 85 mV, and at ss_cold
-none by more than 5 mV. The cause is not found.
+the 40 mV trip level of the retention row is not yet covered (design notes, 6.4). Without mismatch
+(one run at tt, same commit) the offset is -4.4 mV. At ff_hot the row gives no figure, because in 6
+of the 30 samples amplifier 0 flipped only at a forced strobe, as did 45 of the 240 amplifiers. The
+ff_hot line holds the amplifiers that flipped inside the ramp. There every amplifier's falling
+threshold lies above its rising one, by 75 to 207 mV for amplifier 0, so each decision favours the
+opposite of the one before. At tt some amplifiers do the same, by up to 85 mV, and at ss_cold none
+by more than 5 mV. The cause is not found.
