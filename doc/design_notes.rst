@@ -131,6 +131,34 @@ went in. Figures come from schematic runs of the benches named.
     falls, so a zero starts near -0.3 V. It recovers through its own write device within
     microseconds. No change, and the retention droop is counted from the first read.
 
+3.7 Offset of 50 mV from unequal input capacitance
+    The first offset run (offset bench, tt, no mismatch) found no amplifier that flipped within
+    48 mV of REF. A copy of the bench with a 400 mV ramp put the threshold 49 mV below REF. Cause:
+    each data input carries two mux gates, the selected one and the off one of the other phase,
+    while each reference input carried one gate. When sae rises, the latch pulls both isolated
+    inputs down by about 0.75 V, and the smaller reference node falls further. Fix: an off dummy
+    gate from REF on every reference input, and the REF plate cut from 3.45 to 2.5 um to keep the
+    REF swing at the strobe (231.6 mV before, 230.5 mV after and 233.4 mV with the Cc of 3.9,
+    margin bench at tt and 1.8 V). The wide copy then gave 1.9 mV.
+
+3.8 Hysteresis of the result latch
+    With the offset bench's common mode set to REF at the strobe (vdd - 0.23 V, from the margin
+    bench at tt), the amplifier without mismatch flipped at +26.6 mV on the rising ramp and at
+    -40.4 mV on the falling one, 67 mV of hysteresis (offset bench at commit 67b54dc, tt). A 30 ns
+    strobe period gave the same, so the bench's sources had settled. Cause: outb and outr drove
+    the gates of the NAND result latch, whose input capacitance depends on the level of the other
+    input, so the stored bit loaded the two sides unequally. Fix: each latch output drives one
+    inverter, and the inverters set a NOR result latch. The nominal offset at tt is then -0.82 mV
+    with 0.28 mV of hysteresis.
+
+3.9 Down step over 80 mV with the MIM plates high
+    The design review's shift run at ff, 1.98 V and 70 C with the MIM plates at their high corner
+    gave a down step of 81.45 mV at commit d3f24a3, and 81.55 mV with the dummies of 3.7. The step
+    follows Cc over the rest of REF, and the plates move with the MIM corner while REF's junction
+    and gate capacitance do not. Fix: Cc cut from 3.7 to 3.6 um, which gives 79.90 mV there and an
+    up step of 44.76 mV at ss, 1.62 V and 0 C with the plates low (commit c9812d7). The high side
+    keeps only 0.1 mV, so the steps are still to be centred (6.3).
+
 4. Logic
 --------
 
@@ -159,6 +187,14 @@ went in. Figures come from schematic runs of the benches named.
     Fix: the host releases d from 1 ns on in the power and energy decks, as it does before the
     reads of the sine and access decks.
 
+5.5 Offset runs voided by one amplifier outside the ramp
+    The first mismatch run of the offset bench (tt, 30 samples, commit c9812d7) gave no row
+    figure, because in sample 30 amplifier 5 never flipped within its 48 mV ramp and the failed
+    measure voided the whole run. The samples that did run gave a spread near 20 mV, far wider
+    than the ramp was drawn for. Fix: the ramp covers 120 mV each side of REF in 5 mV steps, each
+    direction ends in a strobe forced 400 mV beyond it, and an amplifier whose flip falls outside
+    the ramp is counted in missed_events instead of failing a measure.
+
 6. Open misses
 --------------
 
@@ -171,6 +207,28 @@ went in. Figures come from schematic runs of the benches named.
 6.2 Supply power at tt
     The power bench gives 4.28 uW against the 4 uW limit: 77 nA of idle current and about 6.5 pJ
     for each of the 32 refresh cycles in 50 us. No fix yet.
+
+6.3 Shift steps at the MIM corners
+    With Cc at 3.6 um the down step is 79.90 mV at ff, 1.98 V and 70 C with the MIM plates high,
+    against the 80 mV limit, and the up step is 44.76 mV at ss, 1.62 V and 0 C with them low (3.9).
+    The down step is the larger at both, so the two steps are to be balanced in the ladder before
+    Cc is trimmed again.
+
+6.4 Sense amplifier offset over its budget
+    The offset bench gives a sigma of 16.84 mV at tt and 15.56 mV at ss_cold for amplifier 0 (30
+    samples each, commit 9df7923), against the 8 mV budget behind the 40 mV trip level of the
+    retention row. The review's 6.4 mV counted the input pair alone. The latch pair, the reset
+    devices and the isolation gates are drawn near minimum size, and in the first cut's
+    waveforms at tt the sampled difference fell from 64 mV to 7 mV while sae rose, so their
+    mismatch reaches the input with little gain. Which of them dominates has not been separated
+    yet. At ff_hot every amplifier's falling threshold lies above its rising one, by 75 to 207
+    mV for amplifier 0, so a decision favours the opposite of the one before, and 45 of the 240
+    amplifiers flipped only at the bench's forced strobes. At tt some amplifiers do the same by
+    up to 85 mV, and at ss_cold none by more than 5 mV. A run at ff_hot without mismatch shows
+    the same memory, with all eight amplifiers outside the ramp, and a hand-edited copy of that
+    run with the first cut's NAND latch and no reference dummies gave -120 mV of hysteresis, so
+    it predates the fixes of 3.7 and 3.8. Its cause is not found, and it must be understood
+    before the offset itself is sized.
 
 5.4 Sine run killed for memory
     In the clean-clone run of .ci/run of commit d25838e the kernel killed the sine run at ff_hot
