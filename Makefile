@@ -48,5 +48,16 @@ sine: rtl deps gds
 	signoff sim $(CONFIG) sine --corner tt
 	$(PYTHON) benches/readback.py build/signoff/eistor.sim.sine/spec/sine/tt/run.log --png doc/sine_readback.png
 
+# each block's shortest bench once at the crossings, outside the sign-off
+CROSSINGS := cross_slow_cold cross_fast_hot_low cross_ss_passives_low cross_ff_passives_high
+CROSSING_BENCHES := ctrl cycle rowpath io column shift threshold
+
+crossings: rtl deps gds
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    signoff sim benches/review.toml $$bench --corner $$corner --samples 0 -j 1 \
+	        --out build/crossings/$$bench.$$corner > build/crossings.$$bench.$$corner.log 2>&1; \
+	    tail -n 4 build/crossings.$$bench.$$corner.log; \
+	done; done
+
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@ set num_threads=1
 
 * Tight truncation error so that the strobe edges get their own time
 * points; the default lets one step span the whole sense.
-.options trtol=1
+.options klu trtol=1
 
 .param half={vdd/2}
 .param foot={vdd/10}

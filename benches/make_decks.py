@@ -73,6 +73,10 @@ class Host:
         self.refresh.append((time, self.refresh_level))
         self.last_refresh = time
 
+    def edges(self):
+        """Times of the rising clock edges and of every refresh edge."""
+        return [time for time, level in self.clock if level] + [time for time, _ in self.refresh]
+
     def lines(self):
         out = [
             "vhost vhost 0 pwl 0 0 100n {vdd}",
@@ -95,6 +99,22 @@ class Host:
             out += [f"vd{bit} hd{bit} 0 pwl {pwl(self.data[bit])}",
                     f"xhd{bit} hd{bit} release vss vss vhost vhost d{bit} sky130_fd_sc_hd__ebufn_2"]
         return out
+
+
+def time_points(edges, after=45e-9, step=0.5e-9):
+    """A dummy source whose PWL corners hold the time step to 0.5 ns for 45 ns after each edge.
+    With longer steps across the control's self-timed events (a delay detector tripping, then a
+    chain of latches), the solver can settle latches in a state that no circuit path allows."""
+    times = []
+    for edge in sorted(set(edges)):
+        start = max(edge - 1e-9, times[-1] + step if times else 0.0)
+        count = int(round((edge + after - start) / step))
+        times += [start + step * k for k in range(count + 1)]
+    points = ["0 0"] + [f"{time * 1e9:.6g}n {'1m' if k & 1 else '0'}" for k, time in enumerate(times, start=1)]
+    lines = ["* simulator time points only, no circuit load", "rstep step 0 1meg"]
+    for start in range(0, len(points), 12):
+        lines.append(("vstep step 0 pwl " if start == 0 else "+ ") + " ".join(points[start:start + 12]))
+    return lines
 
 
 def header(title):
@@ -151,7 +171,7 @@ def sine(values):
         host.refresh_edge(edge[cycle] + PERIOD / 2, row)
 
     lines = header("sine readback, whole macro: 32 port writes, address_reset, 32 port reads")
-    lines += section("host") + host.lines() + macro()
+    lines += section("host") + host.lines() + time_points(host.edges()) + macro()
     lines += section("readback, each bit sampled 1 ns before the next rising edge")
     lines += [OPTIONS, f".tran 1n {(edge[63] + PERIOD) * 1e9:.0f}n 0 5n",
               ".save " + " ".join(f"v(d{bit})" for bit in range(8)) + " v(vdd)"]
@@ -187,7 +207,7 @@ def access():
     host.refresh_edge(read1 - 40e-9, 5)
 
     lines = header("access time, whole macro: a one read 50 us after it was written, 40 ns after a refresh edge")
-    lines += section("host") + host.lines() + macro()
+    lines += section("host") + host.lines() + time_points(host.edges()) + macro()
     lines += section("clock at vdd/2 to the slowest bit at 90% of its swing")
     lines += [OPTIONS + " gmin=1e-15", f".tran 1n {(read1 + PERIOD) * 1e9:.0f}n 0 50n",
               ".save v(SRAM_clock) " + " ".join(f"v(d{bit})" for bit in range(8))]
@@ -221,7 +241,7 @@ def power(values):
     window = (first - 0.5e-6, first - 0.5e-6 + 16 * interval)
 
     lines = header("average supply power, whole macro: no access, one row refreshed every 3.125 us")
-    lines += section("host") + host.lines() + macro()
+    lines += section("host") + host.lines() + time_points(host.edges()) + macro()
     lines += section("average power over 16 refresh intervals, after the ramp")
     lines += [OPTIONS, f".tran 1n {(window[1] + 0.2e-6) * 1e9:.0f}n 0 50n", ".save i(vdd)",
               f".meas tran supply avg i(vdd) from={window[0] * 1e9:.6g}n to={window[1] * 1e9:.6g}n",
@@ -242,7 +262,7 @@ def energy():
     busy = (first - 1e-9, first - 1e-9 + reads * PERIOD)
 
     lines = header("read energy, whole macro: eight port reads less the idle energy")
-    lines += section("host") + host.lines() + macro()
+    lines += section("host") + host.lines() + time_points(host.edges()) + macro()
     lines += section("energy per byte read")
     lines += [OPTIONS, f".tran 1n {(busy[1] + 50e-9) * 1e9:.0f}n 0 5n", ".save i(vdd)",
               f".meas tran idle avg i(vdd) from={idle[0] * 1e9:.6g}n to={idle[1] * 1e9:.6g}n",
@@ -266,7 +286,7 @@ def powerup():
     host.cycle(again1)
 
     lines = header("power-up, whole macro: byte 1 written alone and read back")
-    lines += section("host") + host.lines() + macro()
+    lines += section("host") + host.lines() + time_points(host.edges()) + macro()
     lines += section("byte 1 sampled 1 ns before the next rising edge")
     lines += [OPTIONS, f".tran 1n {(again1 + PERIOD) * 1e9:.0f}n 0 5n",
               ".save " + " ".join(f"v(d{bit})" for bit in range(8))]

@@ -9,7 +9,7 @@ set num_threads=1
 
 * Tight truncation error so that the strobe edges get their own time
 * points; gmin off the storage nodes for the hold.
-.options trtol=1 gmin=1e-15
+.options klu trtol=1 gmin=1e-15
 
 .param half={vdd/2}
 .param foot={vdd/10}

@@ -10,7 +10,7 @@ set num_threads=1
 * Tight truncation error so that the strobe edges get their own time
 * points; gmin off the storage nodes for the hold.
 .param junction_gmin=1e-15
-.options trtol=1 gmin={junction_gmin}
+.options klu trtol=1 gmin={junction_gmin}
 
 .param half={vdd/2}
 .param foot={vdd/10}

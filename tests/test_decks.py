@@ -13,10 +13,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 import make_decks  # noqa: E402
 
 
-@pytest.mark.parametrize("name", ["sine", "access", "power", "energy"])
+@pytest.mark.parametrize("name", ["sine", "access", "power", "energy", "powerup", "cycle"])
 def test_committed_deck_matches_its_generator(name):
     made = {"sine": make_decks.sine(make_decks.samples()), "access": make_decks.access(),
-            "power": make_decks.power(), "energy": make_decks.energy()}[name]
+            "power": make_decks.power(make_decks.samples()), "energy": make_decks.energy(),
+            "powerup": make_decks.powerup(), "cycle": make_decks.cycle()}[name]
     assert (ROOT / "benches" / f"{name}.sp").read_text() == "\n".join(made) + "\n"
 
 
@@ -55,3 +56,20 @@ def test_refresh_moves_address_right_after_the_hold():
     host.refresh_edge(1.05e-6, 6)
     assert host.refresh[-1] == (1.05e-6, 0)
     assert [events[-1] for events in host.address] == [(1e-6 + 5e-9, 0), (1e-6 + 5e-9, 1), (1e-6 + 5e-9, 1), (1e-6 + 5e-9, 0)]
+
+
+def test_time_points_cover_each_edge_at_half_a_nanosecond():
+    lines = make_decks.time_points([100e-9, 120e-9], after=4e-9)
+    corners = " ".join(line.split("pwl ", 1)[-1].lstrip("+ ") for line in lines if "step 0 pwl" in line or line.startswith("+"))
+    times = [float(word[:-1]) for word in corners.split()[2::2]]
+    assert times[0] == 99 and times[-1] == 124
+    assert all(abs(later - earlier - 0.5) < 1e-9 for earlier, later in zip(times, times[1:]) if later < 110 or earlier > 110)
+    assert not any(105 < time < 118 for time in times)
+
+
+def test_host_edges_are_rising_clock_and_every_refresh_edge():
+    host = make_decks.Host()
+    host.cycle(400e-9)
+    host.refresh_edge(450e-9, 3)
+    host.refresh_edge(550e-9, 3)
+    assert sorted(host.edges()) == [400e-9, 450e-9, 550e-9]
