@@ -52,7 +52,7 @@ cl8 cap  0 20f
 cl9 ph   0 60f
 cl10 phb 0 60f
 
-.options klu
+.options klu trtol=1
 .tran 0.1n 600n 0 0.5n
 .save v(clk) v(refr) v(rwen) v(wwen) v(sae) v(ld) v(rwbl) v(a0)
 

@@ -5,12 +5,12 @@ Eistor sense amplifier offset
 
 * REF at the strobe, from the margin bench at tt
 .param common={vdd-0.23}
-.param span=120m
+.param span=80m
 .param force=400m
 .param period=10n
 .param isohigh=3n
 .param tfirst=200n
-.param nramp=48
+.param nramp=32
 
 * The first strobe is forced to a one and two more wait at the low end. The
 * ramp up ends in a strobe forced to a zero, and the ramp down in one forced

@@ -7,7 +7,8 @@
 The deck prints, for every read k, hold_us_k, margin_one_mv_k and
 margin_zero_mv_k. Retention is the hold at which the worse of the two margins
 falls below the trip level, interpolated linearly in log time between the two
-reads around the crossing.
+reads around the crossing. A log whose reads do not bracket the crossing gives
+no figure, because a bound is not a measured retention.
 """
 
 import math
@@ -85,14 +86,16 @@ def log_interpolate(t0, y0, t1, y1, level):
 
 
 def retention(series, trip_mv=TRIP_MV):
-    """Return (hold_us, bound) with bound 'crossing', 'lower' or 'upper'."""
+    """Hold in us at which the worse margin first falls below the trip level."""
     worst = [(hold, min(one, zero)) for hold, one, zero in series]
     if worst[0][1] < trip_mv:
-        return worst[0][0], "upper"
+        raise LogError(f"the first read at {worst[0][0]:g} us is already below {trip_mv:g} mV, "
+                       "so the crossing lies before the series")
     for (t0, y0), (t1, y1) in zip(worst, worst[1:]):
         if y1 < trip_mv:
-            return log_interpolate(t0, y0, t1, y1, trip_mv), "crossing"
-    return worst[-1][0], "lower"
+            return log_interpolate(t0, y0, t1, y1, trip_mv)
+    raise LogError(f"no read up to {worst[-1][0]:g} us fell below {trip_mv:g} mV, "
+                   "so the holds stop short of the crossing")
 
 
 def level_at(values, state, series, hold_us):
@@ -143,12 +146,8 @@ def state_figures(values, series, hold_us):
 def report(text):
     values = parse_values(text)
     series = reads(values)
-    hold_us, bound = retention(series)
+    hold_us = retention(series)
     lines = [f"retention_us = {hold_us:.4g}"]
-    if bound == "lower":
-        lines.append(f"no read fell below {TRIP_MV:g} mV, so retention_us is a lower bound")
-    elif bound == "upper":
-        lines.append(f"the first read was already below {TRIP_MV:g} mV, so retention_us is an upper bound")
     lines += state_figures(values, series, hold_us)
     return lines
 

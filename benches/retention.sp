@@ -130,6 +130,11 @@ Xrwbl rwbl_r rwbl vdd 0 inv wn=1 wp=2
 .param tread5={170n+160u}
 .param tread6={170n+320u}
 .param tread7={170n+640u}
+.param tread8={170n+1280u}
+.param tread9={170n+2560u}
+.param tread10={170n+5120u}
+.param tread11={170n+10240u}
+.param tread12={170n+20480u}
 
 Vpcb pcb_in 0 pwl(0 0 100n {vdd}
 + {tread1} {vdd} {tread1+0.2n} 0 {tread1+10n} 0 {tread1+10.2n} {vdd}
@@ -138,7 +143,12 @@ Vpcb pcb_in 0 pwl(0 0 100n {vdd}
 + {tread4} {vdd} {tread4+0.2n} 0 {tread4+10n} 0 {tread4+10.2n} {vdd}
 + {tread5} {vdd} {tread5+0.2n} 0 {tread5+10n} 0 {tread5+10.2n} {vdd}
 + {tread6} {vdd} {tread6+0.2n} 0 {tread6+10n} 0 {tread6+10.2n} {vdd}
-+ {tread7} {vdd} {tread7+0.2n} 0 {tread7+10n} 0 {tread7+10.2n} {vdd})
++ {tread7} {vdd} {tread7+0.2n} 0 {tread7+10n} 0 {tread7+10.2n} {vdd}
++ {tread8} {vdd} {tread8+0.2n} 0 {tread8+10n} 0 {tread8+10.2n} {vdd}
++ {tread9} {vdd} {tread9+0.2n} 0 {tread9+10n} 0 {tread9+10.2n} {vdd}
++ {tread10} {vdd} {tread10+0.2n} 0 {tread10+10n} 0 {tread10+10.2n} {vdd}
++ {tread11} {vdd} {tread11+0.2n} 0 {tread11+10n} 0 {tread11+10.2n} {vdd}
++ {tread12} {vdd} {tread12+0.2n} 0 {tread12+10n} 0 {tread12+10.2n} {vdd})
 Rpcb pcb_in pcb_r 2k
 Xpcb pcb_r pcb vdd 0 inv wn=1 wp=2
 
@@ -191,7 +201,7 @@ XMcwzero vdd 0     czero 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(xarray.xcell_7_0.store) v(xarray.xcell_7_2.store)
 
-.tran 1u {tread7+20n} 0 20u
+.tran 1u {tread12+20n} 0 20u
 
 * fixtures
 .meas tran gmin_s param='junction_gmin'
@@ -430,5 +440,155 @@ XMcwzero vdd 0     czero 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 
 .meas tran q6_7 find v(q6) at={tread7+18n}
 .meas tran q7_7 find v(q7) at={tread7+18n}
 .meas tran read_errors_7 param='(q0_7<half)+(q1_7>half)+(q2_7>half)+(q3_7<half)+(q4_7<half)+(q5_7>half)+(q6_7<half)+(q7_7>half)'
+.meas tran hold_us_8 param='1280'
+.meas tran bl0_8 find v(bl0) when v(sae)=foot rise=1 td={tread8}
+.meas tran bl1_8 find v(bl1) when v(sae)=foot rise=1 td={tread8}
+.meas tran bl2_8 find v(bl2) when v(sae)=foot rise=1 td={tread8}
+.meas tran bl3_8 find v(bl3) when v(sae)=foot rise=1 td={tread8}
+.meas tran bl4_8 find v(bl4) when v(sae)=foot rise=1 td={tread8}
+.meas tran bl5_8 find v(bl5) when v(sae)=foot rise=1 td={tread8}
+.meas tran bl6_8 find v(bl6) when v(sae)=foot rise=1 td={tread8}
+.meas tran bl7_8 find v(bl7) when v(sae)=foot rise=1 td={tread8}
+.meas tran rf0_8 find v(rf0) when v(sae)=foot rise=1 td={tread8}
+.meas tran rf1_8 find v(rf1) when v(sae)=foot rise=1 td={tread8}
+.meas tran rf2_8 find v(rf2) when v(sae)=foot rise=1 td={tread8}
+.meas tran rf3_8 find v(rf3) when v(sae)=foot rise=1 td={tread8}
+.meas tran rf4_8 find v(rf4) when v(sae)=foot rise=1 td={tread8}
+.meas tran rf5_8 find v(rf5) when v(sae)=foot rise=1 td={tread8}
+.meas tran rf6_8 find v(rf6) when v(sae)=foot rise=1 td={tread8}
+.meas tran rf7_8 find v(rf7) when v(sae)=foot rise=1 td={tread8}
+.meas tran margin_one_mv_8  param='min(min(rf0_8-bl0_8, rf3_8-bl3_8), min(rf4_8-bl4_8, rf6_8-bl6_8))*1000'
+.meas tran margin_zero_mv_8 param='min(min(bl1_8-rf1_8, bl2_8-rf2_8), min(bl5_8-rf5_8, bl7_8-rf7_8))*1000'
+.meas tran store_one_8  find v(xarray.xcell_7_0.store) at={tread8}
+.meas tran store_zero_8 find v(xarray.xcell_7_2.store) at={tread8}
+.meas tran q0_8 find v(q0) at={tread8+18n}
+.meas tran q1_8 find v(q1) at={tread8+18n}
+.meas tran q2_8 find v(q2) at={tread8+18n}
+.meas tran q3_8 find v(q3) at={tread8+18n}
+.meas tran q4_8 find v(q4) at={tread8+18n}
+.meas tran q5_8 find v(q5) at={tread8+18n}
+.meas tran q6_8 find v(q6) at={tread8+18n}
+.meas tran q7_8 find v(q7) at={tread8+18n}
+.meas tran read_errors_8 param='(q0_8<half)+(q1_8>half)+(q2_8>half)+(q3_8<half)+(q4_8<half)+(q5_8>half)+(q6_8<half)+(q7_8>half)'
+.meas tran hold_us_9 param='2560'
+.meas tran bl0_9 find v(bl0) when v(sae)=foot rise=1 td={tread9}
+.meas tran bl1_9 find v(bl1) when v(sae)=foot rise=1 td={tread9}
+.meas tran bl2_9 find v(bl2) when v(sae)=foot rise=1 td={tread9}
+.meas tran bl3_9 find v(bl3) when v(sae)=foot rise=1 td={tread9}
+.meas tran bl4_9 find v(bl4) when v(sae)=foot rise=1 td={tread9}
+.meas tran bl5_9 find v(bl5) when v(sae)=foot rise=1 td={tread9}
+.meas tran bl6_9 find v(bl6) when v(sae)=foot rise=1 td={tread9}
+.meas tran bl7_9 find v(bl7) when v(sae)=foot rise=1 td={tread9}
+.meas tran rf0_9 find v(rf0) when v(sae)=foot rise=1 td={tread9}
+.meas tran rf1_9 find v(rf1) when v(sae)=foot rise=1 td={tread9}
+.meas tran rf2_9 find v(rf2) when v(sae)=foot rise=1 td={tread9}
+.meas tran rf3_9 find v(rf3) when v(sae)=foot rise=1 td={tread9}
+.meas tran rf4_9 find v(rf4) when v(sae)=foot rise=1 td={tread9}
+.meas tran rf5_9 find v(rf5) when v(sae)=foot rise=1 td={tread9}
+.meas tran rf6_9 find v(rf6) when v(sae)=foot rise=1 td={tread9}
+.meas tran rf7_9 find v(rf7) when v(sae)=foot rise=1 td={tread9}
+.meas tran margin_one_mv_9  param='min(min(rf0_9-bl0_9, rf3_9-bl3_9), min(rf4_9-bl4_9, rf6_9-bl6_9))*1000'
+.meas tran margin_zero_mv_9 param='min(min(bl1_9-rf1_9, bl2_9-rf2_9), min(bl5_9-rf5_9, bl7_9-rf7_9))*1000'
+.meas tran store_one_9  find v(xarray.xcell_7_0.store) at={tread9}
+.meas tran store_zero_9 find v(xarray.xcell_7_2.store) at={tread9}
+.meas tran q0_9 find v(q0) at={tread9+18n}
+.meas tran q1_9 find v(q1) at={tread9+18n}
+.meas tran q2_9 find v(q2) at={tread9+18n}
+.meas tran q3_9 find v(q3) at={tread9+18n}
+.meas tran q4_9 find v(q4) at={tread9+18n}
+.meas tran q5_9 find v(q5) at={tread9+18n}
+.meas tran q6_9 find v(q6) at={tread9+18n}
+.meas tran q7_9 find v(q7) at={tread9+18n}
+.meas tran read_errors_9 param='(q0_9<half)+(q1_9>half)+(q2_9>half)+(q3_9<half)+(q4_9<half)+(q5_9>half)+(q6_9<half)+(q7_9>half)'
+.meas tran hold_us_10 param='5120'
+.meas tran bl0_10 find v(bl0) when v(sae)=foot rise=1 td={tread10}
+.meas tran bl1_10 find v(bl1) when v(sae)=foot rise=1 td={tread10}
+.meas tran bl2_10 find v(bl2) when v(sae)=foot rise=1 td={tread10}
+.meas tran bl3_10 find v(bl3) when v(sae)=foot rise=1 td={tread10}
+.meas tran bl4_10 find v(bl4) when v(sae)=foot rise=1 td={tread10}
+.meas tran bl5_10 find v(bl5) when v(sae)=foot rise=1 td={tread10}
+.meas tran bl6_10 find v(bl6) when v(sae)=foot rise=1 td={tread10}
+.meas tran bl7_10 find v(bl7) when v(sae)=foot rise=1 td={tread10}
+.meas tran rf0_10 find v(rf0) when v(sae)=foot rise=1 td={tread10}
+.meas tran rf1_10 find v(rf1) when v(sae)=foot rise=1 td={tread10}
+.meas tran rf2_10 find v(rf2) when v(sae)=foot rise=1 td={tread10}
+.meas tran rf3_10 find v(rf3) when v(sae)=foot rise=1 td={tread10}
+.meas tran rf4_10 find v(rf4) when v(sae)=foot rise=1 td={tread10}
+.meas tran rf5_10 find v(rf5) when v(sae)=foot rise=1 td={tread10}
+.meas tran rf6_10 find v(rf6) when v(sae)=foot rise=1 td={tread10}
+.meas tran rf7_10 find v(rf7) when v(sae)=foot rise=1 td={tread10}
+.meas tran margin_one_mv_10  param='min(min(rf0_10-bl0_10, rf3_10-bl3_10), min(rf4_10-bl4_10, rf6_10-bl6_10))*1000'
+.meas tran margin_zero_mv_10 param='min(min(bl1_10-rf1_10, bl2_10-rf2_10), min(bl5_10-rf5_10, bl7_10-rf7_10))*1000'
+.meas tran store_one_10  find v(xarray.xcell_7_0.store) at={tread10}
+.meas tran store_zero_10 find v(xarray.xcell_7_2.store) at={tread10}
+.meas tran q0_10 find v(q0) at={tread10+18n}
+.meas tran q1_10 find v(q1) at={tread10+18n}
+.meas tran q2_10 find v(q2) at={tread10+18n}
+.meas tran q3_10 find v(q3) at={tread10+18n}
+.meas tran q4_10 find v(q4) at={tread10+18n}
+.meas tran q5_10 find v(q5) at={tread10+18n}
+.meas tran q6_10 find v(q6) at={tread10+18n}
+.meas tran q7_10 find v(q7) at={tread10+18n}
+.meas tran read_errors_10 param='(q0_10<half)+(q1_10>half)+(q2_10>half)+(q3_10<half)+(q4_10<half)+(q5_10>half)+(q6_10<half)+(q7_10>half)'
+.meas tran hold_us_11 param='10240'
+.meas tran bl0_11 find v(bl0) when v(sae)=foot rise=1 td={tread11}
+.meas tran bl1_11 find v(bl1) when v(sae)=foot rise=1 td={tread11}
+.meas tran bl2_11 find v(bl2) when v(sae)=foot rise=1 td={tread11}
+.meas tran bl3_11 find v(bl3) when v(sae)=foot rise=1 td={tread11}
+.meas tran bl4_11 find v(bl4) when v(sae)=foot rise=1 td={tread11}
+.meas tran bl5_11 find v(bl5) when v(sae)=foot rise=1 td={tread11}
+.meas tran bl6_11 find v(bl6) when v(sae)=foot rise=1 td={tread11}
+.meas tran bl7_11 find v(bl7) when v(sae)=foot rise=1 td={tread11}
+.meas tran rf0_11 find v(rf0) when v(sae)=foot rise=1 td={tread11}
+.meas tran rf1_11 find v(rf1) when v(sae)=foot rise=1 td={tread11}
+.meas tran rf2_11 find v(rf2) when v(sae)=foot rise=1 td={tread11}
+.meas tran rf3_11 find v(rf3) when v(sae)=foot rise=1 td={tread11}
+.meas tran rf4_11 find v(rf4) when v(sae)=foot rise=1 td={tread11}
+.meas tran rf5_11 find v(rf5) when v(sae)=foot rise=1 td={tread11}
+.meas tran rf6_11 find v(rf6) when v(sae)=foot rise=1 td={tread11}
+.meas tran rf7_11 find v(rf7) when v(sae)=foot rise=1 td={tread11}
+.meas tran margin_one_mv_11  param='min(min(rf0_11-bl0_11, rf3_11-bl3_11), min(rf4_11-bl4_11, rf6_11-bl6_11))*1000'
+.meas tran margin_zero_mv_11 param='min(min(bl1_11-rf1_11, bl2_11-rf2_11), min(bl5_11-rf5_11, bl7_11-rf7_11))*1000'
+.meas tran store_one_11  find v(xarray.xcell_7_0.store) at={tread11}
+.meas tran store_zero_11 find v(xarray.xcell_7_2.store) at={tread11}
+.meas tran q0_11 find v(q0) at={tread11+18n}
+.meas tran q1_11 find v(q1) at={tread11+18n}
+.meas tran q2_11 find v(q2) at={tread11+18n}
+.meas tran q3_11 find v(q3) at={tread11+18n}
+.meas tran q4_11 find v(q4) at={tread11+18n}
+.meas tran q5_11 find v(q5) at={tread11+18n}
+.meas tran q6_11 find v(q6) at={tread11+18n}
+.meas tran q7_11 find v(q7) at={tread11+18n}
+.meas tran read_errors_11 param='(q0_11<half)+(q1_11>half)+(q2_11>half)+(q3_11<half)+(q4_11<half)+(q5_11>half)+(q6_11<half)+(q7_11>half)'
+.meas tran hold_us_12 param='20480'
+.meas tran bl0_12 find v(bl0) when v(sae)=foot rise=1 td={tread12}
+.meas tran bl1_12 find v(bl1) when v(sae)=foot rise=1 td={tread12}
+.meas tran bl2_12 find v(bl2) when v(sae)=foot rise=1 td={tread12}
+.meas tran bl3_12 find v(bl3) when v(sae)=foot rise=1 td={tread12}
+.meas tran bl4_12 find v(bl4) when v(sae)=foot rise=1 td={tread12}
+.meas tran bl5_12 find v(bl5) when v(sae)=foot rise=1 td={tread12}
+.meas tran bl6_12 find v(bl6) when v(sae)=foot rise=1 td={tread12}
+.meas tran bl7_12 find v(bl7) when v(sae)=foot rise=1 td={tread12}
+.meas tran rf0_12 find v(rf0) when v(sae)=foot rise=1 td={tread12}
+.meas tran rf1_12 find v(rf1) when v(sae)=foot rise=1 td={tread12}
+.meas tran rf2_12 find v(rf2) when v(sae)=foot rise=1 td={tread12}
+.meas tran rf3_12 find v(rf3) when v(sae)=foot rise=1 td={tread12}
+.meas tran rf4_12 find v(rf4) when v(sae)=foot rise=1 td={tread12}
+.meas tran rf5_12 find v(rf5) when v(sae)=foot rise=1 td={tread12}
+.meas tran rf6_12 find v(rf6) when v(sae)=foot rise=1 td={tread12}
+.meas tran rf7_12 find v(rf7) when v(sae)=foot rise=1 td={tread12}
+.meas tran margin_one_mv_12  param='min(min(rf0_12-bl0_12, rf3_12-bl3_12), min(rf4_12-bl4_12, rf6_12-bl6_12))*1000'
+.meas tran margin_zero_mv_12 param='min(min(bl1_12-rf1_12, bl2_12-rf2_12), min(bl5_12-rf5_12, bl7_12-rf7_12))*1000'
+.meas tran store_one_12  find v(xarray.xcell_7_0.store) at={tread12}
+.meas tran store_zero_12 find v(xarray.xcell_7_2.store) at={tread12}
+.meas tran q0_12 find v(q0) at={tread12+18n}
+.meas tran q1_12 find v(q1) at={tread12+18n}
+.meas tran q2_12 find v(q2) at={tread12+18n}
+.meas tran q3_12 find v(q3) at={tread12+18n}
+.meas tran q4_12 find v(q4) at={tread12+18n}
+.meas tran q5_12 find v(q5) at={tread12+18n}
+.meas tran q6_12 find v(q6) at={tread12+18n}
+.meas tran q7_12 find v(q7) at={tread12+18n}
+.meas tran read_errors_12 param='(q0_12<half)+(q1_12>half)+(q2_12>half)+(q3_12<half)+(q4_12<half)+(q5_12>half)+(q6_12<half)+(q7_12>half)'
 
 .end

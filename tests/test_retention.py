@@ -65,12 +65,14 @@ def test_known_crossing(tmp_path):
     result = run(tmp_path, ngspice_log(HOLDS, [300, 200, 100, 20, -50], [250] * 5))
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout, "retention_us") == pytest.approx(40 * 2 ** 0.75, rel=1e-3)
-    assert "bound" not in result.stdout
 
 
-def test_swapped_sign_is_caught():
-    series = [(h, -m, 250.0) for h, m in zip(HOLDS, [300, 200, 100, 20, -50])]
-    assert retention.retention(series) == (10, "upper")
+def test_known_crossing_in_process():
+    series = list(zip(HOLDS, [300, 200, 100, 20, -50], [250] * 5))
+    assert retention.retention(series) == pytest.approx(40 * 2 ** 0.75, rel=1e-3)
+    # a swapped sign puts the first read under the trip, which gives no figure
+    with pytest.raises(retention.LogError):
+        retention.retention([(hold, -one, zero) for hold, one, zero in series])
 
 
 @pytest.mark.parametrize("zero_first", [False, True])
@@ -93,11 +95,15 @@ def test_crossing_between_states(tmp_path):
     assert figure(result.stdout, "retention_us") == pytest.approx(expected, rel=1e-3)
 
 
-def test_no_crossing_is_a_lower_bound(tmp_path):
-    result = run(tmp_path, ngspice_log(HOLDS, [500, 490, 480, 470, 460], [200] * 5))
-    assert result.returncode == 0, result.stderr
-    assert figure(result.stdout, "retention_us") == 160
-    assert "lower bound" in result.stdout.splitlines()[1]
+@pytest.mark.parametrize("ones, zeros", [
+    ([500, 490, 480, 470, 460], [200] * 5),
+    ([30, 20, 10, 0, -10], [200] * 5),
+])
+def test_series_without_a_bracketed_crossing_fails(tmp_path, ones, zeros):
+    # never below the trip, or below it from the first read: either would be a bound
+    result = run(tmp_path, ngspice_log(HOLDS, ones, zeros))
+    assert result.returncode != 0
+    assert "retention_us" not in result.stdout
 
 
 def test_droop_and_leakage(tmp_path):
