@@ -304,6 +304,7 @@ def powerup():
 # Each refresh row's phase 0 comes before its timing replica was ever written, so its strobe comes
 # from the time-out, and the edges at cycles 2 and 3 come 5 ns after a port write edge, so they wait.
 CYCLE_START = 200e-9
+SPLIT_BLOCKS = ("input", "arbiter", "read", "write")
 CYCLE_PORT = [(0, 1, 1), (7, 0, 1), (2, 1, 1), (9, 0, 1), (0, 1, 0), (7, 0, 0)]
 CYCLE_REFRESH = [(0, 50e-9, 5), (1, 50e-9, 5), (2, 5e-9, 10), (3, 5e-9, 10), (4, 50e-9, 3), (5, 50e-9, 3)]
 
@@ -314,9 +315,10 @@ ARRAY_WW_FF = 70
 ARRAY_WWR_FF = 10
 
 
-def cycle():
+def cycle(split=False):
     """Timing control and row path under the densest legal pin sequence, with the timing replica
-    column built from the gain cell and the rest of the array as its wordline loads."""
+    column built from the gain cell and the rest of the array as its wordline loads. With split,
+    the four leaf blocks of the timing control are placed one by one, each on its own supply."""
     edge = [CYCLE_START + PERIOD * k for k in range(len(CYCLE_PORT))]
     clock, write, rows, phases = [], [], [[] for _ in range(4)], []
     for k, (row, phase, we) in enumerate(CYCLE_PORT):
@@ -336,6 +338,7 @@ def cycle():
         for bit in range(4):
             address[bit].append((moved, (row >> bit) & 1))
     end = edge[-1] + 1.5 * PERIOD
+    idle = "xarb.idle" if split else "xctrl.xarb.idle"
 
     lines = header("cycle bench: timing control and row path, densest legal pin sequence")
     lines[5] = ".include ../cells/timing_ctrl.spice\n.include ../cells/gc3t.spice"
@@ -356,9 +359,20 @@ def cycle():
     lines += ["xhlo vss vss vss vhost vhost lo sky130_fd_sc_hd__buf_2"]
 
     lines += section("timing control and row path, each on its own supply for the energy table")
-    lines += ["vctl vctl 0 pwl 0 0 100n {vdd}", "vrow vrow 0 pwl 0 0 100n {vdd}",
-              "xctrl clk we refr ra0 ra1 ra2 ra3 lo row0 row1 row2 row3 phl lo lo lo lo lo",
-              "+ tim a0 a1 a2 a3 ph phb rwen wwen pcb iso sae wen sel ld cap rwbl up dn rd web tsto tdo vctl vss timing_ctrl",
+    lines += ["vctl vctl 0 pwl 0 0 100n {vdd}", "vrow vrow 0 pwl 0 0 100n {vdd}"]
+    if split:
+        lines += [f"v{block} v{block} 0 pwl 0 0 100n {{vdd}}" for block in SPLIT_BLOCKS]
+        lines += ["xinput clk we refr ra0 ra1 ra2 ra3 lo row0 row1 row2 row3 phl lo lo lo lo lo",
+                  "+ pclk pref cap wel rowl0 rowl1 rowl2 rowl3 phll ral0 ral1 ral2 ral3 rph inhc up dn web tsto tdo vinput vss ctrl_input",
+                  "xarb pclk pref inhc sae wel rowl0 rowl1 rowl2 rowl3 phll ral0 ral1 ral2 ral3 rph",
+                  "+ rdone wdone rrest wrest go ownp wr a0 a1 a2 a3 ph phb varbiter vss arbiter",
+                  "xread go wr ownp tim rwen pcb iso sae rd ld s1d rdone rrest vread vss read_timing",
+                  "xwrite go wr ownp s1d wwen wen rwbl sel wdone wrest vwrite vss write_timing",
+                  "cw_go go vss 4.5f", "cw_wr wr vss 4.5f", "cw_ownp ownp vss 4.5f", "cw_s1d s1d vss 4.5f", "cw_saei sae vss 4.5f"]
+    else:
+        lines += ["xctrl clk we refr ra0 ra1 ra2 ra3 lo row0 row1 row2 row3 phl lo lo lo lo lo",
+                  "+ tim a0 a1 a2 a3 ph phb rwen wwen pcb iso sae wen sel ld cap rwbl up dn rd web tsto tdo vctl vss timing_ctrl"]
+    lines += [
               "xdec a0 a1 a2 a3 " + " ".join(f"selb{r}" for r in range(16)) + " vrow vss row_decoder"]
     for r in range(16):
         lines += [f"xwl{r} selb{r} rwen wwen ph phb rwl{r} wwa{r} wwb{r} wwr{r} vrow vss wl_driver",
@@ -382,7 +396,7 @@ def cycle():
     # let the start, request and strobe latches settle in a wrong state. The whole-macro decks run
     # with trtol held at 1 by their d_cosim logic, and so does this one, with a 0.5 ns step limit.
     lines += [OPTIONS + " trtol=1", f".tran 0.5n {end * 1e9:.0f}n 0 0.5n",
-              ".save i(vctl) i(vrow) v(xctrl.xarb.idle) " + " ".join(f"v(rwl{r}) v(wwa{r}) v(wwb{r}) v(wwr{r})" for r in range(16))]
+              ".save " + " ".join(["i(vctl)", "i(vrow)"] + ([f"i(v{block})" for block in SPLIT_BLOCKS] if split else []) + [f"v({idle})"]) + " " + " ".join(f"v(rwl{r}) v(wwa{r}) v(wwb{r}) v(wwr{r})" for r in range(16))]
     expected, wrong = {}, []
 
     # A wordline that never pulsed in its cycle's window is a lost cycle, and a write wordline
@@ -419,8 +433,8 @@ def cycle():
 
     busy = []
     for i in range(1, len(CYCLE_PORT) + len(CYCLE_REFRESH) + 1):
-        lines.append(f".meas tran busy{i} trig v(xctrl.xarb.idle) val={{vdd/2}} td={(CYCLE_START - 20e-9) * 1e9:.6g}n fall={i} "
-                     f"targ v(xctrl.xarb.idle) val={{vdd/2}} td={(CYCLE_START - 20e-9) * 1e9:.6g}n rise={i}")
+        lines.append(f".meas tran busy{i} trig v({idle}) val={{vdd/2}} td={(CYCLE_START - 20e-9) * 1e9:.6g}n fall={i} "
+                     f"targ v({idle}) val={{vdd/2}} td={(CYCLE_START - 20e-9) * 1e9:.6g}n rise={i}")
         busy.append(f"busy{i}")
     longest = busy[0]
     for name in busy[1:]:
@@ -432,7 +446,8 @@ def cycle():
     windows = {"refresh": (refresh - 2e-9, refresh + 45e-9), "write": (edge[1] - 2e-9, edge[1] + 45e-9),
                "read": (edge[4] - 2e-9, edge[4] + 45e-9), "idle": (CYCLE_START - 50e-9, CYCLE_START - 5e-9)}
     for kind, (start, stop) in windows.items():
-        for block, supply in (("ctrl", "vctl"), ("row", "vrow")):
+        supplies = [(block, f"v{block}") for block in SPLIT_BLOCKS] if split else [("ctrl", "vctl")]
+        for block, supply in supplies + [("row", "vrow")]:
             lines.append(f".meas tran q_{kind}_{block} integ i({supply}) from={start * 1e9:.6g}n to={stop * 1e9:.6g}n")
             if kind == "idle":
                 lines.append(f".meas tran idle_{block}_na param='-1e9*q_{kind}_{block}/{stop - start:.6g}'")
@@ -443,7 +458,7 @@ def cycle():
 
 def main():
     decks = {"sine": sine(samples()), "access": access(), "power": power(samples()), "energy": energy(),
-             "cycle": cycle(), "powerup": powerup()}
+             "cycle": cycle(), "cycle_energy": cycle(split=True), "powerup": powerup()}
     for name, lines in decks.items():
         (ROOT / "benches" / f"{name}.sp").write_text("\n".join(lines) + "\n")
     return 0

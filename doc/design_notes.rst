@@ -72,12 +72,16 @@ went in. Figures come from schematic runs of the benches named.
     2.2 ns after the port cycle's go fell, while the delayed copy was still high, so no pulse came.
     Fix: a chain of NAND stages that each take go as an input, so the whole chain falls with go.
 
-1.9 Latches settled in a wrong state with 1 ns time steps
+1.9 Latches settled in a wrong state with long time steps
     In the first cycle bench (2 ns step limit, device bypass, reltol 3e-3) a refresh wrote twice at
     tt. Across the single 1 ns step in which the write pulse's detector tripped, the strobe, request
-    and result latches all fell together, which no circuit path allows. Without bypass the same
-    happened with 2 ns steps. Fix: the cycle bench holds its step to 0.5 ns. The whole-macro decks
-    keep their settings, and their readback rows are the check that they read correctly.
+    and result latches all fell together, which no circuit path allows. The same happened without
+    bypass at 2 ns, at 0.5 ns with the default truncation error at sf_cold and ff_hot, and in the
+    whole-macro access deck at ss_cold, whose 50 ns step limit let a refresh run twice and gave
+    35.8 ns of access (signoff sim of the access bench). Fix: the cycle bench runs with trtol = 1
+    and a 0.5 ns step limit, and every whole-macro deck carries a dummy PWL source whose corners
+    hold the step to 0.5 ns for 45 ns after each clock and refresh edge. The access deck then gave
+    13.5 ns at 0 C and 11.4 ns at 70 C at ss_cold.
 
 1.10 Longest cycle at ss and 70 C
     The cycle bench gave 39.5 ns for a refresh whose strobe comes from the time-out at ss_cold and
@@ -159,6 +163,39 @@ went in. Figures come from schematic runs of the benches named.
     up step of 44.76 mV at ss, 1.62 V and 0 C with the plates low (commit c9812d7). The high side
     keeps only 0.1 mV, so the steps are still to be centred (6.3).
 
+3.10 Column benches slow on the extracted array
+    With the extracted array (about 5,900 coupling capacitors) the margin bench took 125 s at tt
+    against 25 s on the schematic. Cause: ngspice's default Sparse 1.3 solver. Fix: KLU in every
+    column bench, which gave 34.6 s (signoff sim of the margin bench at tt, extracted array).
+
+3.11 Column benches slow with the macro's own control
+    The column fixture holds the timing control, row decoder, sixteen wordline drivers, eight
+    write drivers and the host's standard cells beside the array and column, 3,198 MOSFETs
+    against about 1,300 in the column benches of the sign-off. With KLU, a transient that starts
+    from the supply ramp without an operating point and the other rows' ones as initial
+    conditions, the margin run takes 426 s, the shift run 438 s and the retention run 1,034 s
+    (ff_hot, 1.62 V, extracted array): about 155 s of set-up, 60 s of ramp and write, and 75 s for
+    each read. The 120 mismatch runs of margin and retention would take about 29 CPU hours, so the
+    fixture benches stay outside the sign-off (listed as column_fixture).
+
+3.12 No pin sequence holds a one's write bitline low
+    The write drivers park both bitlines of every bit at vdd between writes, so the worst bias
+    for a stored one (its write bitline at vss for the whole hold) cannot come from the macro's
+    own drivers. In the fixture benches each one's write bitline is driven by a bench inverter that
+    follows wen, so the one is written by the macro's own pulse and held at vss afterwards. The
+    self-test's bitline hold will give the macro an input for this.
+
+3.13 Ladder current measure with no time point
+    With a 20 ns step limit the fixture shift bench took no time point inside the 9 ns window over
+    which it averages the ladder current, and the measure failed. Fix: a 5 ns step limit.
+
+3.14 Retention reported as a bound
+    The retention bench stopped at 640 us, where no read had crossed the 40 mV trip level at
+    ff_hot, so retention_us was a lower bound. Fix: reads continue to 20.48 ms, and the post script
+    fails where the reads do not bracket the crossing. At ff_hot and 1.62 V the one crosses
+    between 1.28 and 2.56 ms and retention_us is 2,499 us (signoff sim of the retention bench,
+    nominal devices, extracted array, 110 s of CPU).
+
 4. Logic
 --------
 
@@ -186,6 +223,12 @@ went in. Figures come from schematic runs of the benches named.
     while we was low, so they fought the macro's pad drivers in both the idle and the busy window.
     Fix: the host releases d from 1 ns on in the power and energy decks, as it does before the
     reads of the sine and access decks.
+
+5.4 Sine run killed for memory
+    In the clean-clone run of .ci/run of commit d25838e the kernel killed the sine run at ff_hot
+    for lack of memory, while two extra whole-macro runs were started by hand beside the sign-off.
+    Cause: each whole-macro ngspice run holds about 3 GB, and eight of them at once exceed the
+    machine's 24 GB. Fix: make check runs the sign-off with six jobs at a time.
 
 5.5 Offset runs voided by one amplifier outside the ramp
     The first mismatch run of the offset bench (tt, 30 samples, commit c9812d7) gave no row
@@ -229,12 +272,6 @@ went in. Figures come from schematic runs of the benches named.
     run with the first cut's NAND latch and no reference dummies gave -120 mV of hysteresis, so
     it predates the fixes of 3.7 and 3.8. Its cause is not found, and it must be understood
     before the offset itself is sized.
-
-5.4 Sine run killed for memory
-    In the clean-clone run of .ci/run of commit d25838e the kernel killed the sine run at ff_hot
-    for lack of memory, while two extra whole-macro runs were started by hand beside the sign-off.
-    Cause: each whole-macro ngspice run holds about 3 GB, and eight of them at once exceed the
-    machine's 24 GB. Fix: make check runs the sign-off with six jobs at a time.
 
 7. Array layout
 ---------------

@@ -13,11 +13,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 import make_decks  # noqa: E402
 
 
-@pytest.mark.parametrize("name", ["sine", "access", "power", "energy", "powerup", "cycle"])
+@pytest.mark.parametrize("name", ["sine", "access", "power", "energy", "powerup", "cycle", "cycle_energy"])
 def test_committed_deck_matches_its_generator(name):
     made = {"sine": make_decks.sine(make_decks.samples()), "access": make_decks.access(),
             "power": make_decks.power(make_decks.samples()), "energy": make_decks.energy(),
-            "powerup": make_decks.powerup(), "cycle": make_decks.cycle()}[name]
+            "powerup": make_decks.powerup(), "cycle": make_decks.cycle(),
+            "cycle_energy": make_decks.cycle(split=True)}[name]
     assert (ROOT / "benches" / f"{name}.sp").read_text() == "\n".join(made) + "\n"
 
 

@@ -58,14 +58,18 @@ The block diagram follows.
 ```
 
 Each block is one SPICE subcircuit in cells/, with the reasons for its sizes beside the devices.
-The logic is SystemVerilog in rtl/ and runs in every transistor bench through ngspice's d_cosim
-with Icarus Verilog.
+The timing control is the composite of four leaf blocks: ctrl_input (pin receivers, edge pulses
+and request capture), arbiter (requests, mutual exclusion, cycle registers), read_timing (read
+wordline, replica strobe, time-out, port register load) and write_timing (write pulse, replica
+rewrite). Its pulse lengths come from delay_rc, a res_high_po resistor charging a MIM plate. The
+logic is SystemVerilog in rtl/ and runs in every transistor bench through ngspice's d_cosim with
+Icarus Verilog.
 
 The array is drawn with klayout.db by layout/gc_array.py, and every bench that holds it simulates
 its capacitance-only extraction. The cell pitch is 3.4 um by 3.6 um, and rows are mirrored in
 pairs, so each vss contact with its substrate tap and each read bitline contact serves two cells.
 The reference column and the two timing columns are drawn as data columns at the right-hand edge,
-and the 3.85 um MIM plate on tim lies over the top of the timing columns. The block measures
+and the 3 um MIM plate on tim lies over the top of the timing columns. The block measures
 66.7 um by 67.1 um (4,476 um2), or 17.5 um2 for each of its 256 bits (doc/gc_array.png).
 
 ## 2. Ports
@@ -177,8 +181,9 @@ What is still open is listed, with its reason, in signoff/pending, which CI prin
 ## 4. Running it
 
 The tools come with the chip machine image: ngspice 45 with d_cosim, Icarus Verilog 13, and
-`signoff`, the project's sign-off command, which this project needs and does not contain. Python
-packages are in requirements.txt.
+`signoff`, the project's sign-off command, which this project needs and does not contain. The
+Python packages of requirements.txt (klayout among them, for the layout script) are installed by
+`make deps`, which both commands below run first.
 
 The main job loads the sinusoid of tests/cases/sine32.txt through the port at the typical corner,
 reads it back, prints the bytes written and read, and plots them to doc/sine_readback.png:
@@ -192,6 +197,10 @@ prints the open items:
 
 The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the list of open items, signoff/pending.
+
+Runs outside the sign-off use benches/review.toml, which adds the review and crossing corners and
+the column benches on the macro's own timing control (fixture_margin, fixture_retention,
+fixture_shift). `make crossings` runs each block's shortest bench once at the crossings.
 
 ## 5. Files
 
