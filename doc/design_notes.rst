@@ -248,8 +248,30 @@ went in. Figures come from schematic runs of the benches named.
     strobe timing and the amplifier's kickback on its sampled inputs are the first suspects.
 
 6.2 Supply power at tt
-    The power bench gives 4.28 uW against the 4 uW limit: 77 nA of idle current and about 6.5 pJ
-    for each of the 32 refresh cycles in 50 us. No fix yet.
+    The first cut's power bench gave 4.28 uW against the 4 uW limit, with an empty array: 77 nA
+    of idle current and about 6.5 pJ for each of the 32 refresh phases in 50 us. The power bench
+    now writes the sinusoid through the port before its 50 us window. The energy of each block of
+    the timing control and of the row path in one cycle of each kind is given in the following
+    table, from the cycle_energy bench (the cycle bench with each leaf block of the timing control
+    on its own supply, signoff sim of benches/review.toml at tt, schematic, 37 C, 1.8 V). The
+    windows are 47 ns from each edge, and the row path carries the array's estimated wordline
+    loads.
+
+    ==================  ===============  ============  ===========
+    Block               Refresh phase    Port write    Port read
+    ==================  ===============  ============  ===========
+    ctrl_input          0.38 pJ          0.52 pJ       0.52 pJ
+    arbiter             1.37 pJ          1.52 pJ       1.46 pJ
+    read_timing         1.37 pJ          0.04 pJ       1.58 pJ
+    write_timing        1.65 pJ          1.77 pJ       0.16 pJ
+    row path            0.52 pJ          0.57 pJ       0.53 pJ
+    ==================  ===============  ============  ===========
+
+    The control spends 4.8 pJ per refresh phase against the plan's 1.5 pJ, as much as the first
+    cut, although the delay elements now stop at their event. The arbiter's share comes from its
+    long-channel delay chains (the grant delay, the settle delay and the clear chain) and the
+    cycle registers, the read and write shares from their output buffers into the column and row
+    path and from the delay_rc ramps. These are the next things to cut.
 
 6.3 Shift steps at the MIM corners
     With Cc at 3.6 um the down step is 79.90 mV at ff, 1.98 V and 70 C with the MIM plates high,
@@ -272,6 +294,16 @@ went in. Figures come from schematic runs of the benches named.
     run with the first cut's NAND latch and no reference dummies gave -120 mV of hysteresis, so
     it predates the fixes of 3.7 and 3.8. Its cause is not found, and it must be understood
     before the offset itself is sized.
+
+6.5 Ones read as zeros at ss_cold in the fixture shift bench
+    At ss_cold the fixture shift bench's first read after the write, with the shift off, read all
+    four ones as zeros, and its up step read 86 mV against the 80 mV limit (signoff sim of
+    fixture_shift, extracted array). A rerun with more nodes saved showed ph at 1 around the
+    strobe although the phase pin was held low, as if the port read's cycle had reached idle and
+    opened the cycle registers before its strobe. The fixture decks run with a 5 ns step limit and
+    no time points after their edges, which is the condition of 1.9, so the time step is the first
+    suspect. The bench has not been rerun with the time points. The sign-off's shift bench, with
+    its stand-in strobe, reads every bit at the five corners.
 
 7. Array layout
 ---------------
