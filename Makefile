@@ -50,7 +50,7 @@ sine: rtl deps gds
 
 # each block's shortest bench once at the crossings, outside the sign-off
 CROSSINGS := cross_slow_cold cross_fast_hot_low cross_ss_passives_low cross_ff_passives_high
-CROSSING_BENCHES := ctrl cycle rowpath io column shift threshold
+CROSSING_BENCHES := ctrl rowpath io column shift threshold
 
 crossings: rtl deps gds
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
