@@ -319,3 +319,41 @@ went in. Figures come from schematic runs of the benches named.
     plate, and via2.4a with KLayout's via2.5 where the met2 below it ended 0.05 um past the via.
     Fix: the via2 moved onto a met3 tab beside the plate, 0.3 um clear of the top plate, and the
     met2 under it runs 0.1 um past the via.
+
+8. Crossings
+------------
+
+Each block's shortest bench was run once at the crossings of the specification's ranges with
+`make crossings` (signoff sim of benches/review.toml, schematic periphery, extracted array where
+the bench holds it, nominal devices) at commit 8e4d2bd. The corners are cross_slow_cold (ss,
+1.62 V, 0 C, nominal passives), cross_fast_hot_low (ff, 1.62 V, 70 C), cross_ss_passives_low (ss,
+1.62 V, 0 C, resistors and MIM low) and cross_ff_passives_high (ff, 1.98 V, 70 C, resistors and MIM
+high). The main figures are given in the following table.
+
+========================  ===========  ===========  ============  ============  ============  ==========
+Corner                    Write        Refresh      Strobe after  Step up       Step down     Trip shift
+                          pulse (ns)   (ns, ctrl)   rwl (ns)      (mV)          (mV)          (mV)
+========================  ===========  ===========  ============  ============  ============  ==========
+cross_slow_cold           15.1         23.6         6.83          54.0          58.8          -1.1
+cross_fast_hot_low        19.5         25.0         2.74          51.1          59.5          2.0
+cross_ss_passives_low     11.6         20.1         6.52          40.3          57.6          0.1
+cross_ff_passives_high    25.8         29.5         1.45          62.5          78.5          0.0
+========================  ===========  ===========  ============  ============  ============  ==========
+
+Every own row of the ctrl bench (arbitration, arbitration_order, refresh_address_latched), the
+shift rows and the row path's and port bit's benches held at all four. No block stopped working,
+so no row was added. Two figures sit near their limits and are noted here.
+
+8.1 Write pulse over the crossings
+    The write pulse spans 11.6 to 25.8 ns over the crossings, 2.2:1, against 1.47:1 over the five
+    corners (1.5). delay_rc's detector offsets a resistor and MIM corner that moves with the
+    transistors, so it adds to the spread where they move apart. The refresh still ends well
+    inside 40 ns. At ss with low passives the 11.6 ns pulse writes a one about 60 mV lower than
+    a 20 ns pulse would (architecture's cell run at ss_cold), which has not been simulated on the
+    margin or retention benches at that crossing.
+
+8.2 Shift steps at the passive crossings
+    The up step is 40.3 mV at ss with low passives, 0.3 mV above the 40 mV floor, and the down
+    step 78.5 mV at ff with high passives, 1.5 mV under the 80 mV ceiling. Both follow the coupling
+    ratio through the MIM corner, as at the review's MIM corners (6.3).
+
