@@ -189,16 +189,27 @@ is named.
 5. Review runs
 --------------
 
-The covering runs of R5, R8 and R9 were made once each with ``signoff sim`` on the schematic at
-commit c9812d7, one ngspice thread a run, without mismatch. Two corners were added for R5 in a
+The covering runs of R1, R5, R8 and R9 were made once each with ``signoff sim``, one ngspice
+thread a run, without mismatch. R1 ran on the extracted array at commit 0f23831, and R5, R8 and
+R9 on the schematic at commit c9812d7. Two corners were added for R5 in a
 review configuration that includes the sign-off's: mim_low is ss at 1.62 V and 0 C with the MIM
 plates low and the resistors high, and mim_high is ff at 1.98 V and 70 C with the plates high and
 the resistors low, since the kit moves the two together. CPU time is the user and system time of
-the whole command, in seconds. The runs are listed in the following table.
+the whole command in seconds (for R1, ngspice's elapsed time of the one-thread run). The runs are listed in the following table.
 
 +----+------------------------------------+----------------+------------------------------------------------------+--------+
 | ID | Run                                | Corner         | Figures                                              | CPU s  |
 +====+====================================+================+======================================================+========+
+| R1 | margin bench, sampled inputs at    | ff_hot, 1.62 V | V(RBL) 0.963 V for a one and 1.641 V for a zero,     | 27     |
+|    | the strobe (extracted array,       |                | V(REF) 1.443 V, fresh-one swing 657 mV. Margins 410  |        |
+|    | commit 0f23831)                    |                | and 190 mV.                                          |        |
++----+------------------------------------+----------------+------------------------------------------------------+--------+
+| R1 | as above                           | ff_hot, 1.98 V | V(RBL) 1.049 V and 2.008 V, V(REF) 1.707 V, swing    | 28     |
+|    |                                    |                | 931 mV. Margins 529 and 258 mV.                      |        |
++----+------------------------------------+----------------+------------------------------------------------------+--------+
+| R1 | as above                           | fs_hot         | V(RBL) 1.087 V and 1.635 V, V(REF) 1.492 V, swing    | 27     |
+|    |                                    |                | 533 mV. Margins 361 and 151 mV.                      |        |
++----+------------------------------------+----------------+------------------------------------------------------+--------+
 | R5 | shift bench                        | mim_low        | Step up 44.76 mV, step down 51.36 mV, no read        | 55     |
 |    |                                    |                | errors.                                              |        |
 +----+------------------------------------+----------------+------------------------------------------------------+--------+
