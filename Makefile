@@ -37,11 +37,14 @@ test: rtl deps
 
 # every sign-off configuration, then the list of open items
 # A whole-macro ngspice run holds about 3 GB, so six runs at once keep the
-# sign-off inside the machine's 24 GB.
+# macro's sign-off inside the machine's 24 GB. The array's own run is short
+# and is started beside it on two more cores.
 check: test gds
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	    signoff run -j 6 $$config || status=1; \
-	done; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+	@status=0; \
+	signoff run -j 2 signoff/gc_array.toml > build/gc_array.signoff.log 2>&1 & array=$$!; \
+	signoff run -j 6 signoff/eistor.toml || status=1; \
+	wait $$array || status=1; cat build/gc_array.signoff.log; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # the sinusoid at the typical corner, with its bytes and a plot
 sine: rtl deps gds

@@ -222,18 +222,15 @@ def access():
 
 
 def power(values):
-    """The sinusoid written through the port, then no port access, shift off, one refresh pulse
-    (both phases of a row) every 3.125 us for 50 us. Data must be stored, because an empty array
-    discharges no bitline and its replicas time the strobe out."""
+    """No port access, shift off, one refresh pulse (both phases of a row) every 3.125 us for 50 us,
+    with the sinusoid stored. Data must be stored, because an empty array discharges no bitline and
+    its replicas time the strobe out. It is preset by .ic to the levels a write leaves, not written
+    through the port, because 32 port writes cost about 24 CPU minutes of whole-macro transient."""
     host = Host()
     interval = 3.125e-6
-    edge = [START + PERIOD * k for k in range(32)]
-    first = edge[31] + 0.5e-6
+    first = 1e-6
     host.reset += [(250e-9, 1), (280e-9, 0)]
-    host.write += [(edge[0] - PERIOD + HOLD, 1), (edge[31] + HOLD, 0)]
-    host.release.append((edge[31] + HOLD - 1e-9, 1))
-    for k in range(32):
-        host.cycle(edge[k], values[k])
+    host.release.append((1e-9, 1))
     for row in range(16):
         time = first + interval * row
         host.refresh_edge(time, row)
@@ -242,6 +239,8 @@ def power(values):
 
     lines = header("average supply power, whole macro: no access, one row refreshed every 3.125 us")
     lines += section("host") + host.lines() + time_points(host.edges()) + macro()
+    lines += section("sinusoid stored, at the levels a write leaves at tt")
+    lines += stored(values)
     lines += section("average power over 16 refresh intervals, after the ramp")
     lines += [OPTIONS, f".tran 1n {(window[1] + 0.2e-6) * 1e9:.0f}n 0 50n", ".save i(vdd)",
               f".meas tran supply avg i(vdd) from={window[0] * 1e9:.6g}n to={window[1] * 1e9:.6g}n",
@@ -269,6 +268,30 @@ def energy():
               f".meas tran busy avg i(vdd) from={busy[0] * 1e9:.6g}n to={busy[1] * 1e9:.6g}n",
               f".meas tran read_energy_pj param='-1e12*vdd*(busy-idle)*{(busy[1] - busy[0]) / reads:.6g}'", ".end"]
     return lines
+
+
+# Levels a port write leaves on a storage node at tt (margin bench, fresh one about 1.0 V; a zero
+# recovers from its wordline kick to about 0 V within microseconds). The names are those of the
+# extracted array, which every sign-off bench simulates.
+STORED_ONE = 1.0
+STORED_ZERO = 0.0
+
+
+def stored(values):
+    """.ic lines that hold the sinusoid in the array and a written one in every replica cell."""
+    levels = {}
+    for byte, value in enumerate(values):
+        row, phase = byte >> 1, byte & 1
+        for bit in range(8):
+            one = (value >> bit) & 1
+            levels[f"xdut.xarray.xcell_{row}_{2 * bit + phase}_store"] = STORED_ONE if one else STORED_ZERO
+    for row in range(16):
+        levels[f"xdut.xarray.xref_{row}_store"] = STORED_ONE
+        for stack in range(2):
+            levels[f"xdut.xarray.xtim_{row}_{stack}_store"] = STORED_ONE
+    names = sorted(levels)
+    return [".ic " + " ".join(f"v({name})={levels[name]:g}" for name in names[start:start + 6])
+            for start in range(0, len(names), 6)]
 
 
 def powerup():

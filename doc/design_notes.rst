@@ -242,10 +242,11 @@ went in. Figures come from schematic runs of the benches named.
 --------------
 
 6.1 Readback at ss_cold
-    The sine run at ss_cold (sign-off run of commit ba644ab) read five zero bits as ones, in bytes
-    10 and 22, while tt, ff_hot, sf_cold and fs_hot read back exactly. The cause is not yet found.
-    The column bench reads zeros correctly at ss_cold with a 191 mV zero margin, so the whole-macro
-    strobe timing and the amplifier's kickback on its sampled inputs are the first suspects.
+    The first cut's sine run at ss_cold (sign-off run of commit ba644ab) read five zero bits as
+    ones, in bytes 10 and 22. Cause: a port write took about 71 ns at ss_cold and the request
+    latch merged the next edge into the running cycle (V1 of the design review). With the reworked
+    timing control the sine run reads back exactly at all five corners, ss_cold included (sign-off
+    run of commit f3d801b, extracted array).
 
 6.2 Supply power at tt
     The first cut's power bench gave 4.28 uW against the 4 uW limit, with an empty array: 77 nA
@@ -267,11 +268,18 @@ went in. Figures come from schematic runs of the benches named.
     row path            0.52 pJ          0.57 pJ       0.53 pJ
     ==================  ===============  ============  ===========
 
-    The control spends 4.8 pJ per refresh phase against the plan's 1.5 pJ, as much as the first
+    With the sinusoid written through the port the power bench gave 4.96 uW at tt (sign-off run of
+    commit f3d801b, extracted array), against 4.28 uW for the first cut with an empty array. The
+    control spends 4.8 pJ per refresh phase against the plan's 1.5 pJ, as much as the first
     cut, although the delay elements now stop at their event. The arbiter's share comes from its
     long-channel delay chains (the grant delay, the settle delay and the clear chain) and the
     cycle registers, the read and write shares from their output buffers into the column and row
     path and from the delay_rc ramps. These are the next things to cut.
+
+    The port writes cost the power run about 25 CPU minutes and made it the last run of the
+    sign-off, which then took 120.6 minutes. The power deck now presets the sinusoid by .ic on
+    the extracted array's storage nodes (one at 1.0 V, zero at 0 V, every replica at 1.0 V), as a
+    write leaves them at tt.
 
 6.3 Shift steps at the MIM corners
     With Cc at 3.6 um the down step is 79.90 mV at ff, 1.98 V and 70 C with the MIM plates high,

@@ -116,65 +116,80 @@ expected to move refresh on SRAM_clock falling edges.
 
 ## 3. Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), in the sign-off run
-`signoff run signoff/eistor.toml` of commit ba644ab, except where the run column names a later
-`signoff sim` run. Mismatch rows draw 30 fixed-seed samples at each supply.
+Every figure below comes from the sign-off run `signoff run signoff/eistor.toml` of commit
+f3d801b in a clean clone (the run of section 4.1), except where the run column names a
+`signoff sim` run. The array is its capacitance-only extraction in every bench that holds it, and
+the periphery is schematic. Mismatch rows draw 30 fixed-seed samples at each supply.
 
 | Row | Limit | Result | Conditions | Run | Status |
 |-----|-------|--------|------------|-----|--------|
 | readback_typical | 0 bit errors | 0 | tt | sine | met |
-| readback | 0 bit errors | 0 at tt, ff_hot, sf_cold, fs_hot; 5 at ss_cold | five corners | sine | missed (open) |
-| retention | >= 100 us | >= 640 us in every sample (no read up to 640 us falls below the 40 mV trip) | ff_hot, 1.62 and 1.98 V, 30 samples each | retention | met |
-| retention_stretch | >= 300 us | >= 640 us | as above | retention | met |
-| margin_one | >= 100 mV | 371 mV worst | ff_hot, 1.62 and 1.98 V, 30 samples each, 50 us hold | margin | met |
-| margin_zero | >= 100 mV | 148 mV worst | as above | margin | met |
-| access | <= 20 ns | 13.3 ns at 0 C, 12.4 ns at 70 C | ss_cold (ss, 1.62 V) | access | met |
-| power | <= 4 uW | 4.28 uW | tt, 1.8 V, 37 C | power, `signoff sim` of commit 80672a4 with the host released from the pad | missed (open) |
-| read_energy (stretch) | <= 3 pJ | 4.0 pJ per byte | tt | energy, `signoff sim` of commit 80672a4 with the host released from the pad | missed, gates nothing |
-| shift_up | 40 to 80 mV | 47.9 to 59.3 mV | five corners | shift, `signoff sim` of commit 9df7923 | met |
-| shift_down | 40 to 80 mV | 57.9 to 66.1 mV | five corners | shift, `signoff sim` of commit 9df7923 | met |
+| readback | 0 bit errors | 0 at every corner | five corners | sine | met |
+| retention | >= 100 us | 1,857 us worst at 1.62 V, 3,129 us worst at 1.98 V, measured at the 40 mV trip | ff_hot, 30 samples at each supply | retention | met |
+| retention_stretch | >= 300 us | as above | as above | retention | met |
+| margin_one | >= 100 mV | 360 mV worst (1.62 V), 485 mV (1.98 V) | ff_hot, 30 samples at each supply, 50 us hold | margin | met |
+| margin_zero | >= 100 mV | 174 mV worst (1.62 V), 242 mV (1.98 V) | as above | margin | met |
+| access | <= 20 ns | 13.5 ns at 0 C, 11.4 ns at 70 C | ss_cold, read 40 ns after a refresh edge of an unwritten row | access | met |
+| power | <= 4 uW | 4.96 uW | tt, 1.8 V, 37 C, sinusoid written through the port | power | missed (open) |
+| read_energy (stretch) | <= 3 pJ | 6.06 pJ per byte, 93.5 nA idle | tt, reads of an empty array | energy | missed, gates nothing |
+| shift_up | 40 to 80 mV | 50.1 to 55.1 mV | five corners | shift | met |
+| shift_down | 40 to 80 mV | 57.9 to 66.3 mV | five corners | shift | met |
 | model_retention | <= 20% | not built | | | open |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | Icarus | logic | met |
 | route, setup and hold slacks | 0 violations, >= 0 ns | not built | | | open |
+| margin_zero (gc_array) | >= 100 mV | 203 mV at ss_cold, 258 mV at ff_hot, nominal devices | tt, ss_cold, ff_hot, extracted array, schematic periphery | margin in signoff/gc_array.toml | open (periphery not drawn) |
 
 The project's own rows cover cases from the design review. They are listed in the following
 table.
 
 | Row | Limit | Result | Conditions | Run |
 |-----|-------|--------|------------|-----|
-| arbitration | >= 0.5 ns | 9.4 to 17.0 ns between the port read and the held refresh | five corners | ctrl |
-| arbitration_order | >= 0.5 ns | port register loaded before the refresh writes back | five corners | ctrl |
-| refresh_address_latched | >= 0.9 | 0.999 to 1.000 of vdd on the latched row bit | five corners | ctrl |
-| replica_rewrite | <= 10 mV | 0.9 to 7.4 mV after 1000 rewrites (257 to 313 mV without the discharge) | five corners | replica, `signoff sim` of commit 80672a4 |
-| offset_sigma | <= 8 mV sigma | 16.8 mV at tt, 15.6 mV at ss_cold (missed); no figure at ff_hot, where amplifiers flip outside the ramp | amplifier 0 behind its mux and REF gate, 30 samples each | offset, `signoff sim` of commit 9df7923 |
+| cycles_run | 0 | 0 cycles lost or run twice | densest legal sequence, five corners at 0 and 70 C | cycle |
+| cycles_on_own_row | <= 1 ns | 0.001 ns of write wordline outside each cycle's own row and phase | as above | cycle |
+| cycle_length | <= 40 ns | 22.0 to 38.6 ns, longest at ss_cold and 70 C | as above | cycle |
+| powerup_readback | 0 bits | 0 | byte 1 written alone after power-up, tt and ss_cold | powerup |
+| arbitration | >= 0.5 ns | 3.6 to 7.2 ns between the port read and the held refresh | five corners | ctrl |
+| arbitration_order | >= 0.5 ns | 4.6 to 10.1 ns, port register loaded before the refresh writes back | five corners | ctrl |
+| refresh_address_latched | >= 0.9 | 1.000 of vdd on the latched row bit | five corners | ctrl |
+| replica_rewrite | <= 10 mV | 0.9 to 7.4 mV after 1000 rewrites | five corners | replica |
+| offset_sigma | <= 8 mV sigma | 16.8 mV at tt, 15.3 mV at ss_cold (missed); at ff_hot 23 of 30 samples flip only at a forced strobe, so the row has no figure | amplifier 0 behind its mux and REF gate, 30 samples | offset |
 
 At the typical corner the sinusoid reads back bit-exact, as the following plot of the sine run at
 tt shows.
 
 ![sine readback at tt](doc/sine_readback.png)
 
-Other figures of that run: the fresh one's bitline swings 683 mV by the strobe at ff_hot and
-1.62 V, with V(rbl) 0.94 V for a one, 1.64 V for a zero and V(ref) 1.44 V at the strobe (margin
-bench). The refresh cycle takes 25.7 ns from its edge at tt and 48.9 ns at ss_cold, with a write pulse of
-19.0 ns at tt, 11.9 ns at ff_hot and 38.2 ns at ss_cold (ctrl bench).
-The macro draws 77 nA from vdd while idle at tt (energy bench).
+The write pulse measures 16.95 ns at tt, 19.19 ns at ss_cold, 15.00 ns at ff_hot, 13.95 ns at
+sf_cold and 20.36 ns at fs_hot, a spread of 1.46:1, and a refresh phase ends 18.7 to 27.6 ns after
+its edge (ctrl bench). At the strobe the fresh one has swung 657 mV at ff_hot and 1.62 V, with
+V(RBL) 0.96 V for a one, 1.64 V for a zero and V(REF) 1.44 V (margin bench, review run R1).
 
-The CPU time of each bench, from the logs of the sign-off run, is given in the following table.
-The sign-off run of commit ba644ab took about 70 minutes on eight cores, against an aim of 30,
-and the sine runs at the five corners set that time.
+The CPU time of each bench in that run is given in the following table, from ngspice's elapsed
+time of each one-thread run (set-up included).
 
-| Bench | Runs | CPU time of one run |
-|-------|------|---------------------|
-| sine | 5 | 2,630 to 3,070 s, plus about 150 s of netlist expansion |
-| retention | 60 | 95 to 160 s |
-| margin | 60 | 31 to 46 s |
-| access | 2 | 250 to 267 s |
-| power | 1 | 939 s |
-| energy | 1 | 244 s |
-| shift | 5 | 70 to 77 s |
-| ctrl | 5 | 51 to 64 s |
-| replica | 5 | about 20 s |
-| logic | 1 | under 1 s |
+| Bench | Runs | CPU time of one run | CPU minutes in all |
+|-------|------|---------------------|--------------------|
+| sine | 5 | 2,942 to 3,179 s | 256 |
+| retention | 60 | 97 to 170 s | 135 |
+| offset | 90 | about 36 to 70 s | about 74 |
+| cycle | 10 | 162 to 213 s | 32 |
+| margin | 60 | 20 to 36 s | 29 |
+| power | 1 | about 3,000 s | about 50 |
+| access | 2 | 441 to 467 s | 15 |
+| powerup | 2 | 400 to 440 s | 14 |
+| energy | 1 | 531 s | 9 |
+| ctrl | 5 | 78 to 108 s | 8 |
+| shift | 5 | 37 to 45 s | 3 |
+| replica | 5 | 9 to 13 s | 1 |
+| logic | 1 | under 1 s | 0 |
+
+The whole of `bash .ci/run` on a clean clone of commit f3d801b, with an empty HOME, took 7,233 s
+of wall time (120.6 minutes) and 631 core minutes (37,562 s user and 305 s system time) on eight
+cores, against the budget of 300 core minutes and CI's limit of 120 minutes. Its last 50 minutes
+were the power run alone, which wrote the sinusoid through the port before its refreshes. The
+power deck has since been changed to preset the sinusoid by .ic, and the array's configuration
+now runs beside the macro's, which removes about 25 minutes from that tail. The whole run has not
+been repeated after that change.
 
 What is still open is listed, with its reason, in signoff/pending, which CI prints.
 
