@@ -272,13 +272,14 @@ def energy():
 
 # Levels a port write leaves on a storage node at tt (margin bench, fresh one about 1.0 V; a zero
 # recovers from its wordline kick to about 0 V within microseconds). The names are those of the
-# extracted array, which every sign-off bench simulates.
+# extracted array, which every sign-off bench simulates. Its timing replica nets carry no label,
+# so the timing replica starts empty and each row's first refresh phase strobes on the time-out.
 STORED_ONE = 1.0
 STORED_ZERO = 0.0
 
 
 def stored(values):
-    """.ic lines that hold the sinusoid in the array and a written one in every replica cell."""
+    """.ic lines that hold the sinusoid in the array and a written one in every reference replica."""
     levels = {}
     for byte, value in enumerate(values):
         row, phase = byte >> 1, byte & 1
@@ -287,8 +288,6 @@ def stored(values):
             levels[f"xdut.xarray.xcell_{row}_{2 * bit + phase}_store"] = STORED_ONE if one else STORED_ZERO
     for row in range(16):
         levels[f"xdut.xarray.xref_{row}_store"] = STORED_ONE
-        for stack in range(2):
-            levels[f"xdut.xarray.xtim_{row}_{stack}_store"] = STORED_ONE
     names = sorted(levels)
     return [".ic " + " ".join(f"v({name})={levels[name]:g}" for name in names[start:start + 6])
             for start in range(0, len(names), 6)]

@@ -278,8 +278,11 @@ went in. Figures come from schematic runs of the benches named.
 
     The port writes cost the power run about 25 CPU minutes and made it the last run of the
     sign-off, which then took 120.6 minutes. The power deck now presets the sinusoid by .ic on
-    the extracted array's storage nodes (one at 1.0 V, zero at 0 V, every replica at 1.0 V), as a
-    write leaves them at tt.
+    the extracted array's storage nodes (one at 1.0 V, zero at 0 V, every reference replica at
+    1.0 V), as a write leaves them at tt. The timing replica's nets carry no label in the
+    extraction, so it starts empty and each row's first refresh phase strobes on the time-out. That
+    deck gave 5.15 uW in 1,782 s of CPU (signoff sim of the power bench at commit 230f1c9, whose
+    timing-replica presets ngspice ignored and the deck no longer has).
 
 6.3 Shift steps at the MIM corners
     With Cc at 3.6 um the down step is 79.90 mV at ff, 1.98 V and 70 C with the MIM plates high,

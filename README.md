@@ -130,7 +130,7 @@ the periphery is schematic. Mismatch rows draw 30 fixed-seed samples at each sup
 | margin_one | >= 100 mV | 360 mV worst (1.62 V), 485 mV (1.98 V) | ff_hot, 30 samples at each supply, 50 us hold | margin | met |
 | margin_zero | >= 100 mV | 174 mV worst (1.62 V), 242 mV (1.98 V) | as above | margin | met |
 | access | <= 20 ns | 13.5 ns at 0 C, 11.4 ns at 70 C | ss_cold, read 40 ns after a refresh edge of an unwritten row | access | met |
-| power | <= 4 uW | 4.96 uW | tt, 1.8 V, 37 C, sinusoid written through the port | power | missed (open) |
+| power | <= 4 uW | 4.96 uW with the sinusoid written through the port; 5.15 uW with it preset by .ic (signoff sim of the power bench at commit 230f1c9) | tt, 1.8 V, 37 C | power | missed (open) |
 | read_energy (stretch) | <= 3 pJ | 6.06 pJ per byte, 93.5 nA idle | tt, reads of an empty array | energy | missed, gates nothing |
 | shift_up | 40 to 80 mV | 50.1 to 55.1 mV | five corners | shift | met |
 | shift_down | 40 to 80 mV | 57.9 to 66.3 mV | five corners | shift | met |
@@ -187,8 +187,9 @@ The whole of `bash .ci/run` on a clean clone of commit f3d801b, with an empty HO
 of wall time (120.6 minutes) and 631 core minutes (37,562 s user and 305 s system time) on eight
 cores, against the budget of 300 core minutes and CI's limit of 120 minutes. Its last 50 minutes
 were the power run alone, which wrote the sinusoid through the port before its refreshes. The
-power deck has since been changed to preset the sinusoid by .ic, and the array's configuration
-now runs beside the macro's, which removes about 25 minutes from that tail. The whole run has not
+power deck has since been changed to preset the sinusoid by .ic (1,782 s of CPU in its signoff sim
+run), and the array's configuration now runs beside the macro's, which removes about 20 minutes
+from that tail. The whole run has not
 been repeated after that change.
 
 What is still open is listed, with its reason, in signoff/pending, which CI prints.
