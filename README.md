@@ -117,7 +117,7 @@ expected to move refresh on SRAM_clock falling edges.
 ## 3. Results
 
 Every figure below comes from the sign-off run `signoff run signoff/eistor.toml` of commit
-f3d801b in a clean clone (the run of section 4.1), except where the run column names a
+f3d801b in a clean clone (its time is given below), except where the run column names a
 `signoff sim` run. The array is its capacitance-only extraction in every bench that holds it, and
 the periphery is schematic. Mismatch rows draw 30 fixed-seed samples at each supply.
 
