@@ -51,23 +51,27 @@ went in. Figures come from schematic runs of the benches named.
     lower at the slow corner and higher at the fast one and so offsets part of the resistor and
     MIM spread (1.8:1 between ss_cold and ff_hot). With a 200 um resistor the ctrl bench gave
     18.2 ns at tt, 20.7 ns at ss_cold, 15.7 ns at ff_hot, 15.0 ns at sf_cold and 22.0 ns at
-    fs_hot, a spread of 1.47:1 (schematic, signoff sim of the ctrl bench at each corner). The
-    trip also rises with temperature, so ss at 70 C gave 23.1 ns.
+    fs_hot, a spread of 1.47:1 (schematic, signoff sim of the ctrl bench at each corner on the
+    tree later committed as e31de98). The trip also rises with temperature, so ss at 70 C gave
+    23.1 ns.
 
 1.6 Port row lost between the capture latch and the cycle register
-    In the cycle bench at tt every port cycle after the second used the row of the cycle before.
+    In the cycle bench at tt (schematic, signoff sim on the tree later committed as f0b40bf) every
+    port cycle after the second used the row of the cycle before.
     Cause: a cycle started about 0.3 ns after its grant, and the cycle registers closed before the
     newly captured row had passed the port/refresh mux. Fix: the start waits about 0.5 ns after
     the grant (a four-inverter chain), as the first cut had done.
 
 1.7 A refresh ran twice
-    In the cycle bench at tt the first refresh of the sequence ran two cycles. Cause: the cycle
+    In the cycle bench at tt (schematic, same tree) the first refresh of the sequence ran
+    two cycles. Cause: the cycle
     started while the refresh edge pulse that set its request was still high, and the clear pulse
     at the start (0.5 ns) ended before it, so the request was set again. Fix: the clear pulse comes
     from a chain longer than the edge pulse's.
 
 1.8 Clear pulse missing for a cycle that starts right after the last
-    In the cycle bench at ss_cold and 70 C each refresh that waited behind a port write ran twice.
+    In the cycle bench at ss_cold and 70 C (schematic, tree later committed as 9aa692d) each
+    refresh that waited behind a port write ran twice.
     Cause: the clear pulse was go AND NOT (go delayed by four inverters), and the refresh's go rose
     2.2 ns after the port cycle's go fell, while the delayed copy was still high, so no pulse came.
     Fix: a chain of NAND stages that each take go as an input, so the whole chain falls with go.
@@ -81,11 +85,12 @@ went in. Figures come from schematic runs of the benches named.
     35.8 ns of access (signoff sim of the access bench). Fix: the cycle bench runs with trtol = 1
     and a 0.5 ns step limit, and every whole-macro deck carries a dummy PWL source whose corners
     hold the step to 0.5 ns for 45 ns after each clock and refresh edge. The access deck then gave
-    13.5 ns at 0 C and 11.4 ns at 70 C at ss_cold.
+    13.5 ns at 0 C and 11.4 ns at 70 C at ss_cold (sign-off run of commit f3d801b, extracted
+    array).
 
 1.10 Longest cycle at ss and 70 C
-    The cycle bench gave 39.5 ns for a refresh whose strobe comes from the time-out at ss_cold and
-    70 C: 10.9 ns of read wordline and a 23.3 ns write pulse. Fix: the write resistor from 200 to
+    The cycle bench gave 39.5 ns (schematic, tree later committed as 9aa692d) for a refresh whose
+    strobe comes from the time-out at ss_cold and 70 C: 10.9 ns of read wordline and a 23.3 ns write pulse. Fix: the write resistor from 200 to
     185 um and the time-out resistor from 85 to 75 um.
 
 2. Row path and port
@@ -330,6 +335,13 @@ went in. Figures come from schematic runs of the benches named.
     plate, and via2.4a with KLayout's via2.5 where the met2 below it ended 0.05 um past the via.
     Fix: the via2 moved onto a met3 tab beside the plate, 0.3 um clear of the top plate, and the
     met2 under it runs 0.1 um past the via.
+
+7.3 Via3 outside a smaller timing plate
+    When the timing plate went from 3.85 to 3 um, to restore the strobe timing after the extracted
+    tim bitline came out 16 fF above its estimate, Magic reported met3.1, via3.5 and met3.3c at the
+    plate. Cause: the script drew a fixed 5 by 5 via3 array at a 0.7 um pitch, which ran past the
+    smaller plate. Fix: the array's count follows the plate size (3 by 3 at 3 um); DRC and LVS pass
+    (signoff run of signoff/gc_array.toml, commit f3d801b).
 
 8. Crossings
 ------------

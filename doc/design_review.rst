@@ -26,13 +26,14 @@ The findings of the first review are listed in the following table.
 | R1 | A fixed delay-line strobe with a ratio   | blocker  | The strobe fires when the timing replica | column bench at tt, ss_cold and ff_hot;  |
 |    | reference: at ff, 70 C, 1.98 V the one's |          | bitline (tim) trips its detector, at     | margin and shift benches at ff_hot at    |
 |    | current is 10 to 15 times the ss value,  |          | about 0.6 V of fresh-one swing. The read | 1.62 and 1.98 V print V(rbl) and V(ref)  |
-|    | RBL and REF both end below Vth and the   |          | wordline falls at the strobe. A delay    | at the strobe. sine at ff_hot waits for  |
-|    | shift step is erased.                    |          | line only times out.                     | the corners.                             |
+|    | RBL and REF both end below Vth and the   |          | wordline falls at the strobe. A delay    | at the strobe (section 5). sine at ff_hot|
+|    | shift step is erased.                    |          | line only times out.                     | reads back exactly (sign-off run of      |
+|    |                                          |          |                                          | commit f3d801b, extracted array).        |
 +----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | R2 | The sense latch drives d[7:0], so a      | major    | data_io holds a port read register,      | sine: a refresh edge after every eighth  |
 |    | legal refresh 40 ns after a read changes |          | loaded by ld only at the end of a port   | read, d sampled 1 ns before the next     |
-|    | the pad before the host samples it.      |          | read. Refresh writes back from the sense | rising edge. ss_cold and ff_hot wait for |
-|    |                                          |          | latch.                                   | the corners.                             |
+|    | the pad before the host samples it.      |          | read. Refresh writes back from the sense | rising edge. It reads back exactly at    |
+|    |                                          |          | latch.                                   | all five corners (commit f3d801b).       |
 +----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | R3 | we and d reached the core only through   | major    | timing_ctrl latches we and data_io       | sine: d and we change 5 ns after each    |
 |    | the logic's falling-edge registers, so   |          | latches d with a 1 ns pulse at the       | rising edge, byte 0 read first after     |
@@ -61,12 +62,12 @@ The findings of the first review are listed in the following table.
 +----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | R8 | Eight StrongARM inputs on one REF node   | major    | Just before the strobe, iso opens the    | margin and retention benches with all    |
 |    | put eight kicks on REF, a 90 mV error    |          | mux gate and a matched gate on each      | eight amplifiers on REF. Threshold bench |
-|    | against the one.                         |          | amplifier's REF input. An off dummy gate | sweeping one column, section 4.          |
+|    | against the one.                         |          | amplifier's REF input. An off dummy gate | sweeping one column, section 5.          |
 |    |                                          |          | on each REF input matches the data       |                                          |
 |    |                                          |          | input's second mux gate.                 |                                          |
 +----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | R9 | ngspice's gmin of 1e-12 S adds about 1   | minor    | The cell, retention, margin and access   | Retention at ff_hot with gmin 1e-12 and  |
-|    | pA to the storage node.                  |          | benches set gmin to 1e-15. The retention | 1e-15, section 4.                        |
+|    | pA to the storage node.                  |          | benches set gmin to 1e-15. The retention | 1e-15, section 5.                        |
 |    |                                          |          | bench takes it as the parameter          |                                          |
 |    |                                          |          | junction_gmin.                           |                                          |
 +----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
@@ -146,16 +147,20 @@ is named.
 |     | of 6.5 pJ per refresh phase was control. |          | stop at their event; no chains of        |                                          |
 |     |                                          |          | long-channel inverters in the tail.      |                                          |
 +-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
-| V6  | The column benches used stand-ins for    | major    | The column benches instantiate the       | margin, retention and shift benches; row |
-|     | the timing control and read the margin   |          | macro's own timing control and row path. | shifted_reads.                           |
-|     | before the latch's kickback.             |          | Reads after the hold are port reads.     |                                          |
+| V6  | The column benches used stand-ins for    | major    | Not closed. Benches fixture_margin,      | fixture benches, run once each outside   |
+|     | the timing control and read the margin   |          | fixture_retention and fixture_shift hold | the sign-off (design notes 3.11). The    |
+|     | before the latch's kickback.             |          | the macro's own timing control and row   | sign-off keeps the stand-in benches;     |
+|     |                                          |          | path and read after the hold with port   | listed as column_fixture in pending.     |
+|     |                                          |          | reads, but cost 7 to 17 CPU minutes a    |                                          |
+|     |                                          |          | run.                                     |                                          |
 +-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | V7  | The whole-macro transient cost 45 CPU    | major    | Fewer internal edges per cycle; each     | CPU table of the README.                 |
 |     | minutes a corner and the sign-off about  |          | bench's CPU time and the sign-off's core |                                          |
 |     | 500 core minutes.                        |          | minutes recorded.                        |                                          |
 +-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
-| V8  | Retention stopped at 640 us and reported | minor    | Holds run on until the worst cell        | retention bench and its post script.     |
-|     | a bound.                                 |          | crosses the trip level.                  |                                          |
+| V8  | Retention stopped at 640 us and reported | minor    | Holds run on to 20.48 ms, and the post   | retention bench: 1,857 us worst at ff_hot|
+|     | a bound.                                 |          | script fails unless the reads bracket    | and 1.62 V, measured (sign-off run of    |
+|     |                                          |          | the crossing.                            | commit f3d801b).                         |
 +-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | V9  | The README's main command failed to plot | minor    | make deps installs requirements.txt      | make sine and make check on a fresh      |
 |     | on a fresh clone.                        |          | before the first simulation.             | clone with an empty HOME.                |

@@ -70,7 +70,8 @@ its capacitance-only extraction. The cell pitch is 3.4 um by 3.6 um, and rows ar
 pairs, so each vss contact with its substrate tap and each read bitline contact serves two cells.
 The reference column and the two timing columns are drawn as data columns at the right-hand edge,
 and the 3 um MIM plate on tim lies over the top of the timing columns. The block measures
-66.7 um by 67.1 um (4,476 um2), or 17.5 um2 for each of its 256 bits (doc/gc_array.png).
+66.7 um by 67.1 um (4,476 um2, the drawn layout's figure gc_array.area_um2 in the sign-off run of
+commit f3d801b), or 17.5 um2 for each of its 256 bits (doc/gc_array.png).
 
 ## 2. Ports
 
