@@ -37,13 +37,18 @@ test: rtl deps
 
 # every sign-off configuration, then the list of open items
 # A whole-macro ngspice run holds about 3 GB, so six runs at once keep the
-# macro's sign-off inside the machine's 24 GB. The array's own run is short
-# and is started beside it on two more cores.
+# macro's sign-off inside the machine's 24 GB. Every other configuration is
+# short and is started beside it on two more cores.
+CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml))
+
 check: test gds
-	@status=0; \
-	signoff run -j 2 signoff/gc_array.toml > build/gc_array.signoff.log 2>&1 & array=$$!; \
-	signoff run -j 6 signoff/eistor.toml || status=1; \
-	wait $$array || status=1; cat build/gc_array.signoff.log; \
+	@status=0; pids=; \
+	for config in $(CONFIGS); do \
+	    signoff run -j 2 $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run -j 6 $(CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # the sinusoid at the typical corner, with its bytes and a plot
