@@ -1,119 +1,120 @@
 * ----------------------------------------------------------------------------
-* column_fixture.inc    column, row path and timing control from pins
+* column_fixture.inc    column on the macro's own read and write timing
 * ----------------------------------------------------------------------------
 
-* ----------------------------------------------------------------------------
-* supply
-* ----------------------------------------------------------------------------
-
-vdd vdd 0 pwl(0 0 100n {vdd})
-vss vss 0 0
+* The deck drives go_s and wr_s (a port cycle of row 7 each time go rises),
+* up and dn, wwother (the other rows' write wordlines), the write bitlines,
+* and places an xtp instance at each rising edge of go.
 
 * ----------------------------------------------------------------------------
-* host, through standard cells on their own supply
+* supplies
 * ----------------------------------------------------------------------------
 
-* The deck gives the pin waveforms on clk_s, we_s, row0_s to row3_s, phl_s,
-* tst_s, upl_s and dnl_s.
-vhost vhost 0 pwl(0 0 100n {vdd})
-xhclk  clk_s  vss vss vhost vhost clk  sky130_fd_sc_hd__buf_2
-xhwe   we_s   vss vss vhost vhost we   sky130_fd_sc_hd__buf_2
-xhrow0 row0_s vss vss vhost vhost row0 sky130_fd_sc_hd__buf_2
-xhrow1 row1_s vss vss vhost vhost row1 sky130_fd_sc_hd__buf_2
-xhrow2 row2_s vss vss vhost vhost row2 sky130_fd_sc_hd__buf_2
-xhrow3 row3_s vss vss vhost vhost row3 sky130_fd_sc_hd__buf_2
-xhph   phl_s  vss vss vhost vhost phl  sky130_fd_sc_hd__buf_2
-xhtst  tst_s  vss vss vhost vhost tst  sky130_fd_sc_hd__buf_2
-xhup   upl_s  vss vss vhost vhost upl  sky130_fd_sc_hd__buf_2
-xhdn   dnl_s  vss vss vhost vhost dnl  sky130_fd_sc_hd__buf_2
-xhlo   vss    vss vss vhost vhost lo   sky130_fd_sc_hd__buf_2
+Vsup  vdd   0 pwl(0 0 100n {vdd})
+Vhost vhost 0 pwl(0 0 100n {vdd})
 
 * ----------------------------------------------------------------------------
-* timing control and row path
+* array: row 7 under test
 * ----------------------------------------------------------------------------
 
-* no refresh edges, no test writes, no inhibit
-xctrl clk we lo lo lo lo lo tst row0 row1 row2 row3 phl lo lo upl dnl lo
-+ tim a0 a1 a2 a3 ph phb rwen wwen pcb iso sae wen sel ld cap rwbl up dn rd web tsto tdo vdd vss timing_ctrl
-
-xdec a0 a1 a2 a3
-+ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15
-+ vdd vss row_decoder
-
-xwl0  selb0  rwen wwen ph phb rwl0  wwa0  wwb0  wwr0  vdd vss wl_driver
-xwl1  selb1  rwen wwen ph phb rwl1  wwa1  wwb1  wwr1  vdd vss wl_driver
-xwl2  selb2  rwen wwen ph phb rwl2  wwa2  wwb2  wwr2  vdd vss wl_driver
-xwl3  selb3  rwen wwen ph phb rwl3  wwa3  wwb3  wwr3  vdd vss wl_driver
-xwl4  selb4  rwen wwen ph phb rwl4  wwa4  wwb4  wwr4  vdd vss wl_driver
-xwl5  selb5  rwen wwen ph phb rwl5  wwa5  wwb5  wwr5  vdd vss wl_driver
-xwl6  selb6  rwen wwen ph phb rwl6  wwa6  wwb6  wwr6  vdd vss wl_driver
-xwl7  selb7  rwen wwen ph phb rwl7  wwa7  wwb7  wwr7  vdd vss wl_driver
-xwl8  selb8  rwen wwen ph phb rwl8  wwa8  wwb8  wwr8  vdd vss wl_driver
-xwl9  selb9  rwen wwen ph phb rwl9  wwa9  wwb9  wwr9  vdd vss wl_driver
-xwl10 selb10 rwen wwen ph phb rwl10 wwa10 wwb10 wwr10 vdd vss wl_driver
-xwl11 selb11 rwen wwen ph phb rwl11 wwa11 wwb11 wwr11 vdd vss wl_driver
-xwl12 selb12 rwen wwen ph phb rwl12 wwa12 wwb12 wwr12 vdd vss wl_driver
-xwl13 selb13 rwen wwen ph phb rwl13 wwa13 wwb13 wwr13 vdd vss wl_driver
-xwl14 selb14 rwen wwen ph phb rwl14 wwa14 wwb14 wwr14 vdd vss wl_driver
-xwl15 selb15 rwen wwen ph phb rwl15 wwa15 wwb15 wwr15 vdd vss wl_driver
-
-* ----------------------------------------------------------------------------
-* array, column periphery, amplifiers and ladder
-* ----------------------------------------------------------------------------
-
-xarray
+Xarray
 + wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ wwa0 wwa1 wwa2 wwa3 wwa4 wwa5 wwa6 wwa7 wwa8 wwa9 wwa10 wwa11 wwa12 wwa13 wwa14 wwa15
-+ wwb0 wwb1 wwb2 wwb3 wwb4 wwb5 wwb6 wwb7 wwb8 wwb9 wwb10 wwb11 wwb12 wwb13 wwb14 wwb15
-+ wwr0 wwr1 wwr2 wwr3 wwr4 wwr5 wwr6 wwr7 wwr8 wwr9 wwr10 wwr11 wwr12 wwr13 wwr14 wwr15
-+ ref tim rwbl vss gc_array
++ 0 0 0 0 0 0 0 rwl7 0 0 0 0 0 0 0 0
++ wwother wwother wwother wwother wwother wwother wwother wwa7 wwother wwother wwother wwother wwother wwother wwother wwother
++ wwother wwother wwother wwother wwother wwother wwother wwb7 wwother wwother wwother wwother wwother wwother wwother wwother
++ wwother wwother wwother wwother wwother wwother wwother wwr7 wwother wwother wwother wwother wwother wwother wwother wwother
++ ref tim rwbl 0 gc_array
 
-xcol
+* ----------------------------------------------------------------------------
+* column periphery, amplifiers, ladder
+* ----------------------------------------------------------------------------
+
+Xperiph
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ ref tim pcb ph iso
-+ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 rf0 rf1 rf2 rf3 rf4 rf5 rf6 rf7 vdd vss col_periph
++ ref tim pcb 0 iso
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 rf0 rf1 rf2 rf3 rf4 rf5 rf6 rf7 vdd 0 col_periph
 
-xsa0 bl0 rf0 sae q0 qb0 vdd vss sense_amp
-xsa1 bl1 rf1 sae q1 qb1 vdd vss sense_amp
-xsa2 bl2 rf2 sae q2 qb2 vdd vss sense_amp
-xsa3 bl3 rf3 sae q3 qb3 vdd vss sense_amp
-xsa4 bl4 rf4 sae q4 qb4 vdd vss sense_amp
-xsa5 bl5 rf5 sae q5 qb5 vdd vss sense_amp
-xsa6 bl6 rf6 sae q6 qb6 vdd vss sense_amp
-xsa7 bl7 rf7 sae q7 qb7 vdd vss sense_amp
+Xsa0 bl0 rf0 sae q0 qb0 vdd 0 sense_amp
+Xsa1 bl1 rf1 sae q1 qb1 vdd 0 sense_amp
+Xsa2 bl2 rf2 sae q2 qb2 vdd 0 sense_amp
+Xsa3 bl3 rf3 sae q3 qb3 vdd 0 sense_amp
+Xsa4 bl4 rf4 sae q4 qb4 vdd 0 sense_amp
+Xsa5 bl5 rf5 sae q5 qb5 vdd 0 sense_amp
+Xsa6 bl6 rf6 sae q6 qb6 vdd 0 sense_amp
+Xsa7 bl7 rf7 sae q7 qb7 vdd 0 sense_amp
 
 * ladder supply through an ammeter
-vladder vdd vdd_ladder 0
-xladder ref up dn rd vdd_ladder vss ref_ladder
+Vladder vdd vdd_ladder 0
+Xladder ref up dn rd vdd_ladder 0 ref_ladder
 
 * ----------------------------------------------------------------------------
-* loads
+* read and write timing, row 7 wordline driver
 * ----------------------------------------------------------------------------
 
-* port register inputs on q, eight port bits on ld, cap, tsto, tdo and web
-cq0  q0  vss 10f
-cq1  q1  vss 10f
-cq2  q2  vss 10f
-cq3  q3  vss 10f
-cq4  q4  vss 10f
-cq5  q5  vss 10f
-cq6  q6  vss 10f
-cq7  q7  vss 10f
-cl_ld   ld   vss 40f
-cl_cap  cap  vss 40f
-cl_tsto tsto vss 30f
-cl_tdo  tdo  vss 30f
-cl_web  web  vss 40f
+* Port cycles only (ownp high), phase 0, row 7 selected by the decoder.
+xhgo go_s 0 0 vhost vhost go sky130_fd_sc_hd__buf_2
+xhwr wr_s 0 0 vhost vhost wr sky130_fd_sc_hd__buf_2
+
+Xread  go wr vdd tim rwen pcb iso sae rd ld s1d rdone rrest vdd 0 read_timing
+Xwrite go wr vdd s1d wwen wen rwbl sel wdone wrest vdd 0 write_timing
+Xwl7   0 rwen wwen 0 vdd rwl7 wwa7 wwb7 wwr7 vdd 0 wl_driver
+
+* ----------------------------------------------------------------------------
+* next-stage loads
+* ----------------------------------------------------------------------------
+
+* port register inputs
+Cq0  q0   0 10f
+Cq1  q1   0 10f
+Cq2  q2   0 10f
+Cq3  q3   0 10f
+Cq4  q4   0 10f
+Cq5  q5   0 10f
+Cq6  q6   0 10f
+Cq7  q7   0 10f
+Cqb0 qb0  0 10f
+Cqb1 qb1  0 10f
+Cqb2 qb2  0 10f
+Cqb3 qb3  0 10f
+Cqb4 qb4  0 10f
+Cqb5 qb5  0 10f
+Cqb6 qb6  0 10f
+Cqb7 qb7  0 10f
+
+* The fifteen other wordline drivers load rwen and wwen with their gates.
+Cl_rwen  rwen  0 75f
+Cl_wwen  wwen  0 140f
+Cl_wen   wen   0 50f
+Cl_sel   sel   0 45f
+Cl_ld    ld    0 40f
+Cl_rdone rdone 0 10f
+Cl_rrest rrest 0 10f
+Cl_wdone wdone 0 10f
+Cl_wrest wrest 0 10f
 
 * estimated control wires
-cw_pcb  pcb  vss 12f
-cw_iso  iso  vss 12f
-cw_sae  sae  vss 12f
-cw_ph   ph   vss 12f
-cw_phb  phb  vss 12f
-cw_wen  wen  vss 12f
-cw_sel  sel  vss 12f
-cw_rwen rwen vss 7f
-cw_wwen wwen vss 7f
+Cw_s1d s1d 0 4.5f
+Cw_pcb pcb 0 12f
+Cw_iso iso 0 12f
+Cw_sae sae 0 12f
+
+* ----------------------------------------------------------------------------
+* simulator time points
+* ----------------------------------------------------------------------------
+
+* Corners every 0.5 ns for 45 ns from t0 hold the time step short across
+* the self-timed events of a cycle. No circuit load.
+.subckt tpoints t0=0
+vstep step 0 pwl(0 0 {t0-1n} 0 {t0+0n} 0 {t0+0.5n} 1m {t0+1n} 0 {t0+1.5n} 1m {t0+2n} 0 {t0+2.5n} 1m {t0+3n} 0 {t0+3.5n} 1m
++ {t0+4n} 0 {t0+4.5n} 1m {t0+5n} 0 {t0+5.5n} 1m {t0+6n} 0 {t0+6.5n} 1m {t0+7n} 0 {t0+7.5n} 1m {t0+8n} 0 {t0+8.5n} 1m
++ {t0+9n} 0 {t0+9.5n} 1m {t0+10n} 0 {t0+10.5n} 1m {t0+11n} 0 {t0+11.5n} 1m {t0+12n} 0 {t0+12.5n} 1m {t0+13n} 0 {t0+13.5n} 1m
++ {t0+14n} 0 {t0+14.5n} 1m {t0+15n} 0 {t0+15.5n} 1m {t0+16n} 0 {t0+16.5n} 1m {t0+17n} 0 {t0+17.5n} 1m {t0+18n} 0 {t0+18.5n} 1m
++ {t0+19n} 0 {t0+19.5n} 1m {t0+20n} 0 {t0+20.5n} 1m {t0+21n} 0 {t0+21.5n} 1m {t0+22n} 0 {t0+22.5n} 1m {t0+23n} 0 {t0+23.5n} 1m
++ {t0+24n} 0 {t0+24.5n} 1m {t0+25n} 0 {t0+25.5n} 1m {t0+26n} 0 {t0+26.5n} 1m {t0+27n} 0 {t0+27.5n} 1m {t0+28n} 0 {t0+28.5n} 1m
++ {t0+29n} 0 {t0+29.5n} 1m {t0+30n} 0 {t0+30.5n} 1m {t0+31n} 0 {t0+31.5n} 1m {t0+32n} 0 {t0+32.5n} 1m {t0+33n} 0 {t0+33.5n} 1m
++ {t0+34n} 0 {t0+34.5n} 1m {t0+35n} 0 {t0+35.5n} 1m {t0+36n} 0 {t0+36.5n} 1m {t0+37n} 0 {t0+37.5n} 1m {t0+38n} 0 {t0+38.5n} 1m
++ {t0+39n} 0 {t0+39.5n} 1m {t0+40n} 0 {t0+40.5n} 1m {t0+41n} 0 {t0+41.5n} 1m {t0+42n} 0 {t0+42.5n} 1m {t0+43n} 0 {t0+43.5n} 1m
++ {t0+44n} 0 {t0+44.5n} 1m {t0+45n} 0)
+rstep step 0 1meg
+.ends tpoints

@@ -1,6 +1,6 @@
 Eistor read margin after 50 us without refresh
 * ----------------------------------------------------------------------------
-* margin.sp    read margin after a 50 us worst-bias hold
+* margin.sp    read margin and shifted reads after a 50 us hold
 * ----------------------------------------------------------------------------
 
 .control
@@ -14,6 +14,9 @@ set num_threads=1
 .param half={vdd/2}
 .param foot={vdd/10}
 .param hold=50u
+.param tread={170n+hold}
+.param tdown={tread+100n}
+.param tup={tread+200n}
 
 * ----------------------------------------------------------------------------
 * supply
@@ -70,7 +73,7 @@ Cqb5 qb5 0 10f
 Cqb6 qb6 0 10f
 Cqb7 qb7 0 10f
 
-Xladder ref 0 0 rd vdd 0 ref_ladder
+Xladder ref up dn rd vdd 0 ref_ladder
 
 * ----------------------------------------------------------------------------
 * write bitlines: even bits 1 0 0 1 1 0 1 0 in row 7, then the worst bias
@@ -120,14 +123,25 @@ Rrwbl rwbl_in rwbl_r 2k
 Xrwbl rwbl_r rwbl vdd 0 inv wn=1 wp=2
 
 * ----------------------------------------------------------------------------
-* read after the hold: precharge release, wordline until the strobe
+* reads after the hold: plain, shifted down, shifted up
 * ----------------------------------------------------------------------------
 
-.param tread={170n+hold}
-
-Vpcb pcb_in 0 pwl(0 0 100n {vdd} {tread} {vdd} {tread+0.2n} 0 {tread+10n} 0 {tread+10.2n} {vdd})
+Vpcb pcb_in 0 pwl(0 0 100n {vdd}
++ {tread} {vdd} {tread+0.2n} 0 {tread+10n} 0 {tread+10.2n} {vdd}
++ {tdown} {vdd} {tdown+0.2n} 0 {tdown+10n} 0 {tdown+10.2n} {vdd}
++ {tup} {vdd} {tup+0.2n} 0 {tup+10n} 0 {tup+10.2n} {vdd})
 Rpcb pcb_in pcb_r 2k
 Xpcb pcb_r pcb vdd 0 inv wn=1 wp=2
+
+* Each shift is selected 30 ns ahead of its read so that S settles at VDD/2.
+Vdn dn_in 0 pwl(0 0 {tdown-30n} 0 {tdown-29.8n} {vdd} {tdown+20n} {vdd} {tdown+20.2n} 0)
+Rdn dn_in dn_r 2k
+Xdnb dn_r dnb vdd 0 inv
+Xdn  dnb  dn  vdd 0 inv
+Vup up_in 0 pwl(0 0 {tup-30n} 0 {tup-29.8n} {vdd} {tup+20n} {vdd} {tup+20.2n} 0)
+Rup up_in up_r 2k
+Xupb up_r upb vdd 0 inv
+Xup  upb  up  vdd 0 inv
 
 * wordline about 0.5 ns after the precharge release, down at the strobe
 Xdl1  pcb   dl1   vdd 0 inv l=0.5
@@ -161,7 +175,7 @@ Xsaeb  sae   saeb  vdd 0 inv
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(xarray.xcell_7_0.store) v(xarray.xcell_7_2.store) v(xarray.xref_7.store)
 
-.tran 1u {tread+20n}
+.tran 1u {tup+20n}
 
 .meas tran t_rwl when v(rwl7)=half rise=1 td={tread}
 .meas tran t_sae when v(sae)=half rise=1 td={tread}
@@ -208,5 +222,32 @@ Xsaeb  sae   saeb  vdd 0 inv
 .meas tran q6 find v(q6) at={tread+18n}
 .meas tran q7 find v(q7) at={tread+18n}
 .meas tran read_errors param='(q0<half)+(q1>half)+(q2>half)+(q3<half)+(q4<half)+(q5>half)+(q6<half)+(q7>half)'
+
+* reads with the reference shifted against the ones, then against the zeros
+.meas tran q0_dn find v(q0) at={tdown+18n}
+.meas tran q1_dn find v(q1) at={tdown+18n}
+.meas tran q2_dn find v(q2) at={tdown+18n}
+.meas tran q3_dn find v(q3) at={tdown+18n}
+.meas tran q4_dn find v(q4) at={tdown+18n}
+.meas tran q5_dn find v(q5) at={tdown+18n}
+.meas tran q6_dn find v(q6) at={tdown+18n}
+.meas tran q7_dn find v(q7) at={tdown+18n}
+.meas tran q0_up find v(q0) at={tup+18n}
+.meas tran q1_up find v(q1) at={tup+18n}
+.meas tran q2_up find v(q2) at={tup+18n}
+.meas tran q3_up find v(q3) at={tup+18n}
+.meas tran q4_up find v(q4) at={tup+18n}
+.meas tran q5_up find v(q5) at={tup+18n}
+.meas tran q6_up find v(q6) at={tup+18n}
+.meas tran q7_up find v(q7) at={tup+18n}
+.meas tran errors_dn param='(q0_dn<half)+(q1_dn>half)+(q2_dn>half)+(q3_dn<half)+(q4_dn<half)+(q5_dn>half)+(q6_dn<half)+(q7_dn>half)'
+.meas tran errors_up param='(q0_up<half)+(q1_up>half)+(q2_up>half)+(q3_up<half)+(q4_up<half)+(q5_up>half)+(q6_up<half)+(q7_up>half)'
+.meas tran shifted_read_errors param='errors_dn+errors_up'
+
+* sampled reference of the shifted reads, against the plain read's rf0
+.meas tran rf0_dn find v(rf0) when v(sae)=foot rise=1 td={tdown}
+.meas tran rf0_up find v(rf0) when v(sae)=foot rise=1 td={tup}
+.meas tran step_dn_mv param='(rf0-rf0_dn)*1000'
+.meas tran step_up_mv param='(rf0_up-rf0)*1000'
 
 .end

@@ -174,20 +174,26 @@ went in. Figures come from schematic runs of the benches named.
     column bench, which gave 34.6 s (signoff sim of the margin bench at tt, extracted array).
 
 3.11 Column benches slow with the macro's own control
-    The column fixture holds the timing control, row decoder, sixteen wordline drivers, eight
+    The first column fixture held the timing control, row decoder, sixteen wordline drivers, eight
     write drivers and the host's standard cells beside the array and column, 3,198 MOSFETs
-    against about 1,300 in the column benches of the sign-off. With KLU, a transient that starts
-    from the supply ramp without an operating point and the other rows' ones as initial
-    conditions, the margin run takes 426 s, the shift run 438 s and the retention run 1,034 s
-    (ff_hot, 1.62 V, extracted array): about 155 s of set-up, 60 s of ramp and write, and 75 s for
-    each read. The 120 mismatch runs of margin and retention would take about 29 CPU hours, so the
-    fixture benches stay outside the sign-off (listed as column_fixture).
+    against about 1,300 in the column benches of the sign-off. Its margin run took 426 s, its
+    shift run 438 s and its retention run 1,034 s (ff_hot, 1.62 V, extracted array). The present
+    fixture (benches/column_fixture.inc) holds only the macro's read_timing, write_timing and the
+    wordline driver of row 7, driven on go and wr by the host's standard cells, with the fifteen
+    other drivers and the arbiter as estimated loads, about 1,660 MOSFETs. At ff_hot, 1.62 V and
+    nominal devices its margin run took 155 s against 44 s for the stand-in strobe, and its
+    retention run 346 s against about 110 s (signoff sim of benches/review.toml, extracted array).
+    Over the 120 mismatch runs of margin and retention that is about 160 CPU minutes more, which
+    CI's 120-minute limit does not hold, so margin and retention keep the stand-in in the sign-off
+    and run on the fixture as fixture_margin and fixture_retention outside it (column_fixture in
+    the open items). The shift bench, five runs, uses the fixture.
 
 3.12 No pin sequence holds a one's write bitline low
     The write drivers park both bitlines of every bit at vdd between writes, so the worst bias
     for a stored one (its write bitline at vss for the whole hold) cannot come from the macro's
-    own drivers. In the fixture benches each one's write bitline is driven by a bench inverter that
-    follows wen, so the one is written by the macro's own pulse and held at vss afterwards. The
+    own drivers. In the column benches each one's write bitline is driven by a bench inverter that
+    falls 35 ns after the write starts, so the one is written by the write pulse and held at vss
+    afterwards. The
     self-test's bitline hold will give the macro an input for this.
 
 3.13 Ladder current measure with no time point
@@ -200,6 +206,21 @@ went in. Figures come from schematic runs of the benches named.
     fails where the reads do not bracket the crossing. At ff_hot and 1.62 V the one crosses
     between 1.28 and 2.56 ms and retention_us is 2,499 us (signoff sim of the retention bench,
     nominal devices, extracted array, 110 s of CPU).
+
+3.15 Margins on the macro's own strobe
+    On the column fixture at ff_hot, 1.62 V and nominal devices the margins are 461 mV for a one
+    and 218 mV for a zero, against 410 mV and 190 mV with the stand-in strobe, and retention is
+    2,343 us against 2,499 us (signoff sim of fixture_margin, fixture_retention and margin,
+    extracted array). The macro's strobe follows the read wordline by 3.6 ns against 2.6 ns for
+    the stand-in, so the bitlines develop further, while its 14.7 ns write pulse leaves the one
+    24 mV lower than the stand-in's 20 ns pulse. The stand-in is therefore the pessimistic bench
+    for margin, and close for retention. The shifted reads read every bit on both.
+
+3.16 Shift steps on the macro's own strobe
+    On the fixture the shift steps are 59.5 to 70.2 mV up and 55.8 to 68.5 mV down over the five
+    corners, against 50.1 to 55.1 mV and 57.9 to 66.3 mV with the stand-in strobe (signoff sim of
+    shift, extracted array). The up step grew most, by 15 mV at ss_cold, where the macro's strobe
+    comes latest after rd rises. Both stay within 40 to 80 mV.
 
 4. Logic
 --------
@@ -312,14 +333,13 @@ went in. Figures come from schematic runs of the benches named.
     before the offset itself is sized.
 
 6.5 Ones read as zeros at ss_cold in the fixture shift bench
-    At ss_cold the fixture shift bench's first read after the write, with the shift off, read all
-    four ones as zeros, and its up step read 86 mV against the 80 mV limit (signoff sim of
-    fixture_shift, extracted array). A rerun with more nodes saved showed ph at 1 around the
-    strobe although the phase pin was held low, as if the port read's cycle had reached idle and
-    opened the cycle registers before its strobe. The fixture decks run with a 5 ns step limit and
-    no time points after their edges, which is the condition of 1.9, so the time step is the first
-    suspect. The bench has not been rerun with the time points. The sign-off's shift bench, with
-    its stand-in strobe, reads every bit at the five corners.
+    At ss_cold the first fixture's shift bench read all four ones as zeros on its first read and
+    gave an up step of 86 mV against the 80 mV limit. A rerun with more nodes saved showed ph at 1
+    around the strobe although the phase pin was held low. That fixture ran with a 5 ns step limit
+    and no time points after its edges, the condition of 1.9. Fix: the present fixture places time
+    points every 0.5 ns for 45 ns after each rising edge of go, as the whole-macro decks do. Its
+    shift bench reads every bit at the five corners, ss_cold included, with an up step of 70.2 mV
+    there (3.16).
 
 7. Array layout
 ---------------

@@ -147,12 +147,14 @@ is named.
 |     | of 6.5 pJ per refresh phase was control. |          | stop at their event; no chains of        |                                          |
 |     |                                          |          | long-channel inverters in the tail.      |                                          |
 +-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
-| V6  | The column benches used stand-ins for    | major    | Not closed. Benches fixture_margin,      | fixture benches, run once each outside   |
-|     | the timing control and read the margin   |          | fixture_retention and fixture_shift hold | the sign-off (design notes 3.11). The    |
-|     | before the latch's kickback.             |          | the macro's own timing control and row   | sign-off keeps the stand-in benches;     |
-|     |                                          |          | path and read after the hold with port   | listed as column_fixture in pending.     |
-|     |                                          |          | reads, but cost 7 to 17 CPU minutes a    |                                          |
-|     |                                          |          | run.                                     |                                          |
+| V6  | The column benches used stand-ins for    | major    | Partly closed. The margin bench reads    | margin bench, row shifted_read_errors;   |
+|     | the timing control and read the margin   |          | again after the hold with the reference  | shift bench on the fixture;              |
+|     | before the latch's kickback.             |          | shifted against each state (row          | fixture_margin and fixture_retention     |
+|     |                                          |          | shifted_read_errors). The column fixture | once outside the sign-off (design notes  |
+|     |                                          |          | holds the macro's read and write timing  | 3.11, 3.15). Listed as column_fixture in |
+|     |                                          |          | and wordline driver; shift runs on it,   | pending.                                 |
+|     |                                          |          | margin and retention on it cost 3 to 3.5 |                                          |
+|     |                                          |          | times the stand-in's CPU.                |                                          |
 +-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | V7  | The whole-macro transient cost 45 CPU    | major    | Fewer internal edges per cycle; each     | CPU table of the README.                 |
 |     | minutes a corner and the sign-off about  |          | bench's CPU time and the sign-off's core |                                          |

@@ -215,9 +215,9 @@ prints the open items:
 The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the list of open items, signoff/pending.
 
-Runs outside the sign-off use benches/review.toml, which adds the review and crossing corners and
-the column benches on the macro's own timing control (fixture_margin, fixture_retention,
-fixture_shift). `make crossings` runs each block's shortest bench once at the crossings.
+Runs outside the sign-off use benches/review.toml, which adds the review and crossing corners, and
+margin and retention on the column fixture (fixture_margin, fixture_retention). `make crossings`
+runs each block's shortest bench once at the crossings.
 
 ## 5. Files
 
