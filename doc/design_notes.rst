@@ -220,7 +220,9 @@ went in. Figures come from schematic runs of the benches named.
     On the fixture the shift steps are 59.5 to 70.2 mV up and 55.8 to 68.5 mV down over the five
     corners, against 50.1 to 55.1 mV and 57.9 to 66.3 mV with the stand-in strobe (signoff sim of
     shift, extracted array). The up step grew most, by 15 mV at ss_cold, where the macro's strobe
-    comes latest after rd rises. Both stay within 40 to 80 mV.
+    comes latest after rd rises. Both stay within 40 to 80 mV. At the review corners with the MIM
+    plates low and high (6.3) the fixture gives 58.4 and 71.8 mV up and 53.5 and 73.5 mV down
+    (signoff sim of benches/review.toml).
 
 4. Logic
 --------
