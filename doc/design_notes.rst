@@ -182,8 +182,8 @@ went in. Figures come from schematic runs of the benches named.
     wordline driver of row 7, driven on go and wr by the host's standard cells, with the fifteen
     other drivers and the arbiter as estimated loads, about 1,660 MOSFETs. At ff_hot, 1.62 V and
     nominal devices its margin run took 155 s against 44 s for the stand-in strobe, and its
-    retention run 346 s against about 110 s (signoff sim of benches/review.toml, extracted array).
-    Over the 120 mismatch runs of margin and retention that is about 160 CPU minutes more, which
+    retention run 346 s against 108 s (signoff sim of benches/review.toml, extracted array).
+    Over the 120 mismatch runs of margin and retention that is about 350 CPU minutes more, which
     CI's 120-minute limit does not hold, so margin and retention keep the stand-in in the sign-off
     and run on the fixture as fixture_margin and fixture_retention outside it (column_fixture in
     the open items). The shift bench, five runs, uses the fixture.
