@@ -31,12 +31,12 @@ XMPRETIM tim    pcb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.
 * iso enters every NOR on the same pin, so the mux and the reference gates
 * open together and their charge injection stays common mode.
 Xphb      ph    phb   vdd vss inv
-Xeven     iso   ph    even  vdd vss nor2
-Xodd      iso   phb   odd   vdd vss nor2
-Xpass     iso   vss   pass  vdd vss nor2
-Xevenb    even  evenb vdd vss inv
-Xoddb     odd   oddb  vdd vss inv
-Xpassb    pass  passb vdd vss inv
+Xeven     iso   ph    even  vdd vss nor2 wn=1.26 wp=2.52
+Xodd      iso   phb   odd   vdd vss nor2 wn=1.26 wp=2.52
+Xpass     iso   vss   pass  vdd vss nor2 wn=1.26 wp=2.52
+Xevenb    even  evenb vdd vss inv  wn=1.26 wp=2.52
+Xoddb     odd   oddb  vdd vss inv  wn=1.26 wp=2.52
+Xpassb    pass  passb vdd vss inv  wn=1.26 wp=2.52
 
 * column mux
 Xmuxeven0 rbl0   bl0 even evenb vdd vss tgate wn=0.42 wp=0.84
