@@ -39,46 +39,46 @@ Xoddb     odd   oddb  vdd vss inv  wn=1.26 wp=2.52
 Xpassb    pass  passb vdd vss inv  wn=1.26 wp=2.52
 
 * column mux
-Xmuxeven0 rbl0   bl0 even evenb vdd vss tgate wn=0.42 wp=0.84
-Xmuxodd0  rbl1   bl0 odd  oddb  vdd vss tgate wn=0.42 wp=0.84
-Xmuxeven1 rbl2   bl1 even evenb vdd vss tgate wn=0.42 wp=0.84
-Xmuxodd1  rbl3   bl1 odd  oddb  vdd vss tgate wn=0.42 wp=0.84
-Xmuxeven2 rbl4   bl2 even evenb vdd vss tgate wn=0.42 wp=0.84
-Xmuxodd2  rbl5   bl2 odd  oddb  vdd vss tgate wn=0.42 wp=0.84
-Xmuxeven3 rbl6   bl3 even evenb vdd vss tgate wn=0.42 wp=0.84
-Xmuxodd3  rbl7   bl3 odd  oddb  vdd vss tgate wn=0.42 wp=0.84
-Xmuxeven4 rbl8   bl4 even evenb vdd vss tgate wn=0.42 wp=0.84
-Xmuxodd4  rbl9   bl4 odd  oddb  vdd vss tgate wn=0.42 wp=0.84
-Xmuxeven5 rbl10  bl5 even evenb vdd vss tgate wn=0.42 wp=0.84
-Xmuxodd5  rbl11  bl5 odd  oddb  vdd vss tgate wn=0.42 wp=0.84
-Xmuxeven6 rbl12  bl6 even evenb vdd vss tgate wn=0.42 wp=0.84
-Xmuxodd6  rbl13  bl6 odd  oddb  vdd vss tgate wn=0.42 wp=0.84
-Xmuxeven7 rbl14  bl7 even evenb vdd vss tgate wn=0.42 wp=0.84
-Xmuxodd7  rbl15  bl7 odd  oddb  vdd vss tgate wn=0.42 wp=0.84
+Xmuxeven0 rbl0   bl0 even evenb vdd vss tgate wn=0.42 wp=0.42
+Xmuxodd0  rbl1   bl0 odd  oddb  vdd vss tgate wn=0.42 wp=0.42
+Xmuxeven1 rbl2   bl1 even evenb vdd vss tgate wn=0.42 wp=0.42
+Xmuxodd1  rbl3   bl1 odd  oddb  vdd vss tgate wn=0.42 wp=0.42
+Xmuxeven2 rbl4   bl2 even evenb vdd vss tgate wn=0.42 wp=0.42
+Xmuxodd2  rbl5   bl2 odd  oddb  vdd vss tgate wn=0.42 wp=0.42
+Xmuxeven3 rbl6   bl3 even evenb vdd vss tgate wn=0.42 wp=0.42
+Xmuxodd3  rbl7   bl3 odd  oddb  vdd vss tgate wn=0.42 wp=0.42
+Xmuxeven4 rbl8   bl4 even evenb vdd vss tgate wn=0.42 wp=0.42
+Xmuxodd4  rbl9   bl4 odd  oddb  vdd vss tgate wn=0.42 wp=0.42
+Xmuxeven5 rbl10  bl5 even evenb vdd vss tgate wn=0.42 wp=0.42
+Xmuxodd5  rbl11  bl5 odd  oddb  vdd vss tgate wn=0.42 wp=0.42
+Xmuxeven6 rbl12  bl6 even evenb vdd vss tgate wn=0.42 wp=0.42
+Xmuxodd6  rbl13  bl6 odd  oddb  vdd vss tgate wn=0.42 wp=0.42
+Xmuxeven7 rbl14  bl7 even evenb vdd vss tgate wn=0.42 wp=0.42
+Xmuxodd7  rbl15  bl7 odd  oddb  vdd vss tgate wn=0.42 wp=0.42
 
 * reference gates, matched to the mux
-Xrefgate0 ref    rf0 pass passb vdd vss tgate wn=0.42 wp=0.84
-Xrefgate1 ref    rf1 pass passb vdd vss tgate wn=0.42 wp=0.84
-Xrefgate2 ref    rf2 pass passb vdd vss tgate wn=0.42 wp=0.84
-Xrefgate3 ref    rf3 pass passb vdd vss tgate wn=0.42 wp=0.84
-Xrefgate4 ref    rf4 pass passb vdd vss tgate wn=0.42 wp=0.84
-Xrefgate5 ref    rf5 pass passb vdd vss tgate wn=0.42 wp=0.84
-Xrefgate6 ref    rf6 pass passb vdd vss tgate wn=0.42 wp=0.84
-Xrefgate7 ref    rf7 pass passb vdd vss tgate wn=0.42 wp=0.84
+Xrefgate0 ref    rf0 pass passb vdd vss tgate wn=0.42 wp=0.42
+Xrefgate1 ref    rf1 pass passb vdd vss tgate wn=0.42 wp=0.42
+Xrefgate2 ref    rf2 pass passb vdd vss tgate wn=0.42 wp=0.42
+Xrefgate3 ref    rf3 pass passb vdd vss tgate wn=0.42 wp=0.42
+Xrefgate4 ref    rf4 pass passb vdd vss tgate wn=0.42 wp=0.42
+Xrefgate5 ref    rf5 pass passb vdd vss tgate wn=0.42 wp=0.42
+Xrefgate6 ref    rf6 pass passb vdd vss tgate wn=0.42 wp=0.42
+Xrefgate7 ref    rf7 pass passb vdd vss tgate wn=0.42 wp=0.42
 
 * reference dummies
 * Each data input carries two mux gates, the selected one and the off one of
 * the other phase. An off gate on each reference input matches its
 * capacitance, because the latch's kickback of about 0.8 V on the isolated
 * inputs otherwise turns a few percent of mismatch into a 50 mV offset.
-Xrefdummy0 ref    rf0 vss  vdd   vdd vss tgate wn=0.42 wp=0.84
-Xrefdummy1 ref    rf1 vss  vdd   vdd vss tgate wn=0.42 wp=0.84
-Xrefdummy2 ref    rf2 vss  vdd   vdd vss tgate wn=0.42 wp=0.84
-Xrefdummy3 ref    rf3 vss  vdd   vdd vss tgate wn=0.42 wp=0.84
-Xrefdummy4 ref    rf4 vss  vdd   vdd vss tgate wn=0.42 wp=0.84
-Xrefdummy5 ref    rf5 vss  vdd   vdd vss tgate wn=0.42 wp=0.84
-Xrefdummy6 ref    rf6 vss  vdd   vdd vss tgate wn=0.42 wp=0.84
-Xrefdummy7 ref    rf7 vss  vdd   vdd vss tgate wn=0.42 wp=0.84
+Xrefdummy0 ref    rf0 vss  vdd   vdd vss tgate wn=0.42 wp=0.42
+Xrefdummy1 ref    rf1 vss  vdd   vdd vss tgate wn=0.42 wp=0.42
+Xrefdummy2 ref    rf2 vss  vdd   vdd vss tgate wn=0.42 wp=0.42
+Xrefdummy3 ref    rf3 vss  vdd   vdd vss tgate wn=0.42 wp=0.42
+Xrefdummy4 ref    rf4 vss  vdd   vdd vss tgate wn=0.42 wp=0.42
+Xrefdummy5 ref    rf5 vss  vdd   vdd vss tgate wn=0.42 wp=0.42
+Xrefdummy6 ref    rf6 vss  vdd   vdd vss tgate wn=0.42 wp=0.42
+Xrefdummy7 ref    rf7 vss  vdd   vdd vss tgate wn=0.42 wp=0.42
 
 * data bitline plates
 * Each read bitline is loaded to a third of REF, because the eight amplifier

@@ -13,9 +13,9 @@ XMRXR  xr    sae   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 * tail
 XMT    tail  sae   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* input pair: 1 um2 each for the offset budget
-XMIB   xb    bl    tail  vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.5  ad=0.3   as=0.3   pd=2.3  ps=2.3
-XMIR   xr    rf    tail  vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.5  ad=0.3   as=0.3   pd=2.3  ps=2.3
+* input pair: 1.5 um2 each for the offset budget
+XMIB   xb    bl    tail  vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.5  ad=0.45  as=0.45  pd=3.3  ps=3.3
+XMIR   xr    rf    tail  vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.5  ad=0.45  as=0.45  pd=3.3  ps=3.3
 
 * cross-coupled pair
 XMNB   outb  outr  xb    vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5  ad=0.365 as=0.189 pd=3.1  ps=1.56
