@@ -149,7 +149,9 @@ Cwsae sae 0 12f
 * plates at the isolation edge) at the strobe that flipped q and at the one
 * before. The offset is the mean of the up and down thresholds, so the ramp's
 * slope and the latch's memory of its last decision cancel. A flip found only
-* at a forced strobe lies outside the ramp and is counted, not printed.
+* at a forced strobe lies outside the ramp and is counted, not printed. An
+* amplifier whose q turns back within a ramp has a folded transfer and no
+* threshold, so it is counted in folded_events and not printed either.
 .control
 set num_threads=1
 run
@@ -165,7 +167,10 @@ let span = centre-low
 let top = centre+span+0.1
 meas tran forced when v(data)=$&top rise=1
 let tsearch = forced+period
+let bottom = centre-span-0.1
+meas tran forced_down when v(data)=$&bottom fall=1 td=$&tsearch
 let missed = 0
+let folded = 0
 let sum_squares = 0
 let found = 0
 
@@ -175,6 +180,15 @@ foreach col 0 1 2 3 4 5 6 7
   let inside = 1
   meas tran tflip when v(q$col)=$&half fall=1 td=$&second
   meas tran tflip_down when v(q$col)=$&half rise=1 td=$&tsearch
+
+  let tback = 1
+  let tback_down = 1
+  meas tran tback when v(q$col)=$&half rise=1 td=$&tflip
+  meas tran tback_down when v(q$col)=$&half fall=1 td=$&tflip_down
+  let turned = 0
+  if tback < forced | tback_down < forced_down
+    let turned = 1
+  end
 
   let count = floor((tflip-first)/period)
   let tnow = first+count*period
@@ -200,6 +214,9 @@ foreach col 0 1 2 3 4 5 6 7
   end
   let down_mv = 500*(data_now-ref_now+data_last-ref_last)
 
+  if turned = 1
+    let folded = folded+1
+  else
   if inside = 1
     let offset = (up_mv+down_mv)/2
     let hysteresis = up_mv-down_mv
@@ -214,6 +231,7 @@ foreach col 0 1 2 3 4 5 6 7
   else
     let missed = missed+1
   end
+  end
 end
 
 if found > 0
@@ -221,6 +239,7 @@ if found > 0
   echo "offset_rms_mv = $&rms"
 end
 echo "missed_events = $&missed"
+echo "folded_events = $&folded"
 .endc
 
 .end
