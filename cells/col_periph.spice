@@ -29,7 +29,9 @@ XMPRETIM tim    pcb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.
 
 * gate enables
 * iso enters every NOR on the same pin, so the mux and the reference gates
-* open together and their charge injection stays common mode.
+* open together and their charge injection stays common mode. The drivers
+* are wide because a skew between the even and pass edges is an offset
+* shared by all eight amplifiers.
 Xphb      ph    phb   vdd vss inv
 Xeven     iso   ph    even  vdd vss nor2 wn=1.26 wp=2.52
 Xodd      iso   phb   odd   vdd vss nor2 wn=1.26 wp=2.52
@@ -39,6 +41,8 @@ Xoddb     odd   oddb  vdd vss inv  wn=1.26 wp=2.52
 Xpassb    pass  passb vdd vss inv  wn=1.26 wp=2.52
 
 * column mux
+* The PMOS is as narrow as the NMOS. Its injection as the gates close lands
+* on REF from eight gates at once, and on a data bitline from one.
 Xmuxeven0 rbl0   bl0 even evenb vdd vss tgate wn=0.42 wp=0.42
 Xmuxodd0  rbl1   bl0 odd  oddb  vdd vss tgate wn=0.42 wp=0.42
 Xmuxeven1 rbl2   bl1 even evenb vdd vss tgate wn=0.42 wp=0.42

@@ -11,6 +11,8 @@ XMRXB  xb    sae   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 XMRXR  xr    sae   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * tail
+* Kept weak on purpose. With a 1 um tail the x nodes bottomed out before the
+* latch regenerated, and at ff_hot the decision folded within 100 mV of REF.
 XMT    tail  sae   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * input pair: 1.5 um2 each for the offset budget
@@ -18,6 +20,8 @@ XMIB   xb    bl    tail  vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.5  ad=0.45  as=0
 XMIR   xr    rf    tail  vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.5  ad=0.45  as=0.45  pd=3.3  ps=3.3
 
 * cross-coupled pair
+* The NMOS pair refers to the input at a quarter of its mismatch, so it gets
+* the long channel. The PMOS pair refers at a twentieth and stays small.
 XMNB   outb  outr  xb    vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5  ad=0.365 as=0.189 pd=3.1  ps=1.56
 XMNR   outr  outb  xr    vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5  ad=0.365 as=0.189 pd=3.1  ps=1.56
 XMPB   outb  outr  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
