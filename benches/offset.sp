@@ -151,7 +151,8 @@ Cwsae sae 0 12f
 * slope and the latch's memory of its last decision cancel. A flip found only
 * at a forced strobe lies outside the ramp and is counted, not printed. An
 * amplifier whose q turns back within a ramp has a folded transfer and no
-* threshold, so it is counted in folded_events and not printed either.
+* threshold, so it is counted in folded_events and not printed either. The
+* down ramp ends with q high, so a turn there shows as a later last rise.
 .control
 set num_threads=1
 run
@@ -167,8 +168,6 @@ let span = centre-low
 let top = centre+span+0.1
 meas tran forced when v(data)=$&top rise=1
 let tsearch = forced+period
-let bottom = centre-span-0.1
-meas tran forced_down when v(data)=$&bottom fall=1 td=$&tsearch
 let missed = 0
 let folded = 0
 let sum_squares = 0
@@ -181,12 +180,10 @@ foreach col 0 1 2 3 4 5 6 7
   meas tran tflip when v(q$col)=$&half fall=1 td=$&second
   meas tran tflip_down when v(q$col)=$&half rise=1 td=$&tsearch
 
-  let tback = 1
-  let tback_down = 1
   meas tran tback when v(q$col)=$&half rise=1 td=$&tflip
-  meas tran tback_down when v(q$col)=$&half fall=1 td=$&tflip_down
+  meas tran tlast_up when v(q$col)=$&half rise=last
   let turned = 0
-  if tback < forced | tback_down < forced_down
+  if tback < forced | tlast_up > tflip_down+period/2
     let turned = 1
   end
 
