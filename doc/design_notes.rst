@@ -148,7 +148,8 @@ went in. Figures come from schematic runs of the benches named.
     inputs down by about 0.75 V, and the smaller reference node falls further. Fix: an off dummy
     gate from REF on every reference input, and the REF plate cut from 3.45 to 2.5 um to keep the
     REF swing at the strobe (231.6 mV before, 230.5 mV after and 233.4 mV with the Cc of 3.9,
-    margin bench at tt and 1.8 V). The wide copy then gave 1.9 mV.
+    margin bench at tt and 1.8 V). The wide copy then gave 1.9 mV. The dummies were later cut
+    with the mux and reference gates to a 0.42 um PMOS (6.4), so the match holds.
 
 3.8 Hysteresis of the result latch
     With the offset bench's common mode set to REF at the strobe (vdd - 0.23 V, from the margin
@@ -158,7 +159,8 @@ went in. Figures come from schematic runs of the benches named.
     the gates of the NAND result latch, whose input capacitance depends on the level of the other
     input, so the stored bit loaded the two sides unequally. Fix: each latch output drives one
     inverter, and the inverters set a NOR result latch. The nominal offset at tt is then -0.82 mV
-    with 0.28 mV of hysteresis.
+    with 0.28 mV of hysteresis. The larger memory later seen at ff_hot was a folded transfer with
+    another cause (6.4).
 
 3.9 Down step over 80 mV with the MIM plates high
     The design review's shift run at ff, 1.98 V and 70 C with the MIM plates at their high corner
@@ -295,21 +297,136 @@ went in. Figures come from schematic runs of the benches named.
     The down step is the larger at both, so the two steps are to be balanced in the ladder before
     Cc is trimmed again.
 
-6.4 Sense amplifier offset over its budget
-    The offset bench gives a sigma of 16.84 mV at tt and 15.56 mV at ss_cold for amplifier 0 (30
+6.4 Sense amplifier offset
+    The offset bench gave a sigma of 16.84 mV at tt and 15.56 mV at ss_cold for amplifier 0 (30
     samples each, commit 9df7923), against the 8 mV budget behind the 40 mV trip level of the
-    retention row. The review's 6.4 mV counted the input pair alone. The latch pair, the reset
-    devices and the isolation gates are drawn near minimum size, and in the first cut's
-    waveforms at tt the sampled difference fell from 64 mV to 7 mV while sae rose, so their
-    mismatch reaches the input with little gain. Which of them dominates has not been separated
-    yet. At ff_hot every amplifier's falling threshold lies above its rising one, by 75 to 207
-    mV for amplifier 0, so a decision favours the opposite of the one before, and 45 of the 240
-    amplifiers flipped only at the bench's forced strobes. At tt some amplifiers do the same by
-    up to 85 mV, and at ss_cold none by more than 5 mV. A run at ff_hot without mismatch shows
-    the same memory, with all eight amplifiers outside the ramp, and a hand-edited copy of that
-    run with the first cut's NAND latch and no reference dummies gave -120 mV of hysteresis, so
-    it predates the fixes of 3.7 and 3.8. Its cause is not found, and it must be understood
-    before the offset itself is sized.
+    retention row, and no figure at ff_hot, where 23 of 30 samples flipped only at a forced strobe
+    (sign-off run of commit f3d801b). Every amplifier's falling threshold there lay 75 to 207 mV
+    above its rising one, also without mismatch, as if each decision favoured the opposite of the
+    one before.
+
+    The ff_hot case is a folded transfer, not a memory. A copy of the bench that saves every
+    strobe's decision (signoff sim at ff_hot without mismatch, commit 0d6fefb) gives the same
+    decision on the up and the down ramp at each input within one 5 mV step. The amplifier read a
+    zero for data 11 to 83 mV below REF and a one for data 29 to 99 mV above it, and was right only
+    beyond about 100 mV and in two narrow bands near REF. The bench took the first flip after each
+    forced strobe as the threshold, so the fold showed as a rising threshold below REF and a
+    falling one above it. The suspects of the earlier note are ruled out by the same run. Before
+    strobes that follow opposite decisions, xb, xr, outb and outr agree within 0.1 mV and the tail
+    within 2 mV, and only the result latch's own nodes differ, so no charge is left in the
+    amplifier. A 100 mV shift on a buffer input moved the offset by less than one bench step
+    (below), and the first cut's NAND latch showed the same memory. The bench's sequence is not
+    the cause, because both ramps fold alike.
+
+    The cause is the tail device (1 um by 0.15 um). At ff_hot it pulled xb and xr to ground within
+    0.3 ns of sae's rise, before outb and outr parted, so the input pair dropped out of
+    saturation while the latch still had to decide. The isolated inputs, whose capacitance is
+    mostly the input pair's own gate, fell by 0.8 V with the tail, and their difference collapsed
+    and reversed (from +53 mV to -8 mV in 0.3 ns for data 75 mV above REF). The latch then
+    resolved on that reversed difference and its own imbalance. The runs that separated the cause
+    were made without mismatch on copies of the bench and are given in the following table.
+
+    ==========================================  ===========================================
+    Variant                                     Transfer at ff_hot
+    ==========================================  ===========================================
+    first cut                                   folded within about 100 mV of REF
+    20 fF on every isolated input               monotonic, threshold +3 mV
+    10 fF on every isolated input               folded from -15 to +20 mV
+    5 fF on every isolated input                folded
+    3 fF from sae to every isolated input       folded
+    mux and REF gates closing 1 ns later        folded
+    cross-coupled neutralizing devices          folded
+    strobe switches in the drains, no tail      folded, and inverted at ss_cold
+    tail 0.42 um by 0.5 um                      monotonic, threshold +6 mV
+    tail 0.42 um by 1.0 um                      monotonic, threshold +11 mV
+    ==========================================  ===========================================
+
+    Input capacitance alone would have needed about 20 fF on each of the 16 isolated inputs, 160
+    fF more on REF, so the tail was cut to 0.42 um by 0.5 um instead. The 1.0 um length gave
+    outputs 90% apart at most 1.6 ns after sae at ss_cold, against 1.2 ns for 0.5 um and 0.6 ns
+    for the first cut. The offset bench now counts an amplifier whose decision turns back within
+    a ramp in folded_events and prints no offset for it. On the first cut at ff_hot it counts all
+    eight.
+
+    The offset was then sized from its sensitivities, found by a source in series with one gate
+    at tt without mismatch (20 or 100 mV, offset bench). The bench resolves an offset in 2.5 mV
+    steps, so a share is known to about 0.06 from a 20 mV source and 0.013 from a 100 mV one. The kit draws a threshold mismatch only,
+    of 3.356 mV um / sqrt(WL) for the NMOS, multiplied by a geometry factor (2.57 at 0.84 um by
+    0.15 um, 1.41 at 1.26 um by 0.5 um), and 5.856 mV um / sqrt(WL) for the PMOS. The shares are
+    given in the following table.
+
+    ==========================================  ===========  ==================================
+    Device                                      mV per mV    Note
+    ==========================================  ===========  ==================================
+    input pair                                  1.0
+    latch NMOS pair                             0.25         24 mV per device at first size
+    latch PMOS pair                             0.05
+    outb and outr reset                         0.025
+    xb and xr reset, buffers, mux gate          under 0.013
+    pass NOR, shared by the eight amplifiers    0.049        55 mV per device at first size
+    pass and even inverters                     0.025
+    bench's strobe chain, iso to sae            0.042
+    ==========================================  ===========  ==================================
+
+    The first cut's latch NMOS thus gave about 8.6 mV beside the input pair's 6.1 mV. The mean of
+    the eight amplifiers in one sample spread by a sigma of 5.3 to 5.8 mV in attempts 2 and 3,
+    against the 2.3 to 3.0 mV that independent amplifiers would give. That shared part follows the timing from iso
+    to sae. As the gates close, REF takes the injection of eight gates and rises by 41 mV, while
+    a data plate takes one and rises by 14 mV (tt, without mismatch, attempt 2 below), and the
+    isolated inputs follow their plates until the gates are off. Cutting the PMOS of the mux,
+    reference and dummy gates from 0.84 to 0.42 um halved that shared part.
+
+    The attempts are listed in the following table. Each figure is the sigma of amplifier 0's
+    offset in mV, with the sigma over all eight amplifiers in parentheses and the number of
+    samples after it, from signoff sim of the offset bench on the schematic. A commit marked +
+    carries the change uncommitted.
+
+    ===  ==========================================  =========  =================  =================  =================
+    No.  Change                                      Commit     tt                 ss_cold            ff_hot
+    ===  ==========================================  =========  =================  =================  =================
+    0    first cut                                   9df7923    16.84 (18.12), 30  15.56 (13.83), 30  folded
+    1    tail 0.42 um by 0.5 um                      0d6fefb+   12.76 (13.16), 9
+    2    as 1, latch NMOS 0.84 um by 0.5 um          0d6fefb+   10.53 (9.56), 9
+    3    as 1, latch NMOS 1.26 um by 0.5 um, gate    8d207d1    8.48 (7.85), 9
+         enables 1.26 um and 2.52 um wide
+    4    as 3, input pair 3 um by 0.5 um, mux,       bc0ff8a    5.36 (5.61), 9
+         reference and dummy gate PMOS 0.42 um       90f6066    5.43 (5.73), 30    5.06 (5.42), 30    5.50 (5.80), 30
+    ===  ==========================================  =========  =================  =================  =================
+
+    With attempt 4 the row is met at the three corners, at 5.43 mV at tt, 5.06 mV at ss_cold and
+    5.50 mV at ff_hot (30 samples each, commit 90f6066, whose circuit is that of bc0ff8a), with no
+    amplifier missed or folded. The part shared by the eight amplifiers of a sample is 2.2 mV at
+    tt and 1.8 mV at ss_cold, and too small to separate at ff_hot. Without mismatch the offset is
+    -1.9 mV at ff_hot, against +10.9 mV for attempt 3, because the narrower gate PMOS injects
+    less.
+
+    The other figures that the amplifier bears on were run at commit 90f6066 and are given in the
+    following table. The energy is that of a copy of the offset bench at tt without mismatch, with
+    the amplifiers on their own supply, over 20 strobes. The supply of the rest of that bench
+    changes only by the column periphery. The figures before are from the README (five corners),
+    from 3.9 and R8 of the design review (commit c9812d7), and from copies of the benches with the
+    cells of commit 0d6fefb.
+
+    ==========================================  ====================  ====================
+    Figure                                      Before                Attempt 4
+    ==========================================  ====================  ====================
+    shift_up, five corners                      50.1 to 55.1 mV       50.2 to 64.2 mV
+    shift_down, five corners                    57.9 to 66.3 mV       52.3 to 65.1 mV
+    up step, mim_low (review corner)            44.76 mV              48.13 mV
+    down step, mim_high (review corner)         79.90 mV              77.06 mV
+    margin_one, ff_hot, 3 samples, both vdd                           337 mV or more
+    margin_zero, ff_hot, 3 samples, both vdd                          188 mV or more
+    trip shift, threshold bench (R8), tt        2.95 mV               -1.49 mV
+    sae to q at ss_cold, without mismatch       0.5 to 0.6 ns         1.2 to 1.7 ns
+    energy per decision, tt                     67.1 fJ               87.0 fJ
+    rest of the bench per strobe, tt            382 fJ                433 fJ
+    ==========================================  ====================  ====================
+
+    A refresh phase thus costs about 0.21 pJ more (eight decisions and one strobe's gate
+    enables), about 0.13 uW at the power bench's 32 phases in 50 us. The slower decision comes
+    from the weaker tail and the longer latch pair. The port register is transparent while ld is
+    high, which is from a delay gate after sae's rise until sae falls, so a later q is still
+    loaded, but the access bench has not been rerun with it.
 
 6.5 Ones read as zeros at ss_cold in the fixture shift bench
     At ss_cold the fixture shift bench's first read after the write, with the shift off, read all
