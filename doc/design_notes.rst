@@ -400,8 +400,8 @@ went in. Figures come from schematic runs of the benches named.
     -1.9 mV at ff_hot, against +10.9 mV for attempt 3, because the narrower gate PMOS injects
     less.
 
-    The other figures that the amplifier bears on were run at commit 90f6066 and are given in the
-    following table. The energy is that of a copy of the offset bench at tt without mismatch, with
+    The other figures that the amplifier bears on were run on the circuit of commit bc0ff8a and
+    are given in the following table. The energy is that of a copy of the offset bench at tt without mismatch, with
     the amplifiers on their own supply, over 20 strobes. The supply of the rest of that bench
     changes only by the column periphery. The figures before are from the README (five corners),
     from 3.9 and R8 of the design review (commit c9812d7), and from copies of the benches with the
