@@ -149,7 +149,10 @@ Cwsae sae 0 12f
 * plates at the isolation edge) at the strobe that flipped q and at the one
 * before. The offset is the mean of the up and down thresholds, so the ramp's
 * slope and the latch's memory of its last decision cancel. A flip found only
-* at a forced strobe lies outside the ramp and is counted, not printed.
+* at a forced strobe lies outside the ramp and is counted, not printed. An
+* amplifier whose q turns back within a ramp has a folded transfer and no
+* threshold, so it is counted in folded_events and not printed either. The
+* down ramp ends with q high, so a turn there shows as a later last rise.
 .control
 set num_threads=1
 run
@@ -166,6 +169,7 @@ let top = centre+span+0.1
 meas tran forced when v(data)=$&top rise=1
 let tsearch = forced+period
 let missed = 0
+let folded = 0
 let sum_squares = 0
 let found = 0
 
@@ -175,6 +179,13 @@ foreach col 0 1 2 3 4 5 6 7
   let inside = 1
   meas tran tflip when v(q$col)=$&half fall=1 td=$&second
   meas tran tflip_down when v(q$col)=$&half rise=1 td=$&tsearch
+
+  meas tran tback when v(q$col)=$&half rise=1 td=$&tflip
+  meas tran tlast_up when v(q$col)=$&half rise=last
+  let turned = 0
+  if tback < forced | tlast_up > tflip_down+period/2
+    let turned = 1
+  end
 
   let count = floor((tflip-first)/period)
   let tnow = first+count*period
@@ -200,6 +211,9 @@ foreach col 0 1 2 3 4 5 6 7
   end
   let down_mv = 500*(data_now-ref_now+data_last-ref_last)
 
+  if turned = 1
+    let folded = folded+1
+  else
   if inside = 1
     let offset = (up_mv+down_mv)/2
     let hysteresis = up_mv-down_mv
@@ -214,6 +228,7 @@ foreach col 0 1 2 3 4 5 6 7
   else
     let missed = missed+1
   end
+  end
 end
 
 if found > 0
@@ -221,6 +236,7 @@ if found > 0
   echo "offset_rms_mv = $&rms"
 end
 echo "missed_events = $&missed"
+echo "folded_events = $&folded"
 .endc
 
 .end
