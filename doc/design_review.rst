@@ -290,4 +290,14 @@ of the 30 samples amplifier 0 flipped only at a forced strobe, as did 45 of the 
 ff_hot line holds the amplifiers that flipped inside the ramp. There every amplifier's falling
 threshold lies above its rising one, by 75 to 207 mV for amplifier 0, so each decision favours the
 opposite of the one before. At tt some amplifiers do the same, by up to 85 mV, and at ss_cold none
-by more than 5 mV. The cause is not found.
+by more than 5 mV.
+
+That behaviour was a folded transfer caused by the amplifier's tail device, which at ff_hot
+collapsed the isolated inputs before the latch had decided (design notes, 6.4). With the tail at
+0.42 um by 0.5 um, the latch NMOS pair at 1.26 um by 0.5 um, the input pair at 3 um by 0.5 um and
+the PMOS of the mux, reference and dummy gates at 0.42 um, the offset bench gives a sigma for
+amplifier 0 of 5.43 mV at tt, 5.06 mV at ss_cold and 5.50 mV at ff_hot, with no amplifier missed
+or folded (``signoff sim`` of the offset bench, 30 samples each, schematic, commit 90f6066). The
+row offset_sigma is met at its three corners, and the 40 mV trip level of the retention row is
+more than seven sigma. The R8 threshold bench on that circuit (commit bc0ff8a, tt) gives a trip
+shift of -1.49 mV, against 2.95 mV before.
