@@ -15,7 +15,7 @@ xgob   go    gob   vdd vss inv
 xdet   tim   det   vdd vss inv wn=0.42 wp=0.84
 * The time-out ramp runs only while the wordline is up, so it stops at the
 * strobe and costs no energy for the rest of the cycle.
-xtout  rwenl tout  vdd vss delay_rc rl=75 cw=7
+xtout  rwenl tout  vdd vss delay_rc rl=295 cw=3
 xtrig  det   tout  trig  vdd vss or2
 xs1s   rgo   trig  s1set vdd vss and2
 xs1    s1set gob   s1    s1b    vdd vss srlatch
@@ -24,8 +24,8 @@ xs1    s1set gob   s1    s1b    vdd vss srlatch
 * read wordline, up from the start to the strobe
 * ------------------------------------------------------------------
 xrwn1  rgo   s1b   rwenl vdd vss and2
-xrwn2  rwenl rwenb vdd vss inv wn=0.84 wp=1.68
-xrwn3  rwenb rwen  vdd vss inv wn=2 wp=4
+xrwn2  rwenl rwenb vdd vss inv
+xrwn3  rwenb rwen  vdd vss inv wn=1 wp=2
 xrd    rwenb rd    vdd vss inv
 
 * ------------------------------------------------------------------
@@ -45,13 +45,13 @@ xsae3  saeb  sae   vdd vss inv wn=2 wp=4
 xs1d   sae   s1d   vdd vss delay_gate
 xs1db  s1d   s1db  vdd vss inv
 xpc    rgo   s1db  pcbl  vdd vss and2
-xpc2   pcbl  pcbb  vdd vss inv wn=0.84 wp=1.68
-xpc3   pcbb  pcb   vdd vss inv wn=2 wp=4
+xpc2   pcbl  pcbb  vdd vss inv
+xpc3   pcbb  pcb   vdd vss inv wn=1 wp=2
 
 xld    ownp  wrb   s1d   ldn   vdd vss nand3
 xld2   ldn   ldl   vdd vss inv
-xld3   ldl   ldb   vdd vss inv wn=0.84 wp=1.68
-xld4   ldb   ld    vdd vss inv wn=2 wp=4
+xld3   ldl   ldb   vdd vss inv
+xld4   ldb   ld    vdd vss inv wn=1 wp=2
 
 * bitlines back at vdd before the next cycle may start
 xrdn   s1d   rdone vdd vss delay_gate

@@ -19,23 +19,25 @@ xw     go    wneed w     vdd vss and2
 * The write pulse is about 17 ns at tt. Its poly resistor and MIM plate
 * keep it within 14 to 21 ns over the corners, where a chain of
 * long-channel inverters would follow the transistors by 3:1.
-xt20   w     t20   vdd vss delay_rc rl=185 cw=7
-xt3    w     t3    vdd vss delay_rc rl=30 cw=4 ldet=4
+* Most of a ramp's charge would sit in a large plate, so a small plate on a
+* long resistor gives the same delay for about two thirds of the energy.
+xt20   w     t20   vdd vss delay_rc rl=600 cw=3
+xt3    w     t3    vdd vss delay_rc rl=75 cw=2 ldet=4
 
 * ------------------------------------------------------------------
 * write wordline, then the bitlines
 * ------------------------------------------------------------------
 xt20b  t20   t20b  vdd vss inv
 xwwe   w     t20b  wwenl vdd vss and2
-xwwe2  wwenl wwenb vdd vss inv wn=0.84 wp=1.68
-xwwe3  wwenb wwen  vdd vss inv wn=2 wp=4
+xwwe2  wwenl wwenb vdd vss inv
+xwwe3  wwenb wwen  vdd vss inv wn=1.5 wp=3
 
 * the bitlines are held until the wordline is down
 xt20d  t20   t20d  vdd vss delay_gate
 xt20db t20d  t20db vdd vss inv
 xwen   w     t20db wenl  vdd vss and2
-xwen2  wenl  wenb  vdd vss inv wn=0.84 wp=1.68
-xwen3  wenb  wen   vdd vss inv wn=2 wp=4
+xwen2  wenl  wenb  vdd vss inv
+xwen3  wenb  wen   vdd vss inv wn=1 wp=2
 
 * ------------------------------------------------------------------
 * replica write bitline
@@ -44,14 +46,14 @@ xwen3  wenb  wen   vdd vss inv wn=2 wp=4
 * rewritten for the rest, so their one never grows past a fresh one.
 xt3b   t3    t3b   vdd vss inv
 xrwb   w     t3b   rwbn  vdd vss nand2
-xrwb2  rwbn  rwbb  vdd vss inv wn=0.84 wp=1.68
-xrwb3  rwbb  rwbl  vdd vss inv wn=2 wp=4
+xrwb2  rwbn  rwbb  vdd vss inv
+xrwb3  rwbb  rwbl  vdd vss inv wn=1 wp=2
 
 * ------------------------------------------------------------------
 * port data or sensed data, and cycle end
 * ------------------------------------------------------------------
-xsel1  ownp  selb  vdd vss inv wn=0.84 wp=1.68
-xsel2  selb  sel   vdd vss inv wn=2 wp=4
+xsel1  ownp  selb  vdd vss inv
+xsel2  selb  sel   vdd vss inv wn=1 wp=2
 
 xwdn   t20d  wdone vdd vss delay_gate
 xwrst  w     wdone wrest vdd vss nor2
