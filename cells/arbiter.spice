@@ -29,11 +29,14 @@ xgpb   gp    gpb   vdd vss inv
 xrest  rrest wrest rest  vdd vss and2
 xidle  rest  gob   idle  vdd vss and2
 * the cycle registers settle in the 0.5 ns between idle and the start
-xidd   idle  idled vdd vss delay_chain l=0.5
+xidd1  idle  idd1  vdd vss inv l=0.95
+xidd2  idd1  idled vdd vss inv l=0.95
 xida   idle  idled idlest vdd vss and2
 * The start waits about 0.5 ns after the grant, so the latched row and phase
-* of the granted request have passed the mux before the registers close.
-xgand  gany  ganyd vdd vss delay_chain l=0.5
+* of the granted request have passed the mux before the registers close. Two
+* long inverters give the delay of four short ones for about 60% of the charge.
+xgand1 gany  gand1 vdd vss inv l=0.95
+xgand2 gand1 ganyd vdd vss inv l=0.95
 xgst   gany  ganyd gst   vdd vss and2
 xst    gst   idlest start vdd vss and2
 xgo    start done  go    gob    vdd vss srlatch
@@ -42,14 +45,10 @@ xgo    start done  go    gob    vdd vss srlatch
 * edge pulse that is still high when its own cycle starts cannot set it
 * again. Every stage of the chain falls as soon as go does, so a cycle that
 * starts 1 ns after the last one still gets its pulse.
-xcw1   go    go    cw1n  vdd vss nand2 l=0.5
-xcw1i  cw1n  cw1   vdd vss inv l=0.5
-xcw2   go    cw1   cw2n  vdd vss nand2 l=0.5
-xcw2i  cw2n  cw2   vdd vss inv l=0.5
-xcw3   go    cw2   cw3n  vdd vss nand2 l=0.5
-xcw3i  cw3n  cw3   vdd vss inv l=0.5
-xcw4   go    cw3   cw4n  vdd vss nand2 l=0.5
-xcw4i  cw4n  godl  vdd vss inv l=0.5
+xcw1   go    go    cw1n  vdd vss nand2 l=0.8
+xcw1i  cw1n  cw1   vdd vss inv l=0.8
+xcw2   go    cw1   cw2n  vdd vss nand2 l=0.8
+xcw2i  cw2n  godl  vdd vss inv l=0.8
 xgodb  godl  godlb vdd vss inv
 xclr   go    godlb clr   vdd vss and2
 xclp   clr   ownp  clrp  vdd vss and2

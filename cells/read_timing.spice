@@ -35,7 +35,8 @@ xiso1  s1    isob  vdd vss inv
 xiso2  isob  iso   vdd vss inv wn=0.84 wp=1.68
 * sae follows iso by about 0.5 ns, so the mux and reference gates are fully
 * open before the latch kicks its inputs
-xsae1  iso   saedd vdd vss delay_chain l=0.5
+xsae1  iso   sae1  vdd vss inv l=0.95
+xsae1b sae1  saedd vdd vss inv l=0.95
 xsae2  saedd saeb  vdd vss inv wn=0.84 wp=1.68
 xsae3  saeb  sae   vdd vss inv wn=2 wp=4
 
