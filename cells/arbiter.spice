@@ -43,12 +43,13 @@ xgo    start done  go    gob    vdd vss srlatch
 
 * The request is cleared by a pulse at the start, about 1.5 ns wide, so an
 * edge pulse that is still high when its own cycle starts cannot set it
-* again. Every stage of the chain falls as soon as go does, so a cycle that
-* starts 1 ns after the last one still gets its pulse.
-xcw1   go    go    cw1n  vdd vss nand2 l=0.8
-xcw1i  cw1n  cw1   vdd vss inv l=0.8
-xcw2   go    cw1   cw2n  vdd vss nand2 l=0.8
-xcw2i  cw2n  godl  vdd vss inv l=0.8
+* again. The NAND stage falls as soon as go does, so a cycle that starts
+* right after the last one still gets its pulse once the first two stages
+* have recovered. The narrow long stages keep the charge per pulse low.
+xcw1   go    cw1n  vdd vss inv   wn=0.42 wp=0.42 l=0.9
+xcw1i  cw1n  cw1   vdd vss inv   wn=0.42 wp=0.42 l=0.9
+xcw2   go    cw1   cw2n  vdd vss nand2 wn=0.42 wp=0.42 l=0.9
+xcw2i  cw2n  godl  vdd vss inv   wn=0.42 wp=0.42 l=0.9
 xgodb  godl  godlb vdd vss inv
 xclr   go    godlb clr   vdd vss and2
 xclp   clr   ownp  clrp  vdd vss and2

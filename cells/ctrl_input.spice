@@ -74,7 +74,9 @@ xlph   phli  cap   phll  phllb  vdd vss latch
 * ------------------------------------------------------------------
 * Both refresh edges make a pulse, which latches ra and the phase, so the
 * host may move ra once the hold time has passed, even while a refresh waits.
-xrfd   rf    rfd   vdd vss delay_chain l=1
+* two long, narrow inverters for about 60% of a four-stage chain's charge
+xrfd1  rf    rfd1  vdd vss inv wn=0.42 wp=0.42 l=1.5
+xrfd2  rfd1  rfd   vdd vss inv wn=0.42 wp=0.42 l=1.5
 xx1    rf    rfd   xa    vdd vss nand2
 xx2    rf    xa    xb    vdd vss nand2
 xx3    rfd   xa    xc    vdd vss nand2

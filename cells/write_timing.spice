@@ -21,7 +21,7 @@ xw     go    wneed w     vdd vss and2
 * long-channel inverters would follow the transistors by 3:1.
 * Most of a ramp's charge would sit in a large plate, so a small plate on a
 * long resistor gives the same delay for about two thirds of the energy.
-xt20   w     t20   vdd vss delay_rc rl=600 cw=3
+xt20   w     t20   vdd vss delay_rc rl=580 cw=3
 xt3    w     t3    vdd vss delay_rc rl=75 cw=2 ldet=4
 
 * ------------------------------------------------------------------
