@@ -16,11 +16,11 @@ xw     go    wneed w     vdd vss and2
 * ------------------------------------------------------------------
 * pulse lengths
 * ------------------------------------------------------------------
-* The write pulse is about 17 ns at tt. Its poly resistor and MIM plate
-* keep it within 14 to 21 ns over the corners, where a chain of
+* The write pulse is about 16 ns at tt. Its poly resistor and MIM plate
+* keep it within 13 to 20 ns over the corners, where a chain of
 * long-channel inverters would follow the transistors by 3:1.
-* Most of a ramp's charge would sit in a large plate, so a small plate on a
-* long resistor gives the same delay for about two thirds of the energy.
+* The resistor's own capacitance carries much of the ramp, so a small plate
+* on a long resistor gives the same delay for about two thirds of the charge.
 xt20   w     t20   vdd vss delay_rc rl=580 cw=3
 xt3    w     t3    vdd vss delay_rc rl=75 cw=2 ldet=4
 

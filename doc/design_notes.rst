@@ -254,40 +254,130 @@ went in. Figures come from schematic runs of the benches named.
     run of commit f3d801b, extracted array).
 
 6.2 Supply power at tt
-    The first cut's power bench gave 4.28 uW against the 4 uW limit, with an empty array: 77 nA
-    of idle current and about 6.5 pJ for each of the 32 refresh phases in 50 us. The power bench
-    now writes the sinusoid through the port before its 50 us window. The energy of each block of
-    the timing control and of the row path in one cycle of each kind is given in the following
-    table, from the cycle_energy bench (the cycle bench with each leaf block of the timing control
-    on its own supply, signoff sim of benches/review.toml at tt, schematic, 37 C, 1.8 V). The
-    windows are 47 ns from each edge, and the row path carries the array's estimated wordline
-    loads.
+    The power bench gives 4.77 uW at tt against the 4 uW limit (signoff sim of the power bench at
+    commit 4779933, extracted array, sinusoid preset by .ic). The same deck gave 5.15 uW before
+    the timing control was cut, and 4.96 uW with the sinusoid written through the port (sign-off
+    run of commit f3d801b). The power is the idle current (93.5 nA, about 0.17 uW) and 32 refresh
+    phases in the 50 us window, so the limit allows about 6.0 pJ per refresh phase, and the
+    macro spent about 7.8 pJ before the cut. The first cut's power bench gave 4.28 uW with an
+    empty array.
+
+    The energy of each leaf block of the timing control and of the row path in one refresh phase
+    is given in the following table, before the cut (commit 0d6fefb) and after each of three
+    attempts. Each column is one run of the cycle_energy bench (the cycle bench with each leaf
+    block of the timing control on its own supply, signoff sim of benches/review.toml at tt,
+    schematic, 37 C, 1.8 V, windows of 47 ns from each edge, the array's estimated wordline loads).
+    The last line is the power bench at the same commit, except in the first column, whose 5.15 uW
+    comes from commit 230f1c9. Its cells are those of 0d6fefb, and its deck differs only in
+    timing-replica presets that ngspice ignored.
+
+    ==================  ===========  ===========  ===========  ===========
+    Block               0d6fefb      b992ee2      77d39ce      4779933
+    ==================  ===========  ===========  ===========  ===========
+    ctrl_input          0.38 pJ      0.37 pJ      0.36 pJ      0.33 pJ
+    arbiter             1.37 pJ      1.37 pJ      1.33 pJ      1.24 pJ
+    read_timing         1.37 pJ      1.25 pJ      1.26 pJ      1.23 pJ
+    write_timing        1.65 pJ      1.38 pJ      1.34 pJ      1.38 pJ
+    timing control      4.77 pJ      4.37 pJ      4.29 pJ      4.17 pJ
+    row path            0.52 pJ      0.51 pJ      0.49 pJ      0.50 pJ
+    power bench         5.15 uW      4.88 uW      4.84 uW      4.77 uW
+    ==================  ===========  ===========  ===========  ===========
+
+    The energy of each block in one cycle of each kind at commit 4779933 is given in the
+    following table (the same run of cycle_energy).
 
     ==================  ===============  ============  ===========
     Block               Refresh phase    Port write    Port read
     ==================  ===============  ============  ===========
-    ctrl_input          0.38 pJ          0.52 pJ       0.52 pJ
-    arbiter             1.37 pJ          1.52 pJ       1.46 pJ
-    read_timing         1.37 pJ          0.04 pJ       1.58 pJ
-    write_timing        1.65 pJ          1.77 pJ       0.16 pJ
-    row path            0.52 pJ          0.57 pJ       0.53 pJ
+    ctrl_input          0.33 pJ          0.52 pJ       0.52 pJ
+    arbiter             1.24 pJ          1.36 pJ       1.31 pJ
+    read_timing         1.23 pJ          0.03 pJ       1.42 pJ
+    write_timing        1.38 pJ          1.46 pJ       0.13 pJ
+    row path            0.50 pJ          0.58 pJ       0.53 pJ
     ==================  ===============  ============  ===========
 
-    With the sinusoid written through the port the power bench gave 4.96 uW at tt (sign-off run of
-    commit f3d801b, extracted array), against 4.28 uW for the first cut with an empty array. The
-    control spends 4.8 pJ per refresh phase against the plan's 1.5 pJ, as much as the first
-    cut, although the delay elements now stop at their event. The arbiter's share comes from its
-    long-channel delay chains (the grant delay, the settle delay and the clear chain) and the
-    cycle registers, the read and write shares from their output buffers into the column and row
-    path and from the delay_rc ramps. These are the next things to cut.
+    Attempt 1 (commit b992ee2) cut the delay elements and the output buffers. A standalone run
+    of delay_rc at the five corners showed that the res_high_po's own capacitance, about 0.11 fF
+    per um, already carries much of the ramp, so a small plate on a long resistor gives the same
+    delay for less charge. The write pulse moved from a 7 um plate on 185 um to a 3 um plate on
+    600 um, the time-out from 7 um on 75 um to 3 um on 295 um, and the replica discharge from 4 um
+    on 30 um to 2 um on 75 um. Each delay stayed within 0.5 ns of the old one at every corner,
+    and the energy of a write pulse fell from 0.38 to 0.25 pJ. Both stages of the buffers of
+    rwen, pcb, ld, wen, rwbl and sel were halved, and the last stage of wwen's went from 2 to
+    1.5 um. read_timing fell by 0.12 pJ and write_timing by 0.27 pJ per refresh phase.
 
-    The port writes cost the power run about 25 CPU minutes and made it the last run of the
-    sign-off, which then took 120.6 minutes. The power deck now presets the sinusoid by .ic on
-    the extracted array's storage nodes (one at 1.0 V, zero at 0 V, every reference replica at
-    1.0 V), as a write leaves them at tt. The timing replica's nets carry no label in the
-    extraction, so it starts empty and each row's first refresh phase strobes on the time-out. That
-    deck gave 5.15 uW in 1,782 s of CPU (signoff sim of the power bench at commit 230f1c9, whose
-    timing-replica presets ngspice ignored and the deck no longer has).
+    Attempt 2 (commit 77d39ce) replaced the four-stage delays of the arbiter (idle to start and
+    grant to start) and of the strobe (iso to sae) with two inverters at L 0.95 um, and the
+    clear chain's eight stages at L 0.5 um with four at L 0.8 um. Standalone, two long stages
+    give the delay of four short ones for 60% of the charge, but their larger input moved part of
+    the saving into the gates that drive them, and the arbiter fell by only 0.04 pJ. The cycle
+    bench at ss_cold gave 39.35 ns at 70 C, 0.75 ns longer than before. In the standalone run
+    the small plate's write pulse is 0.33 ns longer at ss_cold, which accounts for part of it
+    (ctrl bench, write pulse 13.80 to 20.23 ns over the corners).
+
+    Attempt 3 (commit 4779933) built the clear chain from narrow devices (0.42 um each, L 0.9 um)
+    with an inverter as its first stage, made the refresh edge delay of ctrl_input two narrow
+    inverters at L 1.5 um in place of a four-stage chain at L 1 um, and trimmed the write resistor
+    from 600 to 580 um to win back the slow corner's cycle. The timing figures of this commit are
+    given in 6.2.1.
+
+    Nearly all that is left in the output buffers is load. A copy of the cycle_energy deck with
+    the buffers, delay elements and chains on their own supplies gave 1.44 pJ for the buffers of
+    read_timing and write_timing at commit 77d39ce, and the gate areas of their loads account for
+    about 1.39 pJ of it. rwen and wwen reach the gates of all 16 wordline drivers (about 64 fF and
+    131 fF), and pcb, sae, iso, wen and rwbl reach the column. ph and phb, which change with each
+    refresh phase, take 0.28 pJ of the arbiter. The largest cut still open is an enable that
+    reaches only the selected rows' drivers, which would save about 0.45 pJ per phase by the same
+    estimate, in the row path. The control alone cannot close the gap of about 1.8 pJ per phase.
+    The .ic deck adds to it, because the timing replica starts empty and the first refresh phase
+    of each row strobes on the time-out.
+
+6.2.1 Timing of the cut control
+    The timing of commit 4779933 is given in the following table (signoff sim of the ctrl bench at
+    each corner, schematic).
+
+    ============  ============  ============  ============  ============  ============
+    Corner        Write pulse   Replica low   Read strobe   Refresh       Collision
+                  (ns)          (ns)          (ns)          (ns)          gap (ns)
+    ============  ============  ============  ============  ============  ============
+    tt            16.17         2.50          4.11          21.43         5.01
+    ss_cold       18.71         3.41          6.95          27.37         7.38
+    ff_hot        13.90         2.17          3.06          17.84         3.85
+    sf_cold       13.25         2.71          5.77          20.48         6.59
+    fs_hot        19.41         2.97          5.58          26.41         6.14
+    ============  ============  ============  ============  ============  ============
+
+    The write pulse spans 13.25 to 19.41 ns, 1.47:1, against 13.95 to 20.36 ns before. The
+    arbitration, arbitration_order and refresh_address_latched rows hold at the five corners. The
+    access bench gave 13.77 ns at 0 C and 11.43 ns at 70 C at ss_cold (signoff sim, extracted
+    array), against 13.5 and 11.4 ns before.
+
+    The cycle bench at commit 4779933 is given in the following table (signoff sim of the cycle
+    bench at each corner and temperature, schematic). No cycle was lost or ran twice.
+
+    ============  ================  ================  ================
+    Corner        Temperature (C)   Longest cycle     Stray write
+                                    (ns)              (ns)
+    ============  ================  ================  ================
+    tt            0                 26.71             0.000
+    tt            70                30.34             0.001
+    ss_cold       0                 34.97             0.001
+    ss_cold       70                38.24             0.000
+    ff_hot        0                 21.00             0.000
+    ff_hot        70                24.00             0.310
+    sf_cold       0                 26.20             0.001
+    sf_cold       70                28.59             0.000
+    fs_hot        0                 30.56             0.001
+    fs_hot        70                34.36             0.001
+    ============  ================  ================  ================
+
+    The stray write at ff_hot and 70 C is the time step of 1.9. Across the single 0.48 ns step
+    in which the write pulse's detector tripped, at the end of a port write on row 2, the cycle
+    registers moved to row 10 and phase 0 while idle was low, which no circuit path allows. Both
+    of row 10's write wordlines then rose to about 1.5 V for 0.7 ns. The same deck without device
+    bypass, with reltol 1e-3 and a 0.1 ns step limit gave 0.00004 ns of stray write and a longest
+    cycle of 23.96 ns. The row holds with the bench's own settings, but its margin there is
+    numerical.
 
 6.3 Shift steps at the MIM corners
     With Cc at 3.6 um the down step is 79.90 mV at ff, 1.98 V and 70 C with the MIM plates high,
