@@ -42,8 +42,7 @@ XCT4     tap4  vss   sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
 XMG      s     idle  vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * coupling capacitor Cc
-* Sized so that the down step stays under 80 mV at ff, 1.98 V and 70 C with
-* the MIM plates at their high corner.
-XCC      s     ref   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+* Sized to centre both steps in 40 to 80 mV on the macro's own strobe.
+XCC      s     ref   sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 .ends ref_ladder

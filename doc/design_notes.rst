@@ -221,10 +221,21 @@ went in. Figures come from schematic runs of the benches named.
 3.16 Shift steps on the macro's own strobe
     On the fixture the shift steps are 59.5 to 70.2 mV up and 55.8 to 68.5 mV down over the five
     corners, against 50.1 to 55.1 mV and 57.9 to 66.3 mV with the stand-in strobe (signoff sim of
-    shift, extracted array). The up step grew most, by 15 mV at ss_cold, where the macro's strobe
+    shift, extracted array, commit 09f707f, before the amplifier's resize of 6.4). The up step grew most, by 15 mV at ss_cold, where the macro's strobe
     comes latest after rd rises. Both stay within 40 to 80 mV. At the review corners with the MIM
     plates low and high (6.3) the fixture gives 58.4 and 71.8 mV up and 53.5 and 73.5 mV down
     (signoff sim of benches/review.toml).
+
+3.17 Up step over 80 mV at the MIM-high review corner
+    With the column fixture and the resized sense amplifier (6.4) the shift bench gave 61.9 to
+    73.7 mV up and 61.5 to 69.4 mV down at the five corners, and 81.2 mV up and 81.4 mV down at
+    the review corner mim_high (ff, 1.98 V, 70 C, MIM plates high), over the 80 mV limit there
+    (signoff sim of shift, commit ca0ef38). Cc was cut from 3.6 um to 3.5 um. The steps are now
+    59.5 to 71.3 mV up and 58.9 to 65.6 mV down at the five corners, 58.6 and 53.9 mV at mim_low,
+    and 80.4 mV up and 76.0 mV down at mim_high (signoff sim). The down step followed Cc, but the
+    up step at mim_high fell by only 0.8 mV, so it is set by the ladder's up path (the tap4 switch
+    and reservoir) rather than by Cc, and is listed among the open items until the ladder's two
+    steps are balanced.
 
 4. Logic
 --------
