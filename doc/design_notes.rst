@@ -279,6 +279,17 @@ went in. Figures come from schematic runs of the benches named.
     direction ends in a strobe forced 400 mV beyond it, and an amplifier whose flip falls outside
     the ramp is counted in missed_events instead of failing a measure.
 
+5.6 Sign-off run near CI's time limit
+    The sign-off run of commit acc97b7 took 117.1 minutes of wall time and 697 core minutes on
+    a clean clone. Its five sine runs took 3,553 to 3,736 s of CPU, against 2,942 to 3,179 s in
+    the run of commit f3d801b, and its 60 retention runs 125 to 223 s, against 97 to 170 s. The
+    retention deck holds no timing control, so the sense amplifier and column gates of 6.4 are
+    the one change that both decks hold. Which of their devices costs the extra time steps has
+    not been found. The macro's configuration runs on six cores because a
+    whole-macro run holds about 3.1 GB (18.5 GB was seen with six at once). signoff takes the rows
+    in order, so at most six whole-macro runs can meet, and a seventh core would hold a column or
+    control run. That setting has not been run as a whole.
+
 6. Open misses
 --------------
 
@@ -367,6 +378,9 @@ went in. Figures come from schematic runs of the benches named.
     estimate, in the row path. The control alone cannot close the gap of about 1.8 pJ per phase.
     The .ic deck adds to it, because the timing replica starts empty and the first refresh phase
     of each row strobes on the time-out.
+
+    The sign-off run of commit acc97b7, which adds the sense amplifier of 6.4 to the control of
+    attempt 3, gives 5.03 uW, and 94.7 nA of idle current in the energy bench.
 
 6.2.1 Timing of the cut control
     The timing of commit 4779933 is given in the following table (signoff sim of the ctrl bench at

@@ -71,7 +71,7 @@ pairs, so each vss contact with its substrate tap and each read bitline contact 
 The reference column and the two timing columns are drawn as data columns at the right-hand edge,
 and the 3 um MIM plate on tim lies over the top of the timing columns. The block measures
 66.7 um by 67.1 um (4,476 um2, the drawn layout's figure gc_array.area_um2 in the sign-off run of
-commit f3d801b), or 17.5 um2 for each of its 256 bits (doc/gc_array.png).
+commit acc97b7), or 17.5 um2 for each of its 256 bits (doc/gc_array.png).
 
 ## 2. Ports
 
@@ -118,7 +118,7 @@ expected to move refresh on SRAM_clock falling edges.
 ## 3. Results
 
 Every figure below comes from the sign-off run `signoff run signoff/eistor.toml` of commit
-f3d801b in a clean clone (its time is given below), except where the run column names a
+acc97b7 in a clean clone (its time is given below), except where the run column names a
 `signoff sim` run. The array is its capacitance-only extraction in every bench that holds it, and
 the periphery is schematic. Mismatch rows draw 30 fixed-seed samples at each supply.
 
@@ -126,19 +126,19 @@ the periphery is schematic. Mismatch rows draw 30 fixed-seed samples at each sup
 |-----|-------|--------|------------|-----|--------|
 | readback_typical | 0 bit errors | 0 | tt | sine | met |
 | readback | 0 bit errors | 0 at every corner | five corners | sine | met |
-| retention | >= 100 us | 1,857 us worst at 1.62 V, 3,129 us worst at 1.98 V, measured at the 40 mV trip | ff_hot, 30 samples at each supply | retention | met |
+| retention | >= 100 us | 1,760 us worst at 1.62 V, 2,950 us worst at 1.98 V, measured at the 40 mV trip | ff_hot, 30 samples at each supply | retention | met |
 | retention_stretch | >= 300 us | as above | as above | retention | met |
-| margin_one | >= 100 mV | 360 mV worst (1.62 V), 485 mV (1.98 V) | ff_hot, 30 samples at each supply, 50 us hold | margin | met |
-| margin_zero | >= 100 mV | 174 mV worst (1.62 V), 242 mV (1.98 V) | as above | margin | met |
-| access | <= 20 ns | 13.5 ns at 0 C, 11.4 ns at 70 C | ss_cold, read 40 ns after a refresh edge of an unwritten row | access | met |
-| power | <= 4 uW | 4.96 uW with the sinusoid written through the port; 5.15 uW with it preset by .ic (signoff sim of the power bench at commit 230f1c9) | tt, 1.8 V, 37 C | power | missed (open) |
-| read_energy (stretch) | <= 3 pJ | 6.06 pJ per byte, 93.5 nA idle | tt, reads of an empty array | energy | missed, gates nothing |
-| shift_up | 40 to 80 mV | 50.1 to 55.1 mV | five corners | shift | met |
-| shift_down | 40 to 80 mV | 57.9 to 66.3 mV | five corners | shift | met |
+| margin_one | >= 100 mV | 325 mV worst (1.62 V), 439 mV (1.98 V) | ff_hot, 30 samples at each supply, 50 us hold | margin | met |
+| margin_zero | >= 100 mV | 179 mV worst (1.62 V), 251 mV (1.98 V) | as above | margin | met |
+| access | <= 20 ns | 13.8 ns at 0 C, 11.6 ns at 70 C | ss_cold, read 40 ns after a refresh edge of an unwritten row | access | met |
+| power | <= 4 uW | 5.03 uW | tt, 1.8 V, 37 C, sinusoid preset by .ic | power | missed (open) |
+| read_energy (stretch) | <= 3 pJ | 6.93 pJ per byte, 94.7 nA idle | tt, reads of an empty array | energy | missed, gates nothing |
+| shift_up | 40 to 80 mV | 59.5 to 71.3 mV | five corners, column fixture | shift | met |
+| shift_down | 40 to 80 mV | 58.9 to 65.6 mV | five corners, column fixture | shift | met |
 | model_retention | <= 20% | not built | | | open |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | Icarus | logic | met |
 | route, setup and hold slacks | 0 violations, >= 0 ns | not built | | | open |
-| margin_zero (gc_array) | >= 100 mV | 203 mV at ss_cold, 258 mV at ff_hot, nominal devices | tt, ss_cold, ff_hot, extracted array, schematic periphery | margin in signoff/gc_array.toml | open (periphery not drawn) |
+| margin_zero (gc_array) | >= 100 mV | 206 mV at ss_cold, 236 mV at tt, 275 mV at ff_hot, nominal devices | tt, ss_cold, ff_hot, extracted array, schematic periphery | margin in signoff/gc_array.toml | open (signoff refuses undrawn periphery) |
 
 The project's own rows cover cases from the design review. They are listed in the following
 table.
@@ -146,52 +146,51 @@ table.
 | Row | Limit | Result | Conditions | Run |
 |-----|-------|--------|------------|-----|
 | cycles_run | 0 | 0 cycles lost or run twice | densest legal sequence, five corners at 0 and 70 C | cycle |
-| cycles_on_own_row | <= 1 ns | 0.001 ns of write wordline outside each cycle's own row and phase | as above | cycle |
-| cycle_length | <= 40 ns | 22.0 to 38.6 ns, longest at ss_cold and 70 C | as above | cycle |
+| cycles_on_own_row | <= 1 ns | 0.001 ns of write wordline outside each cycle's own row and phase, 0.31 ns at ff_hot and 70 C (design notes 6.2.1) | as above | cycle |
+| cycle_length | <= 40 ns | 21.0 to 38.2 ns, longest at ss_cold and 70 C | as above | cycle |
 | powerup_readback | 0 bits | 0 | byte 1 written alone after power-up, tt and ss_cold | powerup |
-| arbitration | >= 0.5 ns | 3.6 to 7.2 ns between the port read and the held refresh | five corners | ctrl |
-| arbitration_order | >= 0.5 ns | 4.6 to 10.1 ns, port register loaded before the refresh writes back | five corners | ctrl |
+| arbitration | >= 0.5 ns | 3.9 to 7.4 ns between the port read and the held refresh | five corners | ctrl |
+| arbitration_order | >= 0.5 ns | 4.9 to 10.5 ns, port register loaded before the refresh writes back | five corners | ctrl |
 | refresh_address_latched | >= 0.9 | 1.000 of vdd on the latched row bit | five corners | ctrl |
 | replica_rewrite | <= 10 mV | 0.9 to 7.4 mV after 1000 rewrites | five corners | replica |
-| offset_sigma | <= 8 mV sigma | 16.8 mV at tt, 15.3 mV at ss_cold (missed); at ff_hot 23 of 30 samples flip only at a forced strobe, so the row has no figure | amplifier 0 behind its mux and REF gate, 30 samples | offset |
+| shifted_read_errors | 0 bits | 0 in every sample | ff_hot, 30 samples at each supply, reads after the 50 us hold with the reference shifted down, then up | margin |
+| offset_sigma | <= 8 mV sigma | 5.43 mV at tt, 5.06 mV at ss_cold, 5.38 mV at ff_hot | amplifier 0 behind its mux and REF gate, 30 samples | offset |
 
 At the typical corner the sinusoid reads back bit-exact, as the following plot of the sine run at
 tt shows.
 
 ![sine readback at tt](doc/sine_readback.png)
 
-The write pulse measures 16.95 ns at tt, 19.19 ns at ss_cold, 15.00 ns at ff_hot, 13.95 ns at
-sf_cold and 20.36 ns at fs_hot, a spread of 1.46:1, and a refresh phase ends 18.7 to 27.6 ns after
-its edge (ctrl bench). At the strobe the fresh one has swung 657 mV at ff_hot and 1.62 V, with
-V(RBL) 0.96 V for a one, 1.64 V for a zero and V(REF) 1.44 V (margin bench, review run R1).
+The write pulse measures 16.17 ns at tt, 18.71 ns at ss_cold, 13.90 ns at ff_hot, 13.25 ns at
+sf_cold and 19.41 ns at fs_hot, a spread of 1.47:1 (ctrl bench). At the strobe the fresh one has
+swung 657 mV at ff_hot and 1.62 V, with V(RBL) 0.96 V for a one, 1.64 V for a zero and V(REF)
+1.44 V (margin bench, review run R1, commit 63767d6).
 
 The CPU time of each bench in that run is given in the following table, from ngspice's elapsed
 time of each one-thread run (set-up included).
 
 | Bench | Runs | CPU time of one run | CPU minutes in all |
 |-------|------|---------------------|--------------------|
-| sine | 5 | 2,942 to 3,179 s | 256 |
-| retention | 60 | 97 to 170 s | 135 |
-| offset | 90 | about 36 to 70 s | about 74 |
-| cycle | 10 | 162 to 213 s | 32 |
-| margin | 60 | 20 to 36 s | 29 |
-| power | 1 | about 3,000 s | about 50 |
-| access | 2 | 441 to 467 s | 15 |
-| powerup | 2 | 400 to 440 s | 14 |
-| energy | 1 | 531 s | 9 |
-| ctrl | 5 | 78 to 108 s | 8 |
-| shift | 5 | 37 to 45 s | 3 |
-| replica | 5 | 9 to 13 s | 1 |
+| sine | 5 | 3,553 to 3,736 s | 306 |
+| retention | 60 | 125 to 223 s | 189 |
+| offset | 90 | about 30 to 50 s (file times; the deck prints no elapsed time) | about 58 |
+| margin | 60 | 24 to 72 s | 37 |
+| power | 1 | 1,366 s | 23 |
+| cycle | 10 | 120 to 145 s | 21 |
+| access | 2 | 452 to 477 s | 16 |
+| powerup | 2 | 377 to 391 s | 13 |
+| shift | 5 | 100 to 124 s | 9 |
+| energy | 1 | 523 s | 9 |
+| ctrl | 5 | 53 to 67 s | 5 |
+| replica | 5 | 7 to 8 s | 1 |
 | logic | 1 | under 1 s | 0 |
 
-The whole of `bash .ci/run` on a clean clone of commit f3d801b, with an empty HOME, took 7,233 s
-of wall time (120.6 minutes) and 631 core minutes (37,562 s user and 305 s system time) on eight
-cores, against the budget of 300 core minutes and CI's limit of 120 minutes. Its last 50 minutes
-were the power run alone, which wrote the sinusoid through the port before its refreshes. The
-power deck has since been changed to preset the sinusoid by .ic (1,782 s of CPU in its signoff sim
-run), and the array's configuration now runs beside the macro's, which removes about 20 minutes
-from that tail. The whole run has not
-been repeated after that change.
+The whole of `bash .ci/run` on a clean clone of commit acc97b7, with an empty HOME, took 7,023 s
+of wall time (117.1 minutes) and 697 core minutes (41,501 s user and 341 s system time) on eight
+cores, against the budget of 300 core minutes and CI's limit of 120 minutes. The macro's
+configuration ran on six cores and the array's on two beside it. The sine runs took 18% and the
+retention runs 40% more CPU than in the sign-off run of commit f3d801b (design notes 5.6), and
+they set the run's length.
 
 What is still open is listed, with its reason, in signoff/pending, which CI prints.
 
