@@ -157,7 +157,7 @@ table.
 | offset_sigma | <= 8 mV sigma | 5.43 mV at tt, 5.06 mV at ss_cold, 5.38 mV at ff_hot | amplifier 0 behind its mux and REF gate, 30 samples | offset |
 
 At the typical corner the sinusoid reads back bit-exact, as the following plot of the sine run at
-tt shows.
+tt in that sign-off run shows (drawn by benches/readback.py from its log).
 
 ![sine readback at tt](doc/sine_readback.png)
 
