@@ -230,12 +230,13 @@ went in. Figures come from schematic runs of the benches named.
     With the column fixture and the resized sense amplifier (6.4) the shift bench gave 61.9 to
     73.7 mV up and 61.5 to 69.4 mV down at the five corners, and 81.2 mV up and 81.4 mV down at
     the review corner mim_high (ff, 1.98 V, 70 C, MIM plates high), over the 80 mV limit there
-    (signoff sim of shift, commit ca0ef38). Cc was cut from 3.6 um to 3.5 um. The steps are now
-    59.5 to 71.3 mV up and 58.9 to 65.6 mV down at the five corners, 58.6 and 53.9 mV at mim_low,
-    and 80.4 mV up and 76.0 mV down at mim_high (signoff sim). The down step followed Cc, but the
-    up step at mim_high fell by only 0.8 mV, so it is set by the ladder's up path (the tap4 switch
-    and reservoir) rather than by Cc, and is listed among the open items until the ladder's two
-    steps are balanced.
+    (signoff sim of shift, commit ca0ef38, extracted array). Cc was cut from 3.6 um to 3.5 um. The
+    steps are now 59.5 to 71.3 mV up and 58.9 to 65.6 mV down at the five corners (sign-off run of
+    commit acc97b7), 58.6 and 53.9 mV at mim_low, and 80.4 mV up and 76.0 mV down at mim_high
+    (signoff sim of benches/review.toml at commit 5b058c5, extracted array). The down step
+    followed Cc, but the up step at mim_high fell by only 0.8 mV, so it is set by the ladder's up
+    path (the tap4 switch and reservoir) rather than by Cc. It is listed among the open items until
+    the ladder's two steps are balanced.
 
 4. Logic
 --------

@@ -198,7 +198,8 @@ is named.
 
 The covering runs of R1, R5, R8 and R9 were made once each with ``signoff sim``, one ngspice
 thread a run, without mismatch. R1 ran on the extracted array at commit 0f23831, and R5, R8 and
-R9 on the schematic at commit c9812d7. Two corners were added for R5 in a
+R9 on the schematic at commit c9812d7, and R5 once more on the column fixture at commit 5b058c5
+(CPU time there is ngspice's elapsed time). Two corners were added for R5 in a
 review configuration that includes the sign-off's: mim_low is ss at 1.62 V and 0 C with the MIM
 plates low and the resistors high, and mim_high is ff at 1.98 V and 70 C with the plates high and
 the resistors low, since the kit moves the two together. CPU time is the user and system time of
@@ -223,6 +224,13 @@ the whole command in seconds (for R1, ngspice's elapsed time of the one-thread r
 | R5 | shift bench                        | mim_high       | Step up 65.52 mV, step down 79.90 mV against the 80  | 59     |
 |    |                                    |                | mV limit, no read errors. Before the Cc trim (commit |        |
 |    |                                    |                | d3f24a3) the step down was 81.45 mV.                 |        |
++----+------------------------------------+----------------+------------------------------------------------------+--------+
+| R5 | shift bench on the column fixture, | mim_low        | Step up 58.65 mV, step down 53.92 mV, no read        | 204    |
+|    | Cc 3.5 um (extracted array, commit |                | errors.                                              |        |
+|    | 5b058c5)                           |                |                                                      |        |
++----+------------------------------------+----------------+------------------------------------------------------+--------+
+| R5 | as above                           | mim_high       | Step up 80.42 mV against the 80 mV limit, step down  | 208    |
+|    |                                    |                | 75.96 mV, no read errors (open, design notes 3.17).  |        |
 +----+------------------------------------+----------------+------------------------------------------------------+--------+
 | R8 | threshold bench: column 0 ramped,  | tt             | Threshold -6.06 mV beside ones and -3.10 mV beside   | 87     |
 |    | the other seven bitlines at a      |                | zeros, a trip shift of 2.95 mV against the 10 mV     |        |
@@ -299,5 +307,5 @@ the PMOS of the mux, reference and dummy gates at 0.42 um, the offset bench give
 amplifier 0 of 5.43 mV at tt, 5.06 mV at ss_cold and 5.50 mV at ff_hot, with no amplifier missed
 or folded (``signoff sim`` of the offset bench, 30 samples each, schematic, commit 90f6066). The
 row offset_sigma is met at its three corners, and the 40 mV trip level of the retention row is
-more than seven sigma. The R8 threshold bench on that circuit (commit bc0ff8a, tt) gives a trip
+more than seven sigma. The R8 threshold bench on that circuit (schematic, commit bc0ff8a, tt) gives a trip
 shift of -1.49 mV, against 2.95 mV before.

@@ -164,7 +164,7 @@ tt in that sign-off run shows (drawn by benches/readback.py from its log).
 The write pulse measures 16.17 ns at tt, 18.71 ns at ss_cold, 13.90 ns at ff_hot, 13.25 ns at
 sf_cold and 19.41 ns at fs_hot, a spread of 1.47:1 (ctrl bench). At the strobe the fresh one has
 swung 657 mV at ff_hot and 1.62 V, with V(RBL) 0.96 V for a one, 1.64 V for a zero and V(REF)
-1.44 V (margin bench, review run R1, commit 63767d6).
+1.44 V (margin bench, review run R1 on the extracted array, commit 0f23831).
 
 The CPU time of each bench in that run is given in the following table, from ngspice's elapsed
 time of each one-thread run (set-up included).
