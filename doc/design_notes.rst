@@ -213,7 +213,10 @@ went in. Figures come from schematic runs of the benches named.
     On the column fixture at ff_hot, 1.62 V and nominal devices the margins are 461 mV for a one
     and 218 mV for a zero, against 410 mV and 190 mV with the stand-in strobe, and retention is
     2,343 us against 2,499 us (signoff sim of fixture_margin, fixture_retention and margin,
-    extracted array). The macro's strobe follows the read wordline by 3.6 ns against 2.6 ns for
+    extracted array, commit 09f707f, before the amplifier's resize of 6.4). With the resized
+    amplifier and Cc of 3.5 um, fixture_margin gives 425 mV and 230 mV and reads every bit,
+    shifted reads included, and fixture_retention gives 2,198 us (signoff sim at ff_hot, 1.62 V, nominal devices, extracted array, at the
+    commit that moved their measures into benches/margin_reads.inc and retention_reads.inc). The macro's strobe follows the read wordline by 3.6 ns against 2.6 ns for
     the stand-in, so the bitlines develop further, while its 14.7 ns write pulse leaves the one
     24 mV lower than the stand-in's 20 ns pulse. The stand-in is therefore the pessimistic bench
     for margin, and close for retention. The shifted reads read every bit on both.
