@@ -16,10 +16,11 @@ Xloweron lowerb lower vdd   vss inv
 * header, off while no shift is selected
 XMH      top   idle  vdd    vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* six equal segments, about 7 kohm each with the heads
+* six segments of about 7 kohm with the heads
+* tap3 to tap4 is shorter, because the up path gave the larger step.
 XR6      top   tap5  vss    sky130_fd_pr__res_high_po w=0.35 l=6
 XR5      tap5  tap4  vss    sky130_fd_pr__res_high_po w=0.35 l=6
-XR4      tap4  tap3  vss    sky130_fd_pr__res_high_po w=0.35 l=6
+XR4      tap4  tap3  vss    sky130_fd_pr__res_high_po w=0.35 l=5.6
 XR3      tap3  tap2  vss    sky130_fd_pr__res_high_po w=0.35 l=6
 XR2      tap2  tap1  vss    sky130_fd_pr__res_high_po w=0.35 l=6
 XR1      tap1  vss   vss    sky130_fd_pr__res_high_po w=0.35 l=6

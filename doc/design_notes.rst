@@ -238,8 +238,13 @@ went in. Figures come from schematic runs of the benches named.
     commit acc97b7), 58.6 and 53.9 mV at mim_low, and 80.4 mV up and 76.0 mV down at mim_high
     (signoff sim of benches/review.toml at commit 5b058c5, extracted array). The down step
     followed Cc, but the up step at mim_high fell by only 0.8 mV, so it is set by the ladder's up
-    path (the tap4 switch and reservoir) rather than by Cc. It is listed among the open items until
-    the ladder's two steps are balanced.
+    path rather than by Cc.
+
+    Fix: the segment between tap3 and tap4 was shortened from 6 to 5.6 um, which cuts the tap
+    difference of the up path by about 6% and raises that of the down path by about 1%. The steps are
+    then 56.6 to 68.4 mV up and 59.5 to 66.7 mV down at the five corners, 56.2 and 53.7 mV at
+    mim_low, and 77.2 mV up and 76.4 mV down at mim_high (signoff sim of the shift bench at each
+    corner of signoff/eistor.toml and benches/review.toml, extracted array, schematic periphery).
 
 4. Logic
 --------

@@ -198,8 +198,9 @@ is named.
 
 The covering runs of R1, R5, R8 and R9 were made once each with ``signoff sim``, one ngspice
 thread a run, without mismatch. R1 ran on the extracted array at commit 0f23831, and R5, R8 and
-R9 on the schematic at commit c9812d7, and R5 once more on the column fixture at commit 5b058c5
-(CPU time there is ngspice's elapsed time). Two corners were added for R5 in a
+R9 on the schematic at commit c9812d7, and R5 twice more on the column fixture with the extracted
+array, at commit 5b058c5 and with the ladder's up path trimmed (CPU time there is ngspice's
+elapsed time). Two corners were added for R5 in a
 review configuration that includes the sign-off's: mim_low is ss at 1.62 V and 0 C with the MIM
 plates low and the resistors high, and mim_high is ff at 1.98 V and 70 C with the plates high and
 the resistors low, since the kit moves the two together. CPU time is the user and system time of
@@ -230,7 +231,14 @@ the whole command in seconds (for R1, ngspice's elapsed time of the one-thread r
 |    | 5b058c5)                           |                |                                                      |        |
 +----+------------------------------------+----------------+------------------------------------------------------+--------+
 | R5 | as above                           | mim_high       | Step up 80.42 mV against the 80 mV limit, step down  | 208    |
-|    |                                    |                | 75.96 mV, no read errors (open, design notes 3.17).  |        |
+|    |                                    |                | 75.96 mV, no read errors.                            |        |
++----+------------------------------------+----------------+------------------------------------------------------+--------+
+| R5 | shift bench on the column fixture, | mim_low        | Step up 56.22 mV, step down 53.71 mV, no read        | 140    |
+|    | tap3 to tap4 shortened (extracted  |                | errors.                                              |        |
+|    | array, design notes 3.17)          |                |                                                      |        |
++----+------------------------------------+----------------+------------------------------------------------------+--------+
+| R5 | as above                           | mim_high       | Step up 77.22 mV, step down 76.41 mV, no read        | 141    |
+|    |                                    |                | errors.                                              |        |
 +----+------------------------------------+----------------+------------------------------------------------------+--------+
 | R8 | threshold bench: column 0 ramped,  | tt             | Threshold -6.06 mV beside ones and -3.10 mV beside   | 87     |
 |    | the other seven bitlines at a      |                | zeros, a trip shift of 2.95 mV against the 10 mV     |        |
