@@ -103,18 +103,13 @@ Cw_sae sae 0 12f
 * simulator time points
 * ----------------------------------------------------------------------------
 
-* Corners every 0.5 ns for 45 ns from t0 hold the time step short across
-* the self-timed events of a cycle. No circuit load.
+* Corners every 1 ns for 45 ns from t0 hold the time step near 0.5 ns across
+* the self-timed events of a cycle, because ngspice restarts the step at a
+* tenth of the spacing after each corner. No circuit load.
 .subckt tpoints t0=0
-vstep step 0 pwl(0 0 {t0-1n} 0 {t0+0n} 0 {t0+0.5n} 1m {t0+1n} 0 {t0+1.5n} 1m {t0+2n} 0 {t0+2.5n} 1m {t0+3n} 0 {t0+3.5n} 1m
-+ {t0+4n} 0 {t0+4.5n} 1m {t0+5n} 0 {t0+5.5n} 1m {t0+6n} 0 {t0+6.5n} 1m {t0+7n} 0 {t0+7.5n} 1m {t0+8n} 0 {t0+8.5n} 1m
-+ {t0+9n} 0 {t0+9.5n} 1m {t0+10n} 0 {t0+10.5n} 1m {t0+11n} 0 {t0+11.5n} 1m {t0+12n} 0 {t0+12.5n} 1m {t0+13n} 0 {t0+13.5n} 1m
-+ {t0+14n} 0 {t0+14.5n} 1m {t0+15n} 0 {t0+15.5n} 1m {t0+16n} 0 {t0+16.5n} 1m {t0+17n} 0 {t0+17.5n} 1m {t0+18n} 0 {t0+18.5n} 1m
-+ {t0+19n} 0 {t0+19.5n} 1m {t0+20n} 0 {t0+20.5n} 1m {t0+21n} 0 {t0+21.5n} 1m {t0+22n} 0 {t0+22.5n} 1m {t0+23n} 0 {t0+23.5n} 1m
-+ {t0+24n} 0 {t0+24.5n} 1m {t0+25n} 0 {t0+25.5n} 1m {t0+26n} 0 {t0+26.5n} 1m {t0+27n} 0 {t0+27.5n} 1m {t0+28n} 0 {t0+28.5n} 1m
-+ {t0+29n} 0 {t0+29.5n} 1m {t0+30n} 0 {t0+30.5n} 1m {t0+31n} 0 {t0+31.5n} 1m {t0+32n} 0 {t0+32.5n} 1m {t0+33n} 0 {t0+33.5n} 1m
-+ {t0+34n} 0 {t0+34.5n} 1m {t0+35n} 0 {t0+35.5n} 1m {t0+36n} 0 {t0+36.5n} 1m {t0+37n} 0 {t0+37.5n} 1m {t0+38n} 0 {t0+38.5n} 1m
-+ {t0+39n} 0 {t0+39.5n} 1m {t0+40n} 0 {t0+40.5n} 1m {t0+41n} 0 {t0+41.5n} 1m {t0+42n} 0 {t0+42.5n} 1m {t0+43n} 0 {t0+43.5n} 1m
-+ {t0+44n} 0 {t0+44.5n} 1m {t0+45n} 0)
+vstep step 0 pwl(0 0 {t0-1n} 0 {t0+0n} 0 {t0+1n} 1m {t0+2n} 0 {t0+3n} 1m {t0+4n} 0 {t0+5n} 1m {t0+6n} 0 {t0+7n} 1m {t0+8n} 0 {t0+9n} 1m
++ {t0+10n} 0 {t0+11n} 1m {t0+12n} 0 {t0+13n} 1m {t0+14n} 0 {t0+15n} 1m {t0+16n} 0 {t0+17n} 1m {t0+18n} 0 {t0+19n} 1m {t0+20n} 0 {t0+21n} 1m
++ {t0+22n} 0 {t0+23n} 1m {t0+24n} 0 {t0+25n} 1m {t0+26n} 0 {t0+27n} 1m {t0+28n} 0 {t0+29n} 1m {t0+30n} 0 {t0+31n} 1m {t0+32n} 0 {t0+33n} 1m
++ {t0+34n} 0 {t0+35n} 1m {t0+36n} 0 {t0+37n} 1m {t0+38n} 0 {t0+39n} 1m {t0+40n} 0 {t0+41n} 1m {t0+42n} 0 {t0+43n} 1m {t0+44n} 0 {t0+45n} 1m {t0+46n} 0)
 rstep step 0 1meg
 .ends tpoints

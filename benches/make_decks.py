@@ -101,10 +101,12 @@ class Host:
         return out
 
 
-def time_points(edges, after=45e-9, step=0.5e-9):
-    """A dummy source whose PWL corners hold the time step to 0.5 ns for 45 ns after each edge.
+def time_points(edges, after=45e-9, step=1e-9):
+    """A dummy source whose PWL corners hold the time step near 0.5 ns for 45 ns after each edge.
     With longer steps across the control's self-timed events (a delay detector tripping, then a
-    chain of latches), the solver can settle latches in a state that no circuit path allows."""
+    chain of latches), the solver can settle latches in a state that no circuit path allows.
+    ngspice restarts the step at a tenth of the corner spacing after each corner, so corners 1 ns
+    apart give about as many time points per nanosecond as a 0.5 ns step limit."""
     times = []
     for edge in sorted(set(edges)):
         start = max(edge - 1e-9, times[-1] + step if times else 0.0)

@@ -299,6 +299,24 @@ went in. Figures come from schematic runs of the benches named.
     in order, so at most six whole-macro runs can meet, and a seventh core would hold a column or
     control run. That setting has not been run as a whole.
 
+5.7 Time points spent after each breakpoint
+    The dummy source of 1.9 had a corner every 0.5 ns. After each corner ngspice restarts the
+    time step at a tenth of the corner spacing, so the 45 ns after each edge took about 515 time
+    points with steps of at most 0.26 ns, where 0.5 ns was meant (first microsecond of the sine
+    deck at tt, extracted array, commit 6e4b908, 4,388 time points). These windows held most of
+    the 43,252 time points of a whole sine run. Fix: a corner every 1 ns in the whole-macro decks
+    and in the column fixture. The same windows then take about 320 time points, with steps of
+    at most 0.52 ns and a median of 0.08 ns, and the first microsecond of the sine deck takes
+    3,018 time points. The whole sine run at tt took 29,330 time points and 2,691 s of CPU,
+    against 43,252 and 3,658 s in the sign-off run of commit acc97b7, and read back with no bit
+    error. The longer steps take more Newton iterations each, so the CPU time falls by less than
+    the count of time points. The access bench at ss_cold gave 13.86 ns at 0 C and 11.61 ns at
+    70 C, the powerup bench at tt read byte 1 back with no error, and the shift bench on the fixture moved by at most 1.8 mV at the five corners (signoff sim,
+    extracted array). On the fixture, margin at ff_hot and 1.62 V (nominal devices) took 1,951
+    time points and 100 s against 48 s with the stand-in strobe, and gave 426 / 230 mV against
+    425 / 230 mV with the old corners. Retention there took 6,536 time points and 301 s against
+    141 s, and gave 2,198 us as before.
+
 6. Open misses
 --------------
 
