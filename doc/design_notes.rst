@@ -244,7 +244,9 @@ went in. Figures come from schematic runs of the benches named.
     difference of the up path by about 6% and raises that of the down path by about 1%. The steps are
     then 56.6 to 68.4 mV up and 59.5 to 66.7 mV down at the five corners, 56.2 and 53.7 mV at
     mim_low, and 77.2 mV up and 76.4 mV down at mim_high (signoff sim of the shift bench at each
-    corner of signoff/eistor.toml and benches/review.toml, extracted array, schematic periphery).
+    corner of signoff/eistor.toml and benches/review.toml at commit 387aae0, extracted array,
+    schematic periphery). With the time points of 5.7 the steps at mim_high are 74.7 mV up and
+    77.9 mV down.
 
 4. Logic
 --------
@@ -311,8 +313,8 @@ went in. Figures come from schematic runs of the benches named.
     against 43,252 and 3,658 s in the sign-off run of commit acc97b7, and read back with no bit
     error. The longer steps take more Newton iterations each, so the CPU time falls by less than
     the count of time points. The access bench at ss_cold gave 13.86 ns at 0 C and 11.61 ns at
-    70 C, the powerup bench at tt read byte 1 back with no error, and the shift bench on the fixture moved by at most 1.8 mV at the five corners (signoff sim,
-    extracted array). On the fixture, margin at ff_hot and 1.62 V (nominal devices) took 1,951
+    70 C, the powerup bench at tt read byte 1 back with no error, and the shift bench on the fixture moved by at most 1.8 mV at the five corners and 2.5 mV at the
+    review corners (signoff sim, extracted array). On the fixture, margin at ff_hot and 1.62 V (nominal devices) took 1,951
     time points and 100 s against 48 s with the stand-in strobe, and gave 426 / 230 mV against
     425 / 230 mV with the old corners. Retention there took 6,536 time points and 301 s against
     141 s, and gave 2,198 us as before.
