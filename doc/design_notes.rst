@@ -188,7 +188,9 @@ went in. Figures come from schematic runs of the benches named.
     Over the 120 mismatch runs of margin and retention that is about 350 CPU minutes more, which
     CI's 120-minute limit does not hold, so margin and retention keep the stand-in in the sign-off
     and run on the fixture as fixture_margin and fixture_retention outside it (column_fixture in
-    the open items). The shift bench, five runs, uses the fixture.
+    the open items). The shift bench, five runs, uses the fixture. The time points of 5.7 bring
+    the fixture to about twice the stand-in's CPU (100 s against 48 s for margin, 301 s against
+    141 s for retention), which still leaves about 210 CPU minutes more over those runs.
 
 3.12 No pin sequence holds a one's write bitline low
     The write drivers park both bitlines of every bit at vdd between writes, so the worst bias
