@@ -221,7 +221,8 @@ went in. Figures come from schematic runs of the benches named.
     commit that moved their measures into benches/margin_reads.inc and retention_reads.inc). The macro's strobe follows the read wordline by 3.6 ns against 2.6 ns for
     the stand-in, so the bitlines develop further, while its 14.7 ns write pulse leaves the one
     24 mV lower than the stand-in's 20 ns pulse. The stand-in is therefore the pessimistic bench
-    for margin, and close for retention. The shifted reads read every bit on both.
+    for margin, while for retention it gives about 7% more than the fixture (2,366 us against
+    2,198 us), far above the 100 us limit. The shifted reads read every bit on both.
 
 3.16 Shift steps on the macro's own strobe
     On the fixture the shift steps are 59.5 to 70.2 mV up and 55.8 to 68.5 mV down over the five
