@@ -59,12 +59,12 @@ def test_refresh_moves_address_right_after_the_hold():
     assert [events[-1] for events in host.address] == [(1e-6 + 5e-9, 0), (1e-6 + 5e-9, 1), (1e-6 + 5e-9, 1), (1e-6 + 5e-9, 0)]
 
 
-def test_time_points_cover_each_edge_at_half_a_nanosecond():
+def test_time_points_cover_each_edge_at_one_nanosecond():
     lines = make_decks.time_points([100e-9, 120e-9], after=4e-9)
     corners = " ".join(line.split("pwl ", 1)[-1].lstrip("+ ") for line in lines if "step 0 pwl" in line or line.startswith("+"))
     times = [float(word[:-1]) for word in corners.split()[2::2]]
     assert times[0] == 99 and times[-1] == 124
-    assert all(abs(later - earlier - 0.5) < 1e-9 for earlier, later in zip(times, times[1:]) if later < 110 or earlier > 110)
+    assert all(abs(later - earlier - 1.0) < 1e-9 for earlier, later in zip(times, times[1:]) if later < 110 or earlier > 110)
     assert not any(105 < time < 118 for time in times)
 
 
