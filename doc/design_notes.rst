@@ -664,5 +664,8 @@ so no row was added. Two figures sit near their limits and are noted here.
 8.2 Shift steps at the passive crossings
     The up step is 40.3 mV at ss with low passives, 0.3 mV above the 40 mV floor, and the down
     step 78.5 mV at ff with high passives, 1.5 mV under the 80 mV ceiling. Both follow the coupling
-    ratio through the MIM corner, as at the review's MIM corners (6.3).
+    ratio through the MIM corner, as at the review's MIM corners (6.3). On the column fixture,
+    with the resized amplifier of 6.4 and the ladder trim of 3.17, the steps are 55.4 mV up and
+    53.7 mV down at ss with low passives, and 73.7 mV up and 77.8 mV down at ff with high passives
+    (signoff sim of the shift bench at commit 8980486, extracted array).
 
