@@ -314,7 +314,8 @@ went in. Figures come from schematic runs of the benches named.
     at most 0.52 ns and a median of 0.08 ns, and the first microsecond of the sine deck takes
     3,018 time points. The whole sine run at tt took 29,330 time points and 2,691 s of CPU,
     against 43,252 and 3,658 s in the sign-off run of commit acc97b7, and read back with no bit
-    error. The longer steps take more Newton iterations each, so the CPU time falls by less than
+    error. At the other four corners the sine runs took 2,525 to 2,685 s and read back with no
+    error (signoff sim at commit 8980486). The longer steps take more Newton iterations each, so the CPU time falls by less than
     the count of time points. The access bench at ss_cold gave 13.86 ns at 0 C and 11.61 ns at
     70 C, the powerup bench at tt read byte 1 back with no error, and the shift bench on the fixture moved by at most 1.8 mV at the five corners and 2.5 mV at the
     review corners (signoff sim, extracted array). On the fixture, margin at ff_hot and 1.62 V (nominal devices) took 1,951
