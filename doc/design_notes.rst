@@ -323,6 +323,14 @@ went in. Figures come from schematic runs of the benches named.
     425 / 230 mV with the old corners. Retention there took 6,536 time points and 301 s against
     141 s, and gave 2,198 us as before.
 
+    The sign-off run of commit 96cf7f1 on a clean clone took 98.0 minutes of wall time and
+    586 core minutes, against 117.1 minutes and 697 core minutes for commit acc97b7 (5.6). Its
+    five sine runs took 2,565 to 2,718 s. The shift steps came to 56.4 to 68.2 mV up and 59.4 to
+    66.4 mV down with the ladder trim of 3.17, power to 5.05 uW against 5.03 uW and read energy
+    to 6.91 pJ against 6.93 pJ, and every other row gave the figure of that run. The budget of
+    300 core minutes is still far off, because each time point of a whole-macro run costs about
+    90 ms of CPU (2,691 s for 29,330 time points in the sine run at tt).
+
 6. Open misses
 --------------
 
@@ -413,7 +421,8 @@ went in. Figures come from schematic runs of the benches named.
     of each row strobes on the time-out.
 
     The sign-off run of commit acc97b7, which adds the sense amplifier of 6.4 to the control of
-    attempt 3, gives 5.03 uW, and 94.7 nA of idle current in the energy bench.
+    attempt 3, gives 5.03 uW, and 94.7 nA of idle current in the energy bench. The sign-off run
+    of commit 96cf7f1, with the time points of 5.7, gives 5.05 uW and 93.1 nA.
 
 6.2.1 Timing of the cut control
     The timing of commit 4779933 is given in the following table (signoff sim of the ctrl bench at

@@ -28,12 +28,12 @@ The findings of the first review are listed in the following table.
 |    | current is 10 to 15 times the ss value,  |          | about 0.6 V of fresh-one swing. The read | 1.62 and 1.98 V print V(rbl) and V(ref)  |
 |    | RBL and REF both end below Vth and the   |          | wordline falls at the strobe. A delay    | at the strobe (section 5). sine at ff_hot|
 |    | shift step is erased.                    |          | line only times out.                     | reads back exactly (sign-off run of      |
-|    |                                          |          |                                          | commit acc97b7, extracted array).        |
+|    |                                          |          |                                          | commit 96cf7f1, extracted array).        |
 +----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | R2 | The sense latch drives d[7:0], so a      | major    | data_io holds a port read register,      | sine: a refresh edge after every eighth  |
 |    | legal refresh 40 ns after a read changes |          | loaded by ld only at the end of a port   | read, d sampled 1 ns before the next     |
 |    | the pad before the host samples it.      |          | read. Refresh writes back from the sense | rising edge. It reads back exactly at    |
-|    |                                          |          | latch.                                   | all five corners (commit acc97b7).       |
+|    |                                          |          | latch.                                   | all five corners (commit 96cf7f1).       |
 +----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | R3 | we and d reached the core only through   | major    | timing_ctrl latches we and data_io       | sine: d and we change 5 ns after each    |
 |    | the logic's falling-edge registers, so   |          | latches d with a 1 ns pulse at the       | rising edge, byte 0 read first after     |
@@ -153,16 +153,17 @@ is named.
 |     |                                          |          | shifted_read_errors). The column fixture | once outside the sign-off (design notes  |
 |     |                                          |          | holds the macro's read and write timing  | 3.11, 3.15). Listed as column_fixture in |
 |     |                                          |          | and wordline driver; shift runs on it,   | pending.                                 |
-|     |                                          |          | margin and retention on it cost 3 to 3.5 |                                          |
-|     |                                          |          | times the stand-in's CPU.                |                                          |
+|     |                                          |          | margin and retention on it cost about    |                                          |
+|     |                                          |          | twice the stand-in's CPU (notes 5.7).    |                                          |
 +-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
-| V7  | The whole-macro transient cost 45 CPU    | major    | Fewer internal edges per cycle; each     | CPU table of the README.                 |
-|     | minutes a corner and the sign-off about  |          | bench's CPU time and the sign-off's core |                                          |
-|     | 500 core minutes.                        |          | minutes recorded.                        |                                          |
+| V7  | The whole-macro transient cost 45 CPU    | major    | Fewer internal edges per cycle, time     | CPU table of the README.                 |
+|     | minutes a corner and the sign-off about  |          | points 1 ns apart (notes 5.7); each      |                                          |
+|     | 500 core minutes.                        |          | bench's CPU time and the sign-off's core |                                          |
+|     |                                          |          | minutes recorded.                        |                                          |
 +-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | V8  | Retention stopped at 640 us and reported | minor    | Holds run on to 20.48 ms, and the post   | retention bench: 1,760 us worst at ff_hot|
 |     | a bound.                                 |          | script fails unless the reads bracket    | and 1.62 V, measured (sign-off run of    |
-|     |                                          |          | the crossing.                            | commit acc97b7).                         |
+|     |                                          |          | the crossing.                            | commit 96cf7f1).                         |
 +-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | V9  | The README's main command failed to plot | minor    | make deps installs requirements.txt      | make sine and make check on a fresh      |
 |     | on a fresh clone.                        |          | before the first simulation.             | clone with an empty HOME.                |

@@ -71,7 +71,7 @@ pairs, so each vss contact with its substrate tap and each read bitline contact 
 The reference column and the two timing columns are drawn as data columns at the right-hand edge,
 and the 3 um MIM plate on tim lies over the top of the timing columns. The block measures
 66.7 um by 67.1 um (4,476 um2, the drawn layout's figure gc_array.area_um2 in the sign-off run of
-commit acc97b7), or 17.5 um2 for each of its 256 bits (doc/gc_array.png).
+commit 96cf7f1), or 17.5 um2 for each of its 256 bits (doc/gc_array.png).
 
 ## 2. Ports
 
@@ -118,7 +118,7 @@ expected to move refresh on SRAM_clock falling edges.
 ## 3. Results
 
 Every figure below comes from the sign-off run `signoff run signoff/eistor.toml` of commit
-acc97b7 in a clean clone (its time is given below), except where the run column names a
+96cf7f1 in a clean clone (its time is given below), except where the run column names a
 `signoff sim` run. The array is its capacitance-only extraction in every bench that holds it, and
 the periphery is schematic. Mismatch rows draw 30 fixed-seed samples at each supply.
 
@@ -131,10 +131,10 @@ the periphery is schematic. Mismatch rows draw 30 fixed-seed samples at each sup
 | margin_one | >= 100 mV | 325 mV worst (1.62 V), 439 mV (1.98 V) | ff_hot, 30 samples at each supply, 50 us hold | margin | met |
 | margin_zero | >= 100 mV | 179 mV worst (1.62 V), 251 mV (1.98 V) | as above | margin | met |
 | access | <= 20 ns | 13.8 ns at 0 C, 11.6 ns at 70 C | ss_cold, read 40 ns after a refresh edge of an unwritten row | access | met |
-| power | <= 4 uW | 5.03 uW | tt, 1.8 V, 37 C, sinusoid preset by .ic | power | missed (open) |
-| read_energy (stretch) | <= 3 pJ | 6.93 pJ per byte, 94.7 nA idle | tt, reads of an empty array | energy | missed, gates nothing |
-| shift_up | 40 to 80 mV | 59.5 to 71.3 mV | five corners, column fixture | shift | met |
-| shift_down | 40 to 80 mV | 58.9 to 65.6 mV | five corners, column fixture | shift | met |
+| power | <= 4 uW | 5.05 uW | tt, 1.8 V, 37 C, sinusoid preset by .ic | power | missed (open) |
+| read_energy (stretch) | <= 3 pJ | 6.91 pJ per byte, 93.1 nA idle | tt, reads of an empty array | energy | missed, gates nothing |
+| shift_up | 40 to 80 mV | 56.4 to 68.2 mV | five corners, column fixture | shift | met |
+| shift_down | 40 to 80 mV | 59.4 to 66.4 mV | five corners, column fixture | shift | met |
 | model_retention | <= 20% | not built | | | open |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | Icarus | logic | met |
 | route, setup and hold slacks | 0 violations, >= 0 ns | not built | | | open |
@@ -171,26 +171,28 @@ time of each one-thread run (set-up included).
 
 | Bench | Runs | CPU time of one run | CPU minutes in all |
 |-------|------|---------------------|--------------------|
-| sine | 5 | 3,553 to 3,736 s | 306 |
-| retention | 60 | 125 to 223 s | 189 |
-| offset | 90 | about 30 to 50 s (file times; the deck prints no elapsed time) | about 58 |
-| margin | 60 | 24 to 72 s | 37 |
-| power | 1 | 1,366 s | 23 |
-| cycle | 10 | 120 to 145 s | 21 |
-| access | 2 | 452 to 477 s | 16 |
-| powerup | 2 | 377 to 391 s | 13 |
-| shift | 5 | 100 to 124 s | 9 |
-| energy | 1 | 523 s | 9 |
-| ctrl | 5 | 53 to 67 s | 5 |
-| replica | 5 | 7 to 8 s | 1 |
+| sine | 5 | 2,565 to 2,718 s | 222 |
+| retention | 60 | 108 to 175 s | 136 |
+| offset | 90 | about 35 to 65 s (file times; the deck prints no elapsed time) | about 68 |
+| margin | 60 | 33 to 54 s | 45 |
+| cycle | 10 | 138 to 187 s | 28 |
+| power | 1 | 1,350 s | 23 |
+| access | 2 | 474 to 485 s | 16 |
+| powerup | 2 | 374 to 393 s | 13 |
+| energy | 1 | 522 s | 9 |
+| shift | 5 | 94 to 121 s | 9 |
+| ctrl | 5 | 65 to 81 s | 6 |
+| replica | 5 | 8 to 13 s | 1 |
 | logic | 1 | under 1 s | 0 |
 
-The whole of `bash .ci/run` on a clean clone of commit acc97b7, with an empty HOME, took 7,023 s
-of wall time (117.1 minutes) and 697 core minutes (41,501 s user and 341 s system time) on eight
+The whole of `bash .ci/run` on a clean clone of commit 96cf7f1, with an empty HOME, took 5,879 s
+of wall time (98.0 minutes) and 586 core minutes (34,825 s user and 318 s system time) on eight
 cores, against the budget of 300 core minutes and CI's limit of 120 minutes. The macro's
-configuration ran on six cores and the array's on two beside it. The sine runs took 18% and the
-retention runs 40% more CPU than in the sign-off run of commit f3d801b (design notes 5.6), and
-they set the run's length.
+configuration ran on six cores and the array's on two beside it. The time points of design notes
+5.7 cut the sine runs from 3,553 to 3,736 s in the sign-off run of commit acc97b7, and the five
+sine runs still set the run's length. The same decks take different times from run to run with
+the machine's load. The retention runs, whose circuit changed only in the idle ladder, took 125 to
+223 s in that run and 108 to 175 s in this one.
 
 What is still open is listed, with its reason, in signoff/pending, which CI prints.
 
