@@ -329,7 +329,7 @@ went in. Figures come from schematic runs of the benches named.
     66.4 mV down with the ladder trim of 3.17, power to 5.05 uW against 5.03 uW and read energy
     to 6.91 pJ against 6.93 pJ, and every other row gave the figure of that run. The budget of
     300 core minutes is still far off, because each time point of a whole-macro run costs about
-    90 ms of CPU (2,691 s for 29,330 time points in the sine run at tt).
+    90 ms of CPU (2,691 s for 29,330 time points, signoff sim of the sine at tt).
 
 6. Open misses
 --------------
