@@ -106,7 +106,7 @@ def time_points(edges, after=45e-9, step=1e-9):
     With longer steps across the control's self-timed events (a delay detector tripping, then a
     chain of latches), the solver can settle latches in a state that no circuit path allows.
     ngspice restarts the step at a tenth of the corner spacing after each corner, so corners 1 ns
-    apart give about as many time points per nanosecond as a 0.5 ns step limit."""
+    apart give steps of at most about 0.5 ns. The column fixture's tpoints uses the same spacing."""
     times = []
     for edge in sorted(set(edges)):
         start = max(edge - 1e-9, times[-1] + step if times else 0.0)

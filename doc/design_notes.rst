@@ -244,8 +244,8 @@ went in. Figures come from schematic runs of the benches named.
     path rather than by Cc.
 
     Fix: the segment between tap3 and tap4 was shortened from 6 to 5.6 um, which cuts the tap
-    difference of the up path by about 6% and raises that of the down path by about 1%. The steps are
-    then 56.6 to 68.4 mV up and 59.5 to 66.7 mV down at the five corners, 56.2 and 53.7 mV at
+    difference of the up path by about 6% and raises that of the down path by about 1%. The steps
+    are then 56.6 to 68.4 mV up and 59.5 to 66.7 mV down at the five corners, 56.2 and 53.7 mV at
     mim_low, and 77.2 mV up and 76.4 mV down at mim_high (signoff sim of the shift bench at each
     corner of signoff/eistor.toml and benches/review.toml at commit 387aae0, extracted array,
     schematic periphery). With the time points of 5.7 the steps at mim_high are 74.7 mV up and
@@ -305,23 +305,24 @@ went in. Figures come from schematic runs of the benches named.
     control run. That setting has not been run as a whole.
 
 5.7 Time points spent after each breakpoint
-    The dummy source of 1.9 had a corner every 0.5 ns. After each corner ngspice restarts the
-    time step at a tenth of the corner spacing, so the 45 ns after each edge took about 515 time
-    points with steps of at most 0.26 ns, where 0.5 ns was meant (first microsecond of the sine
-    deck at tt, extracted array, commit 6e4b908, 4,388 time points). These windows held most of
-    the 43,252 time points of a whole sine run. Fix: a corner every 1 ns in the whole-macro decks
-    and in the column fixture. The same windows then take about 320 time points, with steps of
-    at most 0.52 ns and a median of 0.08 ns, and the first microsecond of the sine deck takes
-    3,018 time points. The whole sine run at tt took 29,330 time points and 2,691 s of CPU,
-    against 43,252 and 3,658 s in the sign-off run of commit acc97b7, and read back with no bit
-    error. At the other four corners the sine runs took 2,525 to 2,685 s and read back with no
-    error (signoff sim at commit 8980486). The longer steps take more Newton iterations each, so the CPU time falls by less than
-    the count of time points. The access bench at ss_cold gave 13.86 ns at 0 C and 11.61 ns at
-    70 C, the powerup bench at tt read byte 1 back with no error, and the shift bench on the fixture moved by at most 1.8 mV at the five corners and 2.5 mV at the
-    review corners (signoff sim, extracted array). On the fixture, margin at ff_hot and 1.62 V (nominal devices) took 1,951
-    time points and 100 s against 48 s with the stand-in strobe, and gave 426 / 230 mV against
-    425 / 230 mV with the old corners. Retention there took 6,536 time points and 301 s against
-    141 s, and gave 2,198 us as before.
+    The dummy source of 1.9 had a corner every 0.5 ns. After each corner ngspice restarts the time
+    step at a tenth of the corner spacing, so the 45 ns after each edge took about 515 time points
+    with steps of at most 0.26 ns, where 0.5 ns was meant (first microsecond of the sine deck at tt,
+    extracted array, commit 6e4b908, 4,388 time points). These windows held most of the 43,252 time
+    points of a whole sine run. Fix: a corner every 1 ns in the whole-macro decks and in the column
+    fixture. The same windows then take about 320 time points, with steps of at most 0.52 ns and a
+    median of 0.08 ns, and the first microsecond of the sine deck takes 3,018 time points. The whole
+    sine run at tt took 29,330 time points and 2,691 s of CPU, against 43,252 and 3,658 s in the
+    sign-off run of commit acc97b7, and read back with no bit error. At the other four corners the
+    sine runs took 2,525 to 2,685 s and read back with no error (signoff sim at commit 8980486). The
+    longer steps take more Newton iterations each, so the CPU time falls by less than the count of
+    time points. The access bench at ss_cold gave 13.86 ns at 0 C and 11.61 ns at 70 C, the powerup
+    bench at tt read byte 1 back with no error, and the shift bench on the fixture moved by at most
+    1.8 mV at the five corners and 2.5 mV at the review corners (signoff sim, extracted array). On
+    the fixture, margin at ff_hot and 1.62 V (nominal devices) took 1,951 time points and 100 s
+    against 48 s with the stand-in strobe, and gave 426 / 230 mV against 425 / 230 mV with the old
+    corners. Retention there took 6,536 time points and 301 s against 141 s, and gave 2,198 us as
+    before.
 
     The sign-off run of commit 96cf7f1 on a clean clone took 98.0 minutes of wall time and
     586 core minutes, against 117.1 minutes and 697 core minutes for commit acc97b7 (5.6). Its
@@ -613,9 +614,9 @@ went in. Figures come from schematic runs of the benches named.
     gave an up step of 86 mV against the 80 mV limit. A rerun with more nodes saved showed ph at 1
     around the strobe although the phase pin was held low. That fixture ran with a 5 ns step limit
     and no time points after its edges, the condition of 1.9. Fix: the present fixture places time
-    points every 0.5 ns for 45 ns after each rising edge of go, as the whole-macro decks do. Its
-    shift bench reads every bit at the five corners, ss_cold included, with an up step of 70.2 mV
-    there (3.16).
+    points every 0.5 ns (1 ns since 5.7) for 45 ns after each rising edge of go, as the whole-macro
+    decks do. Its shift bench reads every bit at the five corners, ss_cold included, with an up step
+    of 70.2 mV there (3.16).
 
 7. Array layout
 ---------------
