@@ -8,6 +8,8 @@ module eistor_ctrl (
     input  logic       SRAM_clock,
     input  logic       address_reset,
     input  logic       test,
+    input  logic       we,
+    input  logic [7:0] d,
     output logic [3:0] row,
     output logic       phase,
     output logic       test_write,
@@ -15,6 +17,7 @@ module eistor_ctrl (
     output logic       shift_up,
     output logic       shift_down,
     output logic       inhibit,
+    output logic       wbl_low,
     output logic       fail_out
 );
 
@@ -47,11 +50,11 @@ module eistor_ctrl (
     // outputs are gated by test as well, so they are low from power-up on
     // even before test has had an edge. The self-test sequence that drives
     // the registers while test is high is not built yet, so they stay low.
-    logic [5:0] self_test;
+    logic [6:0] self_test;
 
     always_ff @(posedge SRAM_clock or negedge test)
         if (!test) self_test <= '0;
 
-    assign {test_write, test_data, shift_up, shift_down, inhibit, fail_out} = self_test & {6{test}};
+    assign {test_write, test_data, shift_up, shift_down, inhibit, wbl_low, fail_out} = self_test & {7{test}};
 
 endmodule

@@ -9,9 +9,11 @@ module tb_eistor_ctrl;
     logic       SRAM_clock = 1'b0;
     logic       address_reset = 1'b0;
     logic       test = 1'b0;
+    logic       we = 1'b0;
+    logic [7:0] d = 8'h00;
     logic [3:0] row;
     logic       phase;
-    logic       test_write, test_data, shift_up, shift_down, inhibit, fail_out;
+    logic       test_write, test_data, shift_up, shift_down, inhibit, wbl_low, fail_out;
 
     int failures = 0;
 
@@ -35,7 +37,7 @@ module tb_eistor_ctrl;
     endtask
 
     task automatic expect_self_test_idle(input string where);
-        if ({test_write, test_data, shift_up, shift_down, inhibit, fail_out} !== 6'b0) begin
+        if ({test_write, test_data, shift_up, shift_down, inhibit, wbl_low, fail_out} !== 7'b0) begin
             failures++;
             $display("FAIL %s: self-test outputs %b", where,
                      {test_write, test_data, shift_up, shift_down, inhibit, fail_out});
