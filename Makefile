@@ -36,17 +36,21 @@ test: rtl deps
 	$(PYTHON) -m pytest -q tests
 
 # every sign-off configuration, then the list of open items
-# A whole-macro ngspice run holds about 3 GB, so six runs at once keep the
-# macro's sign-off inside the machine's 24 GB. Every other configuration is
-# short and is started beside it on two more cores.
+# The macro's configuration takes every core, eight at most. A whole-macro
+# ngspice run holds about 3.1 GB. signoff starts the runs in the order of the
+# rows, and eistor.toml lists its benches in the same order, so the five sine
+# runs meet only column, model and logic runs, and the other whole-macro
+# benches start after them, at most six at once. The array's configuration is
+# short and shares the cores for its first minutes.
 CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml))
+JOBS    ?= $(shell cores=$$(nproc); [ $$cores -gt 8 ] && cores=8; echo $$cores)
 
 check: test gds
 	@status=0; pids=; \
 	for config in $(CONFIGS); do \
 	    signoff run -j 2 $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	signoff run -j 6 $(CONFIG) || status=1; \
+	signoff run -j $(JOBS) $(CONFIG) || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status

@@ -70,7 +70,7 @@ XRCV   pad     rcvo  vdds 0 inv wn=0.65 wp=1.0 l=0.15
 
 XIO  pad q ld cap tst tdat web dl vdd 0 data_io
 CDL  dl  0 4.5f    $ 30 um at 0.15 fF/um
-XWD  dl ds sel wen ph wbl0 wbl1 vdd 0 write_driver
+XWD  dl ds sel wen ph vdd wbl0 wbl1 vdd 0 write_driver
 
 * write bitlines, 16 cell and 2 dummy write drains with the wordlines off, and
 * 55 um of wire at 0.15 fF/um

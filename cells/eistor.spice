@@ -10,9 +10,10 @@
 * pointer and self-test logic, as RTL through d_cosim
 * ------------------------------------------------------------------
 * Bridge edges and the logic's delay stand for a small standard-cell block.
-aload  [SRAM_clock address_reset test] [lclk lrst ltst] eistor_sense
-alogic [lclk lrst ltst] [lrow3 lrow2 lrow1 lrow0 lphase ltwe ltdat lup ldn linh lfail] eistor_logic
-adrive [lrow3 lrow2 lrow1 lrow0 lphase ltwe ltdat lup ldn linh lfail] [row3 row2 row1 row0 phase twe tdat up_l dn_l inh_l fail] eistor_drive
+* The self-test reads the pads through the same bridges as the pins.
+aload  [SRAM_clock address_reset test we d7 d6 d5 d4 d3 d2 d1 d0] [lclk lrst ltst lwe ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0] eistor_sense
+alogic [lclk lrst ltst lwe ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0] [lrow3 lrow2 lrow1 lrow0 lphase ltwe ltdat lup ldn linh lhold lfail] eistor_logic
+adrive [lrow3 lrow2 lrow1 lrow0 lphase ltwe ltdat lup ldn linh lhold lfail] [row3 row2 row1 row0 phase twe tdat up_l dn_l inh_l hold_l fail] eistor_drive
 .model eistor_sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
 .model eistor_drive dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=150p t_fall=150p
 .model eistor_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/eistor_ctrl.vvp"] delay=300p
@@ -26,6 +27,11 @@ xfo2 failb   fail_out vdd vss inv wn=1 wp=2
 * ------------------------------------------------------------------
 xctrl SRAM_clock we refresh ra0 ra1 ra2 ra3 test row0 row1 row2 row3 phase twe tdat up_l dn_l inh_l
 + tim a0 a1 a2 a3 ph phb rwen wwen pcb iso sae wen sel ld cap rwbl up dn rd web tsto tdo vdd vss timing_ctrl
+
+* write bitline hold of the self-test, gated by the test pin
+xhg1 hold_l test holdn vdd vss nand2
+xhg2 holdn  hold       vdd vss inv
+xhg3 hold   holdb      vdd vss inv wn=0.84 wp=1.68  $ 16 gate pairs and 80 um
 
 * ------------------------------------------------------------------
 * row path
@@ -66,14 +72,14 @@ xsa4  bl4 rf4 sae q4 qb4 vdd vss sense_amp
 xsa5  bl5 rf5 sae q5 qb5 vdd vss sense_amp
 xsa6  bl6 rf6 sae q6 qb6 vdd vss sense_amp
 xsa7  bl7 rf7 sae q7 qb7 vdd vss sense_amp
-xwd0  dl0 q0 sel wen ph wbl0 wbl1 vdd vss write_driver
-xwd1  dl1 q1 sel wen ph wbl2 wbl3 vdd vss write_driver
-xwd2  dl2 q2 sel wen ph wbl4 wbl5 vdd vss write_driver
-xwd3  dl3 q3 sel wen ph wbl6 wbl7 vdd vss write_driver
-xwd4  dl4 q4 sel wen ph wbl8 wbl9 vdd vss write_driver
-xwd5  dl5 q5 sel wen ph wbl10 wbl11 vdd vss write_driver
-xwd6  dl6 q6 sel wen ph wbl12 wbl13 vdd vss write_driver
-xwd7  dl7 q7 sel wen ph wbl14 wbl15 vdd vss write_driver
+xwd0  dl0 q0 sel wen ph holdb wbl0 wbl1 vdd vss write_driver
+xwd1  dl1 q1 sel wen ph holdb wbl2 wbl3 vdd vss write_driver
+xwd2  dl2 q2 sel wen ph holdb wbl4 wbl5 vdd vss write_driver
+xwd3  dl3 q3 sel wen ph holdb wbl6 wbl7 vdd vss write_driver
+xwd4  dl4 q4 sel wen ph holdb wbl8 wbl9 vdd vss write_driver
+xwd5  dl5 q5 sel wen ph holdb wbl10 wbl11 vdd vss write_driver
+xwd6  dl6 q6 sel wen ph holdb wbl12 wbl13 vdd vss write_driver
+xwd7  dl7 q7 sel wen ph holdb wbl14 wbl15 vdd vss write_driver
 xio0  d0 q0 ld cap tsto tdo web dl0 vdd vss data_io
 xio1  d1 q1 ld cap tsto tdo web dl1 vdd vss data_io
 xio2  d2 q2 ld cap tsto tdo web dl2 vdd vss data_io
@@ -100,6 +106,7 @@ cw_cap   cap   vss 12f
 cw_web   web   vss 12f
 cw_tsto  tsto  vss 12f
 cw_tdo   tdo   vss 12f
+cw_holdb holdb vss 12f
 cw_rwen  rwen  vss 7f
 cw_wwen  wwen  vss 7f
 cw_a0    a0    vss 6f
