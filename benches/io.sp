@@ -25,6 +25,7 @@ VSTIM vdds 0 PWL(0 0 100n {vdd})
 * 250-360 ns   register loads with the driver off and the host on the pad
 * 370-445 ns   host released, pad driven after web and after ld
 * 470-690 ns   write bitlines, both phases and both data values
+* 690-730 ns   both write bitlines held low by the self-test's hold
 
 VHDAT  hdatin  0 PWL(0 {vdd} 150n {vdd} 150.2n 0 170n 0 170.2n {vdd} 200n {vdd} 200.2n 0 215n 0 215.2n {vdd} 300n {vdd} 300.2n 0 350n 0 350.2n {vdd} 545n {vdd} 545.2n 0)
 VHEN   henin   0 PWL(0 0 370n 0 370.2n {vdd} 445n {vdd} 445.2n 0)
@@ -38,6 +39,7 @@ VSEL   selin   0 PWL(0 0 615n 0 615.2n {vdd})
 VDS    dsin    0 PWL(0 {vdd} 645n {vdd} 645.2n 0)
 VWEN   wenin   0 PWL(0 {vdd} 490n {vdd} 490.2n 0 510n 0 510.2n {vdd} 520n {vdd} 520.2n 0 540n 0 540.2n {vdd} 560n {vdd} 560.2n 0 580n 0 580.2n {vdd} 590n {vdd} 590.2n 0 610n 0 610.2n {vdd} 620n {vdd} 620.2n 0 640n 0 640.2n {vdd} 650n {vdd} 650.2n 0 670n 0 670.2n {vdd})
 VPH    phin    0 PWL(0 {vdd} 515n {vdd} 515.2n 0 555n 0 555.2n {vdd} 585n {vdd} 585.2n 0 615n 0 615.2n {vdd} 645n {vdd} 645.2n 0)
+VHOLD  holdin  0 PWL(0 0 695n 0 695.2n {vdd})
 
 XSCAP   capin   cap   vdds 0 inv wn=0.42 wp=0.84 l=0.15
 XSTST   tstin   tst   vdds 0 inv wn=0.42 wp=0.84 l=0.15
@@ -49,6 +51,7 @@ XSSEL   selin   sel   vdds 0 inv wn=0.42 wp=0.84 l=0.15
 XSDS    dsin    ds    vdds 0 inv wn=0.42 wp=0.84 l=0.15
 XSWEN   wenin   wen   vdds 0 inv wn=0.42 wp=0.84 l=0.15
 XSPH    phin    ph    vdds 0 inv wn=0.42 wp=0.84 l=0.15
+XSHOLD  holdin  holdb vdds 0 inv wn=0.84 wp=1.68 l=0.15
 
 * ----------------------------------------------------------------------------
 * host, 1 kOhm source that can let go of the pad
@@ -70,7 +73,7 @@ XRCV   pad     rcvo  vdds 0 inv wn=0.65 wp=1.0 l=0.15
 
 XIO  pad q ld cap tst tdat web dl vdd 0 data_io
 CDL  dl  0 4.5f    $ 30 um at 0.15 fF/um
-XWD  dl ds sel wen ph vdd wbl0 wbl1 vdd 0 write_driver
+XWD  dl ds sel wen ph holdb wbl0 wbl1 vdd 0 write_driver
 
 * write bitlines, 16 cell and 2 dummy write drains with the wordlines off, and
 * 55 um of wire at 0.15 fF/um
@@ -79,9 +82,9 @@ XLW1 wbl1 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=
 CW0  wbl0 0 8.25f
 CW1  wbl1 0 8.25f
 
-.tran 0.5n 690n
+.tran 0.5n 730n
 
-.save i(vcore) v(pad) v(hsw) v(dl) v(web) v(ld) v(wen) v(wbl0) v(wbl1) v(xio.pg) v(xio.ng)
+.save i(vcore) v(pad) v(hsw) v(dl) v(web) v(ld) v(wen) v(wbl0) v(wbl1) v(holdb) v(xio.pg) v(xio.ng)
 
 * ----------------------------------------------------------------------------
 * idle current of both blocks, pad held low by the host
@@ -165,5 +168,11 @@ CW1  wbl1 0 8.25f
 .meas tran p1  min par('min(v(wbl0),v(wbl1))') from=545n to=559n
 .meas tran p2  min par('min(v(wbl0),v(wbl1))') from=675n to=690n
 .meas tran wbl_park_v param='min(min(p0,p1),p2)'
+
+* bitlines held low by the self-test
+.meas tran hold_f     trig v(holdb) val={0.5*vdd} fall=1 td=690n targ v(wbl1) val={0.1*vdd} fall=1 td=690n
+.meas tran hold_fall_ns param='hold_f*1e9'
+.meas tran hl  max par('max(v(wbl0),v(wbl1))') from=710n to=730n
+.meas tran wbl_hold_mv param='1000*hl'
 
 .end
