@@ -260,6 +260,20 @@ went in. Figures come from schematic runs of the benches named.
     no edge. Fix: the outputs are also gated by test, so they are low while test is low whatever
     the registers hold.
 
+4.2 Leaky write device passed with the bitlines parked at vdd
+    With every write bitline parked at vdd through the self-test's wait, the write device of a
+    stored one is reverse biased, so a leaky write device discharges nothing and its cell passes
+    the screen (design review, C2). Fix: the logic's wbl_low output, gated in the core by the test
+    pin (nand2 with the pin, then two inverters to holdb), pulls every write bitline to vss
+    through its driver for one wait of each pattern. In write_driver the inverter ahead of each
+    bitline's output stage became a nand2 with holdb, with its series pair at twice the width, so
+    a write's edges are nearly unchanged. The io bench at tt (signoff sim, schematic) gives a wen
+    to bitline delay of 0.229 ns against 0.202 ns before (commit 89c713b), a bitline fall of
+    0.095 ns against 0.092 ns, 0.24 ns from holdb to a held bitline, and 0.01 mV on a held line.
+    At the four crossings of section 8 the hold takes 0.18 to 0.33 ns and leaves at most 0.02 mV,
+    and every other io figure stays within 0.14 ns of its tt value (make crossings, io bench only).
+    The macro gains 40 MOSFETs (3,586 in the flattened netlist, benches/area_estimate.py).
+
 5. Benches
 ----------
 
