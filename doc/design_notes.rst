@@ -271,7 +271,8 @@ went in. Figures come from schematic runs of the benches named.
     to bitline delay of 0.229 ns against 0.202 ns before (commit 89c713b), a bitline fall of
     0.095 ns against 0.092 ns, 0.24 ns from holdb to a held bitline, and 0.01 mV on a held line.
     At the four crossings of section 8 the hold takes 0.18 to 0.33 ns and leaves at most 0.02 mV,
-    and every other io figure stays within 0.14 ns of its tt value (make crossings, io bench only).
+    a written zero at most 0.02 mV, and the wen to bitline delay is 0.17 to 0.33 ns (the io bench
+    of make crossings, run alone).
     The macro gains 40 MOSFETs (3,586 in the flattened netlist, benches/area_estimate.py).
 
 5. Benches
