@@ -433,6 +433,11 @@ def parameter_comments(run):
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                                 capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", "benches/model", "model",
+                                  "cells", "layout"], cwd=ROOT, capture_output=True, text=True,
+                                 check=True).stdout.strip()
+        if changed:
+            commit += " with local changes"
     except (OSError, subprocess.CalledProcessError):
         commit = "unknown"
     try:
