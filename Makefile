@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/eistor.toml
 
-.PHONY: all deps rtl gds decks test check sine crossings clean
+.PHONY: all deps rtl gds decks test check sine crossings model-dies clean
 
 all: rtl
 
@@ -66,6 +66,13 @@ crossings: rtl deps gds
 	        --out build/crossings/$$bench.$$corner > build/crossings.$$bench.$$corner.log 2>&1; \
 	    tail -n 4 build/crossings.$$bench.$$corner.log; \
 	done; done
+
+# the cell model over 200 dies at ff_hot, from the model bench's fit and the
+# schematic cell's mismatch
+model-dies: deps gds
+	signoff sim $(CONFIG) model --corner ff_hot --out build/model_dies/run
+	$(PYTHON) benches/model/model_dies.py --run build/model_dies/run/spec/model/ff_hot \
+	    --out build/model_dies/ff_hot.txt
 
 clean:
 	rm -rf build

@@ -2,13 +2,7 @@
 # ----------------------------------------------------------------------------
 # model_bench.py    cell model fit and retention against the transistors
 # ----------------------------------------------------------------------------
-"""Model bench of Eistor, run by signoff once a corner.
-
-Cell runs on the schematic gain cell, a read of preset levels on the
-extracted array, the fit, the Icarus model run and a worst-bias hold on the
-extracted array. Prints name = number figures and exits non-zero on any
-failed simulation or fit.
-"""
+"""Model bench of Eistor: cell model fit and its retention against the extracted array."""
 import os
 import pathlib
 import subprocess
