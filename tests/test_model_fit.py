@@ -13,6 +13,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "model"))
 
+import model_dies  # noqa: E402
 import model_fit as fit  # noqa: E402
 
 MODEL = ROOT / "model" / "gc_cell_model.sv"
@@ -319,3 +320,34 @@ def test_model_garbled_or_missing_parameters_fail(tmp_path):
         result = icarus(tmp_path, [MODEL, TESTBENCH], "+last_hold_ns=1e6", *plusargs)
         assert result.returncode != 0 or "FATAL" in result.stdout + result.stderr
         assert printed(result.stdout, "model_one_us") is None
+
+
+# ----------------------------------------------------------------------------
+# model over many dies
+# ----------------------------------------------------------------------------
+
+def test_dies_fastest_cell_both_orders():
+    assert model_dies.fastest([1.0, 2.0], [1.0, 1.0], 1e-15, 0.9e-15) == 1
+    assert model_dies.fastest([2.0, 1.0], [1.0, 1.0], 1e-15, 0.9e-15) == 0
+    assert model_dies.fastest([1.0, 1.0], [1.0, 0.5], 1e-15, 0.9e-15) == 1
+    assert model_dies.fastest([1.0, 1.0], [0.5, 1.0], 1e-15, 0.9e-15) == 0
+
+
+def test_dies_bench_known_answer(tmp_path):
+    path = parameters(tmp_path)
+    worst = np.array([[1.0, 1.0], [2.0, 1.0], [1.0, 2.0]])
+    times = model_dies.run_dies(tmp_path, path, worst)
+    # leak_scale 2 adds the write part once more: 1.5 fA in all
+    assert times == pytest.approx([520000, 520000 / 1.5, 1040000], rel=2e-3)
+
+
+def test_dies_garbled_scales_fail(tmp_path):
+    path = parameters(tmp_path)
+    binary = tmp_path / "dies.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Ptb_dies.DIES=2", "-o", str(binary), str(MODEL),
+                    str(model_dies.TESTBENCH)], check=True)
+    scales = tmp_path / "scales.txt"
+    scales.write_text("1.0 1.0\n1.0 x\n")
+    result = subprocess.run(["vvp", "-n", str(binary), f"+cell_params={path}",
+                             f"+die_scales={scales}"], capture_output=True, text=True)
+    assert result.returncode != 0 or "FATAL" in result.stdout + result.stderr

@@ -87,6 +87,12 @@ def cell_scales(run, work, scalars, table, count):
 # dies
 # ----------------------------------------------------------------------------
 
+def fastest(leak, cap, total, write):
+    """Index of the cell whose one droops fastest at its fresh level."""
+    rate = (total + (np.asarray(leak) - 1.0) * write) / np.asarray(cap)
+    return int(np.argmax(rate))
+
+
 def worst_cells(leak_scale, cap_scale, scalars, table, dies):
     """Draw each die's cells from the fitted spread and keep the fastest-drooping one."""
     samples = np.column_stack([np.log(leak_scale), cap_scale])
@@ -100,8 +106,7 @@ def worst_cells(leak_scale, cap_scale, scalars, table, dies):
     for _ in range(dies):
         draw = generator.multivariate_normal(mean, covariance, CELLS_A_DIE)
         leak, cap = np.exp(draw[:, 0]), draw[:, 1]
-        rate = (total + (leak - 1.0) * write) / cap
-        index = int(np.argmax(rate))
+        index = fastest(leak, cap, total, write)
         worst.append((leak[index], cap[index]))
     return np.array(worst), mean, covariance
 
