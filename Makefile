@@ -38,10 +38,10 @@ test: rtl deps
 # every sign-off configuration, then the list of open items
 # The macro's configuration takes every core, eight at most. A whole-macro
 # ngspice run holds about 3.1 GB. signoff starts the runs in the order of the
-# rows, and eistor.toml lists its benches in the same order, so the five sine
-# runs meet only column, model and logic runs, and the other whole-macro
-# benches start after them, at most six at once. The array's configuration is
-# short and shares the cores for its first minutes.
+# rows, so the five sine runs meet only the retention and margin runs, which
+# take longer on the other three cores than the sine runs do, and the other
+# whole-macro benches start after them, at most six at once. The array's
+# configuration is short and shares the cores for its first minutes.
 CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml))
 JOBS    ?= $(shell cores=$$(nproc); [ $$cores -gt 8 ] && cores=8; echo $$cores)
 
