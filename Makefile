@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/eistor.toml
 
-.PHONY: all deps rtl gds decks test check sine crossings clean
+.PHONY: all deps rtl gds decks test check sine crossings selftest-screen clean
 
 all: rtl
 
@@ -66,6 +66,18 @@ crossings: rtl deps gds
 	        --out build/crossings/$$bench.$$corner > build/crossings.$$bench.$$corner.log 2>&1; \
 	    tail -n 4 build/crossings.$$bench.$$corner.log; \
 	done; done
+
+# self-test on the model over weak-cell strengths and wait counts
+SCREEN_PARAMS := model/cell_ff_hot.params
+SCREEN_WAITS  ?= 100,200,400,800,1600,3200
+SCREEN_FILES  := rtl/eistor_ctrl.sv model/gc_cell_model.sv model/eistor_model.sv benches/logic/tb_screen.sv
+
+selftest-screen: $(SCREEN_FILES) $(SCREEN_PARAMS)
+	mkdir -p build/screen
+	iverilog -g2012 -Wall -o build/screen/screen.vvp $(SCREEN_FILES)
+	vvp -n build/screen/screen.vvp +cell_params=$(SCREEN_PARAMS) +waits=$(SCREEN_WAITS) > build/screen/run.log
+	grep -v '\$$finish' build/screen/run.log > build/selftest_screen.txt
+	cat build/selftest_screen.txt
 
 clean:
 	rm -rf build

@@ -12,19 +12,21 @@ module tb_eistor_model;
 
     localparam int PERIOD_NS    = 100;
     localparam int TEST_PERIOD  = 1000;
+    localparam int HOLD_PERIOD  = 10000;
     localparam int HIGH_NS      = 30;
     localparam int PINS_NS      = 40;
     localparam int DRIVE_NS     = 45;
     localparam int SAMPLE_NS    = 20;
     localparam int REFRESH_GAP  = 16;
 
-    // Chosen so that every nominal cell passes at the fitted corner and every
-    // planted weak cell fails; +wait_count=N overrides it for a sweep.
-    localparam int WAIT_COUNT   = 800;
+    // With the 10 us clock of the hold this is a wait of 2 ms, which every
+    // nominal cell passes at the fitted corner and every planted weak cell
+    // fails. +wait_count=N overrides it.
+    localparam int WAIT_COUNT   = 200;
 
     logic       SRAM_clock    = 1'b0;
     logic       address_reset = 1'b0;
-    logic       test          = 1'b0;
+    logic       test;
     logic       we            = 1'b0;
     logic       refresh       = 1'b0;
     logic [3:0] ra            = 4'd0;
@@ -99,9 +101,8 @@ module tb_eistor_model;
                 if (one !== ((r % 2) ^ (c % 2) ^ check_inverse)) begin
                     pattern_errors++;
                     if (pattern_errors <= 4)
-                        $display("FAIL pattern: row %0d column %0d holds %.3f V, %s expected",
-                                 r, c, dut.rows[r].columns[c].storage.v,
-                                 ((r % 2) ^ (c % 2) ^ check_inverse) ? "one" : "zero");
+                        $display("FAIL pattern: row %0d column %0d holds %.3f V, %0d expected",
+                                 r, c, dut.rows[r].columns[c].storage.v, (r % 2) ^ (c % 2) ^ check_inverse);
                 end
             end
         end
@@ -109,11 +110,12 @@ module tb_eistor_model;
 
     int writes_done = 0;
 
-    always @(negedge dut.test_write) begin
-        check_inverse = writes_done >= 2;
-        writes_done++;
-        -> check_pattern;
-    end
+    always @(negedge dut.test_write)
+        if (test === 1'b1) begin
+            check_inverse = writes_done >= 2;
+            writes_done++;
+            -> check_pattern;
+        end
 
     // weak cells, set by row and column
     task automatic weaken(input int row, input int column, input real leak, input real cap);
@@ -143,8 +145,13 @@ module tb_eistor_model;
 
     // The host raises test 10 ns after a falling edge, gives the count on the
     // first two clocks, keeps we low and reads the 16-bit map after the last
-    // shifted read. The self-test is clocked at 1 MHz, so a wait of 1 ms
-    // takes a thousand clocks of the simulator's time.
+    // shifted read. The self-test is clocked at 1 MHz and the hold at
+    // 100 kHz, because every read of the cell model costs simulator time.
+    function automatic logic in_hold(input int k, input int count);
+        int offset = (k - 2) % (96 + count);
+        return k >= 2 && k < 2 + 4 * (96 + count) && offset >= 32 && offset < 32 + count;
+    endfunction
+
     task automatic self_test(input int count, input logic [15:0] expected, input string where);
         logic [15:0] map;
         int report_start = 2 + 4 * (96 + count);
@@ -159,7 +166,7 @@ module tb_eistor_model;
         end
         #(PERIOD_NS - DRIVE_NS);
         for (int k = 0; k < report_start + 16 + 2; k++) begin
-            clock(k == 0, count[7:0], TEST_PERIOD);
+            clock(k == 0, count[7:0], in_hold(k, count) ? HOLD_PERIOD : TEST_PERIOD);
             if (k < report_start && sampled_fail !== 1'b0) early++;
             if (k >= report_start && k < report_start + 16) map[15 - (k - report_start)] = sampled_fail;
             if (k >= report_start + 16 && sampled_fail !== 1'b0) early++;
@@ -182,9 +189,20 @@ module tb_eistor_model;
     int         cycles, edges;
     logic [4:0] address;
 
+    // watchdog in simulated time, well past the longest legal sequence
+    initial begin
+        #1;
+        #(20.0 * HOLD_PERIOD * (4 * (96 + wait_count) + 100));
+        $fatal(1, "logic bench: still running at %0t", $realtime);
+    end
+
     initial begin
         if (!$value$plusargs("wait_count=%d", wait_count)) wait_count = WAIT_COUNT;
-        #5 address_reset = 1'b1;
+        // test starts unknown, as at power-up, and its fall clears the self-test
+        #5 begin
+            address_reset = 1'b1;
+            test          = 1'b0;
+        end
         #20 address_reset = 1'b0;
         #(PERIOD_NS - 25 - PINS_NS);
 
@@ -214,22 +232,15 @@ module tb_eistor_model;
         // a good die passes
         self_test(wait_count, 16'h0000, "good die");
 
-        // leaky write devices, one storing a one in the first round and one a zero
+        // three leaky write devices and three small storage gates, each in a
+        // row of its own and on both phases
+        weaken(0, 0, 100.0, 1.0);
         weaken(3, 6, 50.0, 1.0);
         weaken(12, 1, 30.0, 1.0);
-        self_test(wait_count, 16'b0001_0000_0000_1000, "leaky write devices in rows 3 and 12");
-        restore_all();
-
-        // small storage gates
         weaken(7, 10, 1.0, 0.3);
-        weaken(14, 15, 1.0, 0.4);
-        self_test(wait_count, 16'b0100_0000_1000_0000, "small storage gates in rows 7 and 14");
-        restore_all();
-
-        // both kinds at the corners of the array
-        weaken(0, 0, 100.0, 1.0);
         weaken(9, 13, 1.0, 0.2);
-        self_test(wait_count, 16'b0000_0010_0000_0001, "leaky row 0, small row 9");
+        weaken(14, 15, 1.0, 0.4);
+        self_test(wait_count, 16'b0101_0010_1000_1001, "leaky rows 0, 3, 12, small rows 7, 9, 14");
         restore_all();
 
         // A test level without a rising edge starts nothing, and refresh runs.
@@ -250,10 +261,12 @@ module tb_eistor_model;
         #70;
 
         // V13: refresh rises, test rises 30 ns later, refresh falls during the
-        // inhibit and is dropped; test falls during the hold, 60 ns before a
-        // read, and the read's data is valid 20 ns after its edge.
-        refresh_on  = 1'b0;
-        refresh     = 1'b0;
+        // pattern write and is dropped. Test falls in the first clock of the
+        // hold, 60 ns before a read, and the read's data is valid 20 ns after
+        // its edge.
+        refresh_on = 1'b0;
+        refresh    = 1'b0;
+        #100;
         writes_done    = 0;
         pattern_errors = 0;
         edges          = dut.refresh_cycles;
@@ -261,16 +274,20 @@ module tb_eistor_model;
             begin
                 @(negedge SRAM_clock) #5 refresh = 1'b1;
                 #30 test = 1'b1;
-                wait (dut.inhibit_held === 1'b1);
-                @(negedge SRAM_clock) #5 refresh = 1'b0;
-                @(negedge dut.test_write);
-                @(negedge SRAM_clock) #10 test = 1'b0;
+                repeat (11) @(negedge SRAM_clock);
+                #5 refresh = 1'b0;
+                if (dut.inhibit_held !== 1'b1) begin
+                    failures++;
+                    $display("FAIL V13: inhibit off during the pattern write");
+                end
+                repeat (24) @(negedge SRAM_clock);
+                #10 test = 1'b0;
             end
             begin
                 clock(1'b1, 8'h00);
                 clock(1'b1, 8'h04);
                 clock(1'b0, 8'h00);
-                while (test) clock(1'b0, 8'h00);
+                repeat (33) clock(1'b0, 8'h00);
             end
         join
         address = {dut.pointer_row, dut.pointer_phase};
