@@ -174,7 +174,8 @@ module tb_eistor_model;
         test = 1'b0;
         repeat (2) clock(1'b0, 8'h00);
         if (map !== expected || early != 0 || writes_done != 4 || pattern_errors != 0) begin
-            failures++;
+            failures += $countones(map ^ expected) + $countbits(map, 1'bx, 1'bz) + early
+                        + (writes_done != 4) + pattern_errors;
             $display("FAIL %s: map %b, %b expected, fail_out high %0d times outside the report, %0d pattern writes, %0d cells off the pattern",
                      where, map, expected, early, writes_done, pattern_errors);
         end else

@@ -113,6 +113,9 @@ module tb_screen;
             comma = 0;
             while (comma < list.len() && list[comma] != ",") comma++;
             item = list.substr(0, comma - 1);
+            if (item.atoi() <= 0 || item.atoi() % (HOLD_NS / 1000) != 0 || item.atoi() * 1000 / HOLD_NS > 65535)
+                $fatal(1, "screen: wait '%s' us is not a multiple of %0d us from 1 to 65535 counts",
+                       item, HOLD_NS / 1000);
             waits.push_back(item.atoi());
             if (comma < list.len() - 1) list = list.substr(comma + 1, list.len() - 1);
             else list = "";
