@@ -76,6 +76,7 @@ module eistor_ctrl (
     logic [1:0]  round;
     logic [15:0] timer;
     logic [15:0] fail_map;
+    logic [15:0] fail_next;
     logic        inverse;
     logic        hold_low;
     logic        expected;
@@ -95,7 +96,6 @@ module eistor_ctrl (
     assign expected = pointer[1] ^ pointer[0] ^ inverse;
     assign misread  = d != {8{expected}};
 
-    logic [15:0] fail_next;
     assign fail_next = fail_map | ({15'd0, misread} << pointer[4:1]);
 
     // Outputs change on the falling edge, so they are steady across the next
@@ -124,6 +124,7 @@ module eistor_ctrl (
                         inhibit_q    <= 1'b1;
                     end
 
+                // A count of zero waits 65,536 clocks.
                 WRITE:
                     if (timer == 16'd0) begin
                         step         <= HOLD;
