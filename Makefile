@@ -69,7 +69,7 @@ crossings: rtl deps gds
 
 # self-test on the model over weak-cell strengths and wait counts
 SCREEN_PARAMS := model/cell_ff_hot.params
-SCREEN_WAITS  ?= 100,200,400,800,1600,3200
+SCREEN_WAITS  ?= 500,1000,1500,2000,2500,3000,3500,4000
 SCREEN_FILES  := rtl/eistor_ctrl.sv model/gc_cell_model.sv model/eistor_model.sv benches/logic/tb_screen.sv
 
 selftest-screen: $(SCREEN_FILES) $(SCREEN_PARAMS)

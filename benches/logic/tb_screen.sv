@@ -108,7 +108,7 @@ module tb_screen;
     int          caught_small;
 
     initial begin
-        if (!$value$plusargs("waits=%s", list)) list = "100,200,400,800,1600,3200";
+        if (!$value$plusargs("waits=%s", list)) list = "500,1000,1500,2000,2500,3000,3500,4000";
         while (list.len() > 0) begin
             comma = 0;
             while (comma < list.len() && list[comma] != ",") comma++;
