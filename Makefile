@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/eistor.toml
 
-.PHONY: all deps rtl gds decks test check sine crossings model-dies clean
+.PHONY: all deps rtl gds decks test check sine crossings model-dies selftest-screen clean
 
 all: rtl
 
@@ -77,6 +77,18 @@ model-dies: deps gds
 	signoff sim $(CONFIG) model --corner ff_hot --out build/model_dies/run
 	$(PYTHON) benches/model/model_dies.py --run build/model_dies/run/spec/model/ff_hot \
 	    --out build/model_dies/ff_hot.txt
+
+# self-test on the model over weak-cell strengths and wait counts
+SCREEN_PARAMS := model/cell_ff_hot.params
+SCREEN_WAITS  ?= 500,1000,1500,2000,2500,3000,3500,4000
+SCREEN_FILES  := rtl/eistor_ctrl.sv model/gc_cell_model.sv model/eistor_model.sv benches/logic/tb_screen.sv
+
+selftest-screen: $(SCREEN_FILES) $(SCREEN_PARAMS)
+	mkdir -p build/screen
+	iverilog -g2012 -Wall -o build/screen/screen.vvp $(SCREEN_FILES)
+	vvp -n build/screen/screen.vvp +cell_params=$(SCREEN_PARAMS) +waits=$(SCREEN_WAITS) > build/screen/run.log
+	grep -v '\$$finish' build/screen/run.log > build/selftest_screen.txt
+	cat build/selftest_screen.txt
 
 clean:
 	rm -rf build
