@@ -2,13 +2,7 @@
 # ----------------------------------------------------------------------------
 # model_bench.py    cell model fit and retention against the transistors
 # ----------------------------------------------------------------------------
-"""Model bench of Eistor, run by signoff once a corner.
-
-Cell runs on the schematic gain cell, a read of preset levels on the
-extracted array, the fit, the Icarus model run and a worst-bias hold on the
-extracted array. Prints name = number figures and exits non-zero on any
-failed simulation or fit.
-"""
+"""Model bench of Eistor: cell model fit and its retention against the extracted array."""
 import os
 import pathlib
 import subprocess
@@ -433,6 +427,11 @@ def parameter_comments(run):
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                                 capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", "benches/model", "model",
+                                  "cells", "layout"], cwd=ROOT, capture_output=True, text=True,
+                                 check=True).stdout.strip()
+        if changed:
+            commit += " with local changes"
     except (OSError, subprocess.CalledProcessError):
         commit = "unknown"
     try:
