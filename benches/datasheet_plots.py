@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 """Draw the datasheet's curves from the logs of named runs.
 
-usage: datasheet_plots.py retention TRANSISTOR_LOG MODEL_CSV --png FILE
+usage: datasheet_plots.py retention TRANSISTOR_LOG MODEL_CSV PARAMS --png FILE
        datasheet_plots.py shift VALUES_CSV --png FILE
 """
 
@@ -28,23 +28,48 @@ class PlotError(Exception):
 # inputs
 # ----------------------------------------------------------------------------
 
+def transistor_series(text):
+    """(hold_us, store_one_v, store_zero_v) of each read of a retention bench log."""
+    values = retention.parse_values(text)
+    series = []
+    for k, (hold, _, _) in enumerate(retention.reads(values), 1):
+        series.append((hold, retention.number(values, f"store_one_{k}"), retention.number(values, f"store_zero_{k}")))
+    return series
+
+
 def model_series(text):
-    """(hold_us, margin_one_mv, margin_zero_mv) rows of the model's margin file, in hold order."""
+    """(hold_us, store_one_v, store_zero_v) rows of the model's hold file, in hold order."""
     rows = list(csv.DictReader(text.splitlines()))
     if not rows:
-        raise PlotError("the model's margin file has no rows")
+        raise PlotError("the model's hold file has no rows")
     series = []
     for row in rows:
         try:
-            series.append((float(row["hold_us"]), float(row["margin_one_mv"]), float(row["margin_zero_mv"])))
+            series.append((float(row["hold_us"]), float(row["store_one_v"]), float(row["store_zero_v"])))
         except (KeyError, TypeError, ValueError) as error:
             raise PlotError(f"unreadable model row {row}: {error}") from error
     holds = [hold for hold, _, _ in series]
     if holds[0] <= 0 or any(b <= a for a, b in zip(holds, holds[1:])):
         raise PlotError(f"model hold times are not positive and rising: {holds[:5]}")
     if not all(math.isfinite(value) for row in series for value in row):
-        raise PlotError("the model's margin file holds a value that is not finite")
+        raise PlotError("the model's hold file holds a value that is not finite")
     return series
+
+
+def trip_levels(text):
+    """Storage levels of a one and of a zero at which the margin falls to the trip margin."""
+    scalars = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and not words[0].startswith("#"):
+            scalars[words[0]] = words[1]
+    try:
+        v_trip, gain, trip = (float(scalars[key]) for key in ("v_trip", "gain", "trip_margin"))
+    except (KeyError, ValueError) as error:
+        raise PlotError(f"the parameter file lacks a readable v_trip, gain or trip_margin: {error}") from error
+    if gain <= 0:
+        raise PlotError(f"the parameter file's gain is not positive: {gain}")
+    return v_trip + trip / gain, v_trip - trip / gain
 
 
 def shift_steps(text):
@@ -77,7 +102,7 @@ def pyplot():
     return plt
 
 
-def plot_retention(transistor, model, path, trip_mv=retention.TRIP_MV):
+def plot_retention(transistor, model, levels, path):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(6, 3.4))
     holds = [hold for hold, _, _ in transistor]
@@ -86,12 +111,12 @@ def plot_retention(transistor, model, path, trip_mv=retention.TRIP_MV):
     model_holds = [hold for hold, _, _ in model]
     axes.semilogx(model_holds, [one for _, one, _ in model], "-", color="C0", label="one, model")
     axes.semilogx(model_holds, [zero for _, _, zero in model], "-", color="C1", label="zero, model")
-    axes.axhline(trip_mv, color="0.4", linestyle=":", linewidth=1)
-    axes.text(holds[0], trip_mv + 8, f"trip {trip_mv:g} mV", fontsize=7, color="0.3")
-    axes.set_xlabel("hold without refresh (us)")
-    axes.set_ylabel("read margin (mV)")
-    axes.set_ylim(-100, 600)
-    axes.legend(loc="lower left", fontsize=7)
+    for level, name, offset in zip(levels, ("one", "zero"), (0.02, -0.06)):
+        axes.axhline(level, color="0.4", linestyle=":", linewidth=1)
+        axes.text(holds[0], level + offset, f"{name} at the trip margin", fontsize=7, color="0.3")
+    axes.set_xlabel("hold without refresh, worst bitline bias (us)")
+    axes.set_ylabel("storage node (V)")
+    axes.legend(loc="center left", fontsize=7)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
 
@@ -122,6 +147,7 @@ def main(argv=None):
     hold = commands.add_parser("retention")
     hold.add_argument("transistor_log", type=pathlib.Path)
     hold.add_argument("model_csv", type=pathlib.Path)
+    hold.add_argument("params", type=pathlib.Path)
     hold.add_argument("--png", type=pathlib.Path, required=True)
     step = commands.add_parser("shift")
     step.add_argument("values_csv", type=pathlib.Path)
@@ -129,9 +155,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     if args.command == "retention":
-        transistor = retention.reads(retention.parse_values(args.transistor_log.read_text()))
+        transistor = transistor_series(args.transistor_log.read_text())
         model = model_series(args.model_csv.read_text())
-        plot_retention(transistor, model, args.png)
+        plot_retention(transistor, model, trip_levels(args.params.read_text()), args.png)
     else:
         plot_shift(shift_steps(args.values_csv.read_text()), args.png)
     return 0

@@ -275,6 +275,32 @@ went in. Figures come from schematic runs of the benches named.
     of make crossings, run alone).
     The macro gains 40 MOSFETs (3,586 in the flattened netlist, benches/area_estimate.py).
 
+4.3 Self-test passed every weak cell without the vss hold
+    With wbl_low tied low in a copy of the logic, the logic bench's die with six planted weak
+    cells (leak_scale 100, 50 and 30, cap_scale 0.3, 0.2 and 0.4, one row each) came out with an
+    all-zero fail map (Icarus, cell model at ff_hot). Cause: with the bitlines at vdd a one's write
+    device is reverse biased, and at the 2 ms wait a small capacitance alone does not lose enough.
+    Fix: the bitlines are held at vss through the waits of the first and third rounds, from the
+    falling edge of the first wait clock, one clock after the last write, because that write's
+    cycle can run up to 15 ns past its falling edge. The same die then shows exactly the six rows.
+
+4.4 Reset test blind to one output bit
+    The reset test counted 11 of the 12 output bits, so row[3] was never checked. Cause: the
+    count's vector was one bit short after the bitline hold was added. Fix: 12 bits, and the test
+    clocks twice with we and d unknown before it counts.
+
+4.5 Self-test registers unknown with test held low from time zero
+    Testbenches that declared test low at time zero left the self-test's registers unknown,
+    because Icarus sees no falling edge of a variable initialised to 0. The clear is level
+    sensitive in silicon, so the RTL was left as it is, and the benches start test unknown and
+    drop it at power-up.
+
+4.6 Cell model slow in the logic bench
+    One leakage evaluation of the cell model takes about 33 us in Icarus, and each zero, written
+    at -0.34 V, relaxes through about 340 steps of 1 mV, so the 512 zeros of one self-test cost
+    about 10 s. The logic bench therefore clocks the self-test at 1 MHz and the wait at 100 kHz
+    (a count of 200 is a 2 ms wait), and a whole run of the bench takes about 37 s.
+
 5. Benches
 ----------
 
@@ -694,4 +720,107 @@ so no row was added. Two figures sit near their limits and are noted here.
     with the resized amplifier of 6.4 and the ladder trim of 3.17, the steps are 55.4 mV up and
     53.7 mV down at ss with low passives, and 73.7 mV up and 77.8 mV down at ff with high passives
     (signoff sim of the shift bench at commit 8980486, extracted array).
+
+9. Cell model
+-------------
+
+The model bench fits the cell model at each corner and compares its retention with a worst-bias
+hold of the extracted array (benches/model). Its figures at commit d5e427f are given in the
+following table (signoff sim of the model bench at each corner). Leakage and capacitance come
+from the schematic cell, the trip level, gain, steps and transistor retention from the extracted
+array with the schematic periphery, and the model's retention from the model in Icarus.
+
+==========  ==========  ===========  ======  =========  ==========  ========  =====  ===========  ======
+Corner      Model       Transistors  Error   C at one   Leakage at  v_trip    Gain   Steps down,  CPU
+            (us)        (us)         (%)     (fF)       one (fA)    (V)              up (mV)      (s)
+==========  ==========  ===========  ======  =========  ==========  ========  =====  ===========  ======
+tt          30,485      29,684       2.70    19.41      140.9       0.764     1.51   63.7, 49.8   135
+ss_cold     414,220     383,760      7.94    18.63      5.38        0.675     2.63   62.2, 54.1   105
+ff_hot      4,060.5     4,048        0.31    19.70      1,629       0.840     1.16   62.7, 45.8   121
+sf_cold     86,796      83,438       4.02    19.19      36.7        0.692     2.12   57.4, 45.4   111
+fs_hot      7,297       6,904        5.69    18.47      359.3       0.659     1.79   59.0, 46.9   115
+==========  ==========  ===========  ======  =========  ==========  ========  =====  ===========  ======
+
+The one sets retention at every corner. No zero crossed its trip level, neither in the transistor
+hold (three times the one's retention) nor in the model (100 s). The error comes mainly from the
+fresh one, which is 14 to 16 mV lower on the extracted array than on the schematic cell, a larger
+share of the droop at the cold corners. A hold of 4,000 steps in place of 1,000 at tt gave
+29,654 us against 29,684 us. The trip level is taken against a freshly written replica, so the
+replica's own droop through the hold is in neither figure.
+
+9.1 Leakage of the cold corners set by gmin
+    At ss_cold and 0.8 V the storage node's leakage was 6.17, 5.45, 5.38 and 5.37 fA with gmin
+    1e-15, 1e-16, 1e-17 and 1e-18 S, so 1e-15 S added 15% there (model bench, schematic cell).
+    Fix: every deck of the model bench uses 1e-17 S. A whole run at 1e-18 S moved retention by
+    under 0.2% (ss_cold 384,360 us, sf_cold 83,456 us).
+
+9.2 Transient run twice
+    A deck with its own control block that ran the transient took 138 s, because batch mode ran
+    the analysis a second time. Fix: the decks leave the analysis to batch mode.
+
+9.3 Capacitance below vss
+    A fresh zero sits near -0.38 V after the write wordline falls, where a voltage ramp on the
+    storage node was swamped by the forward junction current. Fix: the capacitance comes from a
+    small-signal analysis at each level, and the table runs from -0.7 V to vdd in vdd/180 steps.
+
+9.4 Read margins noisy far from the trip
+    A bitline read at the strobe's foot with a deep swing moved by up to 90 mV with the time
+    points, while near the trip the spread was about 2 mV. Fix: only the levels whose margins rise
+    steadily through zero are fitted (a monotone cubic), and v_trip and gain are set so that the
+    straight line reaches 40 mV on either side exactly where the measured curve does.
+
+9.5 Records on the model
+    ``make model-dies`` (run once at commit d5e427f, ff_hot, 200 s of CPU) draws leak_scale and
+    cap_scale for 256 cells of each of 200 dies from 64 schematic cell instances with the kit's
+    mismatch (fixed seed, spread 0.144 in log leak_scale and 0.02% in cap_scale) and takes each
+    die's weakest one. Its retention is 2,268 us at the least, 2,474 us at the 10th percentile,
+    2,655 us at the median and 2,916 us at the most, against 4,060 us for the nominal cell. It
+    covers ones only, and the retention bench's 30-sample spread was not used for it.
+
+    ``make selftest-screen`` runs the self-test on the model at ff_hot over planted weak cells and
+    waits. Its share of weak cells caught at each wait is given in the following table, with a
+    10 us clock through the wait (run at commit 58cd404).
+
+    ==========  =====================  =====================  =============
+    Wait (us)   leak_scale caught      cap_scale caught       Nominal rows
+    ==========  =====================  =====================  =============
+    500         10 and above (0.57)    none (0.00)            pass
+    1,000       5 and above (0.71)     0.2 (0.14)             pass
+    2,000       3 and above (0.86)     0.5 and below (0.43)   pass
+    3,000       all (1.00)             0.7 and below (0.71)   pass
+    3,500       all (1.00)             0.8 and below (0.86)   pass
+    4,000       all                    all                    fail
+    ==========  =====================  =====================  =============
+
+    Nominal rows pass up to 3,500 us and fail from 4,000 us, so the logic bench's 2 ms wait has
+    about twice the margin of a good die.
+
+10. Logic flow
+--------------
+
+10.1 Placeholder RTL refused by the slang reader
+    Yosys's slang reader refused the first placeholder logic, whose asynchronous-reset
+    always_ff had an if with no else. Fix: the flow keeps the stock flow's own Verilog reader. The
+    self-test RTL is read by both.
+
+10.2 Duty cycle lost after global routing
+    The stock global-routing step writes the clock back without its waveform, so every later
+    step timed a 50% duty cycle and the flow's own report gave 0.56 ns of setup slack where the
+    constraints give 5.1 ns. Fix: flow/restore_sdc.tcl reads the constraints again after global
+    routing. The flow's own worst slacks then agree with the bench's within 12 ps (1.817 and
+    0.251 ns against 1.805 and 0.252 ns, self-test RTL of commit 861489e).
+
+10.3 Constraints of a two-edge block
+    No single clock waveform at the 100 ns period holds both the 25 ns high and the 40 ns low
+    time, so the constraints use a 65 ns period with 25 ns high and 40 ns low. Every half-cycle
+    path then sees its shortest phase, and full-cycle paths are tighter than the port rules. The
+    flow reads the period from the constraints by pattern, so it is a literal. test gates the
+    self-test outputs directly, and a change 10 ns before a rising edge need settle only 10 ns
+    after the falling edge that follows, so that one path has a multicycle of 2. No false path is
+    set. The removal of address_reset and test at the rising edge has no rule in the port timing
+    and is not checked. The flow bench at the self-test RTL of commit 861489e gave no route
+    violation, setup slack 1.805 ns at the slow corner (d[6] to the fail map on the falling edge)
+    and 4.178 ns at the fast corner, hold slack 0.811 and 0.252 ns, 477 cells and 4,742 um2 of
+    cell area on a 16,701 um2 core (signoff sim of the flow bench, routed layout with OpenRCX
+    parasitics, 5% derate). It took 7 min 16 s of wall time and 438 s of CPU on one core.
 

@@ -43,15 +43,33 @@ def test_garbled_value_fails():
 
 
 def test_model_series_in_hold_order():
-    text = "hold_us,margin_one_mv,margin_zero_mv\n10,480,270\n20,470,268\n"
-    assert datasheet_plots.model_series(text) == [(10.0, 480.0, 270.0), (20.0, 470.0, 268.0)]
+    text = "hold_us,store_one_v,store_zero_v\n10,1.19,-0.08\n20,1.18,-0.05\n"
+    assert datasheet_plots.model_series(text) == [(10.0, 1.19, -0.08), (20.0, 1.18, -0.05)]
 
 
 def test_model_series_out_of_order_fails():
     with pytest.raises(datasheet_plots.PlotError):
-        datasheet_plots.model_series("hold_us,margin_one_mv,margin_zero_mv\n20,480,270\n10,470,268\n")
+        datasheet_plots.model_series("hold_us,store_one_v,store_zero_v\n20,1.19,-0.08\n10,1.18,-0.05\n")
 
 
 def test_empty_model_file_fails():
     with pytest.raises(datasheet_plots.PlotError):
-        datasheet_plots.model_series("hold_us,margin_one_mv,margin_zero_mv\n")
+        datasheet_plots.model_series("hold_us,store_one_v,store_zero_v\n")
+
+
+def test_trip_levels_straddle_the_trip():
+    one, zero = datasheet_plots.trip_levels("vdd 1.98\nv_trip 0.84\ngain 2.0\ntrip_margin 0.04\n")
+    assert one == pytest.approx(0.86) and zero == pytest.approx(0.82)
+
+
+def test_trip_levels_need_every_key():
+    with pytest.raises(datasheet_plots.PlotError):
+        datasheet_plots.trip_levels("v_trip 0.84\ntrip_margin 0.04\n")
+
+
+def test_transistor_series_reads_levels_in_hold_order():
+    lines = []
+    for k, (hold, one, zero) in enumerate([(10, 1.18, -0.09), (20, 1.17, -0.04)], 1):
+        lines += [f"hold_us_{k} = {hold}", f"margin_one_mv_{k} = 400", f"margin_zero_mv_{k} = 250",
+                  f"store_one_{k} = {one}", f"store_zero_{k} = {zero}"]
+    assert datasheet_plots.transistor_series("\n".join(lines)) == [(10.0, 1.18, -0.09), (20.0, 1.17, -0.04)]
