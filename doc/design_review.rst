@@ -85,16 +85,16 @@ The cases of the second reading are listed in the following table, with their pr
 |    | replica one grows stronger than a fresh  |          | write discharges the replicas and        | rewrites at the five corners, against    |
 |    | one and REF falls too fast.              |          | rewrites them with one pulse.            | 257 to 313 mV without the discharge.     |
 +----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
-| C2 | With the write bitlines parked at vdd    | major    | Not built yet. The self-test must hold   | Listed with the self-test.               |
-|    | during the self-test wait, a leaky write |          | the write bitlines at vss for one wait   |                                          |
-|    | device does not discharge a stored one,  |          | of each pattern and at vdd for the       |                                          |
-|    | so the self-test passes a weak cell.     |          | other, and the logic bench must plant a  |                                          |
-|    |                                          |          | leaky write device in the model.         |                                          |
+| C2 | With the write bitlines parked at vdd    | major    | The logic's wbl_low, gated in the core   | logic bench: weak cells planted in six   |
+|    | during the self-test wait, a leaky write |          | by the test pin, holds every write       | rows show exactly those rows, and with   |
+|    | device does not discharge a stored one,  |          | bitline at vss through the wait of the   | wbl_low tied low in a copy none shows.   |
+|    | so the self-test passes a weak cell.     |          | first and third rounds (design notes 4.2 | io bench: bitlines held at 0.01 mV, at   |
+|    |                                          |          | and 4.3).                                | tt and the crossings.                    |
 +----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | C3 | address_reset pulsed while the clock is  | major    | The falling edge advances the pointer    | logic bench: reset pulsed during clock   |
-|    | high, then the falling edge advances the |          | only when a rising edge came after the   | high, and released on the falling edge.  |
-|    | pointer to byte 1.                       |          | last address_reset.                      | The self-test flag waits for the         |
-|    |                                          |          |                                          | self-test.                               |
+|    | high, then the falling edge advances the |          | only when a rising edge came after the   | high and released on the falling edge,   |
+|    | pointer to byte 1.                       |          | last address_reset. The self-test starts | and a test level with no rising edge     |
+|    |                                          |          | only from a rising edge with test high.  | starts nothing.                          |
 +----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | C4 | ra was not latched, so a refresh could   | major    | ra and the refresh phase are latched by  | sine: ra moves 5 ns after each refresh   |
 |    | write one row's data into another.       |          | the refresh edge pulse, before any hold. | edge, while its refresh may still run.   |
@@ -179,9 +179,10 @@ is named.
 |     | fought through the whole d setup.        |          | from 5 ns after we rises.                | first write with we 10 ns ahead and d    |
 |     |                                          |          |                                          | driven 5 ns ahead.                       |
 +-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
-| V13 | A refresh held during the self-test's    | minor    | A refresh edge that comes while the      | The logic bench and the self-test run    |
-|     | inhibit started when test fell, 10 ns    |          | inhibit is on is dropped (arbiter).      | wait for the self-test.                  |
-|     | before a read.                           |          |                                          |                                          |
+| V13 | A refresh held during the self-test's    | minor    | A refresh edge that comes while the      | logic bench on the macro model: a        |
+|     | inhibit started when test fell, 10 ns    |          | inhibit is on is dropped (arbiter).      | refresh edge during the inhibit is       |
+|     | before a read.                           |          |                                          | dropped. The self-test on transistors    |
+|     |                                          |          |                                          | has not been run (signoff/pending).      |
 +-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | V14 | The replica cells had one write gate, on | major    | A third write wordline per row (wwr)     | powerup deck, as V4.                     |
 |     | the phase-0 write wordline.              |          | drives both replica columns.             |                                          |
