@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/eistor.toml
 
-.PHONY: all deps rtl gds decks test check sine crossings model-dies selftest-screen clean
+.PHONY: all deps rtl gds decks test check sine crossings model-dies selftest-screen plots clean
 
 all: rtl
 
@@ -89,6 +89,19 @@ selftest-screen: $(SCREEN_FILES) $(SCREEN_PARAMS)
 	vvp -n build/screen/screen.vvp +cell_params=$(SCREEN_PARAMS) +waits=$(SCREEN_WAITS) > build/screen/run.log
 	grep -v '\$$finish' build/screen/run.log > build/selftest_screen.txt
 	cat build/selftest_screen.txt
+
+# the datasheet's retention and shift plots, from a nominal retention run at
+# ff_hot, the cell model's hold and the sign-off run's values
+SIGNOFF_VALUES ?= build/signoff/eistor/spec/values.csv
+
+plots: rtl deps gds
+	signoff sim $(CONFIG) retention --corner ff_hot --samples 0 --out build/plots/retention
+	mkdir -p build/plots
+	iverilog -g2012 -Wall -o build/plots/hold.vvp model/gc_cell_model.sv benches/model/tb_hold_curve.sv
+	vvp -n build/plots/hold.vvp +cell_params=model/cell_ff_hot.params | grep -v '\$$finish' > build/plots/hold_ff_hot.csv
+	$(PYTHON) benches/datasheet_plots.py retention build/plots/retention/spec/retention/ff_hot/run.log \
+	    build/plots/hold_ff_hot.csv model/cell_ff_hot.params --png doc/retention_hold.png
+	$(PYTHON) benches/datasheet_plots.py shift $(SIGNOFF_VALUES) --png doc/shift_steps.png
 
 clean:
 	rm -rf build
