@@ -373,6 +373,17 @@ went in. Figures come from schematic runs of the benches named.
     300 core minutes is still far off, because each time point of a whole-macro run costs about
     90 ms of CPU (2,691 s for 29,330 time points, signoff sim of the sine at tt).
 
+5.8 Eight sign-off runs at once slower than six
+    With the model bench, the logic's flow and two more planted faults added, the sign-off was
+    started with the macro's configuration on all eight cores, so that the array's two cores
+    would not stand idle after its first minutes (clean clone of commit e14e5d2). signoff starts
+    the runs in the order of the rows, so the five sine runs shared the machine with three
+    retention runs. Each retention run then took 204 to 250 s, against 108 to 175 s for the
+    same samples with six runs at once in the sign-off run of commit 96cf7f1, so each run went
+    about 1.65 times slower while only 1.33 times as many ran. Projected from those rates, the
+    sign-off would have taken about 125 minutes, and it was stopped after 38 minutes. Fix: the
+    macro's configuration stays on six cores (JOBS in the Makefile).
+
 6. Open misses
 --------------
 
