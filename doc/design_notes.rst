@@ -378,12 +378,12 @@ went in. Figures come from schematic runs of the benches named.
     started with the macro's configuration on all eight cores, so that the array's two cores
     would not stand idle after its first minutes (clean clone of commit e14e5d2). signoff starts
     the runs in the order of the rows, so the five sine runs shared the machine with three
-    retention runs. The eleven retention runs that were read then took 204 to 250 s each (225 s on average),
-    against 108 to 175 s (136 s on average) for the 60 runs of the sign-off run of commit 96cf7f1
-    with six runs at once, so each run went about 1.65 times slower while only 1.33 times as many
-    ran. Projected from those rates, the
-    sign-off would have taken about 125 minutes, and it was stopped after 38 minutes. Fix: the
-    macro's configuration stays on six cores (JOBS in the Makefile).
+    retention runs. The eleven retention runs that were read then took 204 to 250 s each (225 s
+    on average), against 108 to 175 s (136 s on average) for the 60 runs of the sign-off run of
+    commit 96cf7f1 with six runs at once, so each run went about 1.65 times slower while only
+    1.33 times as many ran. Projected from those rates, the sign-off would have taken about 125
+    minutes, and it was stopped after 38 minutes. Fix: the macro's configuration stays on six
+    cores (JOBS in the Makefile).
 
 6. Open misses
 --------------
