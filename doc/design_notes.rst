@@ -382,7 +382,7 @@ went in. Figures come from schematic runs of the benches named.
     on average), against 108 to 175 s (136 s on average) for the 60 runs of the sign-off run of
     commit 96cf7f1 with six runs at once, so each run went about 1.65 times slower while only
     1.33 times as many ran. Projected from those rates, the sign-off would have taken about 125
-    minutes, and it was stopped after 38 minutes. Fix: the macro's configuration stays on six
+    minutes, and it was stopped after 34 minutes. Fix: the macro's configuration stays on six
     cores (JOBS in the Makefile).
 
 6. Open misses
