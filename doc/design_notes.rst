@@ -758,7 +758,10 @@ hold (three times the one's retention) nor in the model (100 s). The error comes
 fresh one, which is 14 to 16 mV lower on the extracted array than on the schematic cell, a larger
 share of the droop at the cold corners. A hold of 4,000 steps in place of 1,000 at tt gave
 29,654 us against 29,684 us. The trip level is taken against a freshly written replica, so the
-replica's own droop through the hold is in neither figure.
+replica's own droop through the hold is in neither figure. In the read and hold decks the read
+bitlines, REF and the timing bitline are held at vdd through 2 kOhm outside the read, in place of
+the idle precharge, and the timing replica's storage nets, which have no names in the extraction,
+are written by real pulses rather than preset.
 
 9.1 Leakage of the cold corners set by gmin
     At ss_cold and 0.8 V the storage node's leakage was 6.17, 5.45, 5.38 and 5.37 fA with gmin
