@@ -36,13 +36,14 @@ test: rtl deps
 	$(PYTHON) -m pytest -q tests
 
 # every sign-off configuration, then the list of open items
-# A whole-macro ngspice run holds about 3.1 GB, so six runs at once keep the
-# macro's sign-off inside the machine's 24 GB. Eight runs at once finished
-# less work than six on this machine (design notes 5.8), so the macro's
-# configuration takes six cores, and the other configurations are short and
-# start beside it on two more.
+# The macro's configuration takes every core, eight at most. A whole-macro
+# ngspice run holds about 3.1 GB. signoff starts the runs in the order of the
+# rows, so the five sine runs meet only the retention and margin runs, which
+# take longer on the other three cores than the sine runs do, and the other
+# whole-macro benches start after them, at most six at once. The array's
+# configuration is short and shares the cores for its first minutes.
 CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml))
-JOBS    ?= 6
+JOBS    ?= $(shell cores=$$(nproc); [ $$cores -gt 8 ] && cores=8; echo $$cores)
 
 check: test gds
 	@status=0; pids=; \

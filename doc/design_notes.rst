@@ -373,17 +373,22 @@ went in. Figures come from schematic runs of the benches named.
     300 core minutes is still far off, because each time point of a whole-macro run costs about
     90 ms of CPU (2,691 s for 29,330 time points, signoff sim of the sine at tt).
 
-5.8 Eight sign-off runs at once slower than six
+5.8 Sign-off runs slower on a loaded host
     With the model bench, the logic's flow and two more planted faults added, the sign-off was
     started with the macro's configuration on all eight cores, so that the array's two cores
     would not stand idle after its first minutes (clean clone of commit e14e5d2). signoff starts
     the runs in the order of the rows, so the five sine runs shared the machine with three
-    retention runs. The eleven retention runs that were read then took 204 to 250 s each (225 s
-    on average), against 108 to 175 s (136 s on average) for the 60 runs of the sign-off run of
-    commit 96cf7f1 with six runs at once, so each run went about 1.65 times slower while only
-    1.33 times as many ran. Projected from those rates, the sign-off would have taken about 125
-    minutes, and it was stopped after 34 minutes. Fix: the macro's configuration stays on six
-    cores (JOBS in the Makefile).
+    retention runs. The eleven retention runs that were read took 204 to 250 s each (225 s on
+    average), against 108 to 175 s (136 s on average) for the 60 runs of the sign-off run of
+    commit 96cf7f1 with six runs at once. That run was stopped after 34 minutes and started
+    again on six cores (commit 59cb4a8), where the first two retention runs took 250 and 335 s.
+
+    The machine, a virtual one, showed 20 to 23% of its processor time stolen with six runs at
+    once. A CPU-bound Python loop took 4.41 s alone, 6.27 s with six copies at once and 8.33 s
+    with eight, so the machine gave about 4.2 processors' work in both cases, and the slower
+    runs of that day came from the host, not from the count of runs. The macro's configuration
+    therefore takes every core again (JOBS in the Makefile). The sign-off's length follows the
+    host's load, which the project cannot set.
 
 6. Open misses
 --------------
