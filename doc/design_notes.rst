@@ -390,6 +390,16 @@ went in. Figures come from schematic runs of the benches named.
     therefore takes every core again (JOBS in the Makefile). The sign-off's length follows the
     host's load, which the project cannot set.
 
+    The sign-off run of commit 5d28fe1 on a clean clone, on eight cores, took 7,543 s of wall
+    time (125.7 minutes) and 951 core minutes, over CI's limit of 120 minutes. Its five sine
+    runs took 3,795 to 4,037 s and its 60 retention runs 166 to 254 s, against 2,565 to 2,718 s
+    and 108 to 175 s in the run of commit 96cf7f1, and the macro's three faults took 442 s after
+    its rows. The benches added with the model, the self-test and the flow (model, its fault,
+    flow, logic and its fault) cost about 25 minutes of single-run CPU time, so most of the
+    growth came from the slower host. Every row met in the run of commit 96cf7f1 was met again,
+    power gave 5.07 uW against 5.05 uW, and the three faults of the macro's configuration and
+    the array's layout fault were caught.
+
 6. Open misses
 --------------
 

@@ -7,8 +7,8 @@
 Eistor is a 32-byte gain-cell eDRAM macro on SKY130 that stores one period of an implantable
 stimulator's waveform, 32 samples of 8 bits for the stimulator's current DAC. It is loaded and read
 through the stimulator's serial loader port, keeps its data for 50 us at 70 C between refreshes,
-and idles at a few microwatts. A retention self-test (not built yet) lets a production tester
-screen weak cells.
+and idles at a few microwatts. Its retention self-test lets a production tester screen weak cells
+with a 16-bit row fail map.
 
 ## 1. Design
 
@@ -38,13 +38,14 @@ The block diagram follows.
  +------v-----------------+  row, phase +---v--------------------------v---------------+
  | eistor_ctrl (SV)       |------------>| timing_ctrl: edge pulses, arbiter, latches,  |
  | byte pointer,          |  test write | PRE, RWL, ISO, SAE, WWL, replica write       |
- | self-test (not built)  |  shift, inh |                                              |
+ | retention self-test    |  shift, inh |                                              |
  +------------------------+------------>+--+-----------------+--------------------+-----+
                                            |                 |                    |
           +----------------+  RWL[15:0]  +-v-----------------v-----------+   +----v-------------+
           | row_decoder +  |------------>| gc_array: 16 x 16 cells, REF  |   | write_driver x 8 |
-          | wl_driver x 16 |  WWL a/b    | replica, timing replica,      |   | WBL park at vdd  |
-          +----------------+             | dummy edge rows               |   +------------------+
+          | wl_driver x 16 |  WWL a/b    | replica, timing replica,      |   | WBL park at vdd, |
+          +----------------+             | dummy edge rows               |   | self-test hold   |
+                                         |                               |   +------------------+
                                          +---+----------------------+----+
           +---------------+  S               | RBL[15:0], REF       | tim
           | ref_ladder    |--Cc on REF--+----v--------------+   +---v--------+
@@ -63,7 +64,17 @@ and request capture), arbiter (requests, mutual exclusion, cycle registers), rea
 wordline, replica strobe, time-out, port register load) and write_timing (write pulse, replica
 rewrite). Its pulse lengths come from delay_rc, a res_high_po resistor charging a MIM plate. The
 logic is SystemVerilog in rtl/ and runs in every transistor bench through ngspice's d_cosim with
-Icarus Verilog.
+Icarus Verilog, which reads SRAM_clock, address_reset, test, we and d[7:0] through the same
+bridges. Its self-test outputs reach the core gated by the test pin.
+
+A real-number SystemVerilog model in model/ stands for the array where a transistor run would be
+too long. Each cell's storage node follows dV/dt = -I(V) / C(V), with I(V) taken from a table of
+leakage against the stored level at both write bitline levels, and C(V) from a table of the node's
+capacitance. A read compares the stored level with a trip level through the margin's slope, and
+the test shift moves the reference by one step. The model bench fits these tables at each corner
+from cell benches and checks the model's retention against the extracted array's (section 6).
+model/eistor_model.sv builds the whole macro from the logic and 256 cell models, and the logic
+bench runs the self-test on it.
 
 The array is drawn with klayout.db by layout/gc_array.py, and every bench that holds it simulates
 its capacitance-only extraction. The cell pitch is 3.4 um by 3.6 um, and rows are mirrored in
@@ -86,7 +97,7 @@ The macro's pins are listed in the following table.
 | ra[3:0]       | in    | row to refresh, latched by each refresh edge |
 | refresh       | in    | rising edge refreshes phase 0 of row ra, falling edge phase 1 |
 | test          | in    | high: the self-test owns the array; low: clears the self-test |
-| fail_out      | out   | row fail map of the self-test (low while the self-test is not built) |
+| fail_out      | out   | row fail map after the self-test, row 15 first, one bit a clock; low otherwise |
 | vdd, vss      | power | 1.62 to 1.98 V |
 
 The port timing is given in the following table.
@@ -104,6 +115,7 @@ The port timing is given in the following table.
 | ra setup and hold to a refresh edge                         | 5 ns, 5 ns |
 | refresh high time, refresh low time                         | 100 ns min |
 | refresh edge or test falling to the next SRAM_clock rising edge | 40 ns min |
+| fail_out after the falling edge                             | steady across the next rising edge |
 
 Each rising clock edge and each refresh edge sets a request and captures its row, phase, we and
 d. When its cycle starts, these are copied into cycle registers that hold them to the end of the
@@ -115,33 +127,71 @@ no read. Every write of a row, in either phase, also rewrites that row's referen
 replicas through a third write wordline. Refresh never changes what the pad shows. The host is
 expected to move refresh on SRAM_clock falling edges.
 
-## 3. Results
+## 3. Retention self-test
+
+The self-test runs while test is high and starts only from a rising SRAM_clock edge. The host
+keeps we low after the wait count is loaded, so the macro drives d[7:0] during the self-test's
+reads, and the logic compares each byte with its pattern on the falling edge. Refresh is inhibited
+from the first write to the last read, and a refresh edge that comes while the inhibit is on is
+dropped. The test consists of four rounds (checkerboard with the write bitlines held at vss, at
+vdd, then the inverse pattern at vss and at vdd). The checkerboard is the byte sequence 00, FF,
+FF, 00 repeating, which with the bit interleave is a physical checkerboard. Its steps are listed in
+the following table, where edges are counted from the first rising edge with test high, N is the
+wait count and each round r (0 to 3) starts at edge B = 2 + r (96 + N).
+
+| Rising edges | Step | Outputs to the core | What the core does |
+|--------------|------|---------------------|--------------------|
+| first two with we high | count load | none | takes the count's high byte, then its low byte, from d; port reads |
+| B to B + 31 | write | test write, test data of the pattern, inhibit | writes the 32 bytes |
+| B + 32 to B + 31 + N | wait | inhibit; bitline hold in rounds 0 and 2, from the falling edge of B + 32 | port reads, ignored |
+| B + 32 + N to B + 63 + N | read down | reference shifted down, inhibit | reads, each row marked on any wrong bit |
+| B + 64 + N to B + 95 + N | read up | reference shifted up, inhibit | as above |
+| R to R + 15, R = 2 + 4 (96 + N) | report | fail_out = row 15 - (edge - R) | |
+
+The whole test takes 4N + 402 clocks, and a count of 0 waits 65,536 clocks. The wait is counted in
+SRAM_clock cycles, so a tester may slow the clock through it. A byte written at edge B + j is read
+shifted down 32 + N clocks and shifted up 64 + N clocks later. Test low clears the self-test at
+once and drives the shift, inhibit, bitline hold and fail_out low. The self-test leaves its own
+pattern in the array, and the host reloads the waveform after it.
+
+On the cell model at ff_hot, with a 10 us clock through the wait, nominal cells pass a 3.5 ms wait
+and fail a 4 ms one, and a 2 ms wait catches every write device three or more times leakier than
+nominal and every storage capacitance at half of nominal or less (make selftest-screen, design
+notes 9.5).
+
+## 4. Results
 
 Every figure below comes from the sign-off run `signoff run signoff/eistor.toml` of commit
-96cf7f1 in a clean clone (its time is given below), except where the run column names a
+5d28fe1 in a clean clone (its time is given below), except where the run column names a
 `signoff sim` run. The array is its capacitance-only extraction in every bench that holds it, and
-the periphery is schematic. Mismatch rows draw 30 fixed-seed samples at each supply.
+the periphery is schematic. Mismatch rows draw 30 fixed-seed samples at each supply. The view
+column says whether a figure comes from transistors on the extracted array with the schematic
+periphery (extracted), from the model, from the RTL, or from the routed layout of the logic.
 
-| Row | Limit | Result | Conditions | Run | Status |
-|-----|-------|--------|------------|-----|--------|
-| readback_typical | 0 bit errors | 0 | tt | sine | met |
-| readback | 0 bit errors | 0 at every corner | five corners | sine | met |
-| retention | >= 100 us | 1,760 us worst at 1.62 V, 2,950 us worst at 1.98 V, measured at the 40 mV trip | ff_hot, 30 samples at each supply | retention | met |
-| retention_stretch | >= 300 us | as above | as above | retention | met |
-| margin_one | >= 100 mV | 325 mV worst (1.62 V), 439 mV (1.98 V) | ff_hot, 30 samples at each supply, 50 us hold | margin | met |
-| margin_zero | >= 100 mV | 179 mV worst (1.62 V), 251 mV (1.98 V) | as above | margin | met |
-| access | <= 20 ns | 13.8 ns at 0 C, 11.6 ns at 70 C | ss_cold, read 40 ns after a refresh edge of an unwritten row | access | met |
-| power | <= 4 uW | 5.05 uW | tt, 1.8 V, 37 C, sinusoid preset by .ic | power | missed (open) |
-| read_energy (stretch) | <= 3 pJ | 6.91 pJ per byte, 93.1 nA idle | tt, reads of an empty array | energy | missed, gates nothing |
-| shift_up | 40 to 80 mV | 56.4 to 68.2 mV | five corners, column fixture | shift | met |
-| shift_down | 40 to 80 mV | 59.4 to 66.4 mV | five corners, column fixture | shift | met |
-| model_retention | <= 20% | not built | | | open |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | Icarus | logic | met |
-| route, setup and hold slacks | 0 violations, >= 0 ns | not built | | | open |
-| margin_zero (gc_array) | >= 100 mV | 206 mV at ss_cold, 236 mV at tt, 275 mV at ff_hot, nominal devices | tt, ss_cold, ff_hot, extracted array, schematic periphery | margin in signoff/gc_array.toml | open (signoff refuses undrawn periphery) |
+| Row | Limit | Result | Conditions | View | Run | Status |
+|-----|-------|--------|------------|------|-----|--------|
+| readback_typical | 0 bit errors | 0 | tt | extracted | sine | met |
+| readback | 0 bit errors | 0 at every corner | five corners | extracted | sine | met |
+| retention | >= 100 us | 1,760 us worst at 1.62 V, 2,950 us worst at 1.98 V, measured at the 40 mV trip | ff_hot, 30 samples at each supply | extracted | retention | met |
+| retention_stretch | >= 300 us | as above | as above | extracted | retention | met |
+| margin_one | >= 100 mV | 325 mV worst (1.62 V), 439 mV (1.98 V) | ff_hot, 30 samples at each supply, 50 us hold | extracted | margin | met |
+| margin_zero | >= 100 mV | 179 mV worst (1.62 V), 251 mV (1.98 V) | as above | extracted | margin | met |
+| access | <= 20 ns | 13.9 ns at 0 C, 11.7 ns at 70 C | ss_cold, read 40 ns after a refresh edge of an unwritten row | extracted | access | met |
+| power | <= 4 uW | 5.07 uW | tt, 1.8 V, 37 C, sinusoid preset by .ic | extracted | power | missed (open) |
+| read_energy (stretch) | <= 3 pJ | 6.93 pJ per byte | tt, reads of an empty array | extracted | energy | missed, gates nothing |
+| shift_up | 40 to 80 mV | 56.4 to 68.2 mV | five corners, column fixture | extracted | shift | met |
+| shift_down | 40 to 80 mV | 59.4 to 66.4 mV | five corners, column fixture | extracted | shift | met |
+| model_retention | <= 20% | 0.31% at ff_hot to 7.94% at ss_cold | five corners, nominal devices | model against extracted | model | met |
+| logic_bench | 0 failures | 0 | self-test on the macro model with weak cells in six rows, pointer cases | RTL and model | logic | met |
+| logic_reset | 0 unknowns | 0 | all 12 outputs after reset from unknown inputs | RTL | logic | met |
+| route | 0 violations | 0 | router DRC, KLayout DRC, antennas, unrouted nets | routed layout | flow | met |
+| setup_slow, hold_slow | >= 0 ns | 1.805 ns, 0.811 ns | ss_100C_1v60, maximum RC, 5% derate | routed layout | flow | met |
+| setup_fast, hold_fast | >= 0 ns | 4.178 ns, 0.252 ns | ff_n40C_1v95, minimum RC, 5% derate | routed layout | flow | met |
+| margin_zero (gc_array) | >= 100 mV | 206 mV at ss_cold, 236 mV at tt, 275 mV at ff_hot, nominal devices | tt, ss_cold, ff_hot | extracted | margin in signoff/gc_array.toml | open (signoff refuses undrawn periphery) |
 
 The project's own rows cover cases from the design review. They are listed in the following
-table.
+table, and all come from transistors, with the extracted array where the bench holds it and the
+schematic periphery.
 
 | Row | Limit | Result | Conditions | Run |
 |-----|-------|--------|------------|-----|
@@ -149,59 +199,111 @@ table.
 | cycles_on_own_row | <= 1 ns | 0.001 ns of write wordline outside each cycle's own row and phase, 0.31 ns at ff_hot and 70 C (design notes 6.2.1) | as above | cycle |
 | cycle_length | <= 40 ns | 21.0 to 38.2 ns, longest at ss_cold and 70 C | as above | cycle |
 | powerup_readback | 0 bits | 0 | byte 1 written alone after power-up, tt and ss_cold | powerup |
-| arbitration | >= 0.5 ns | 3.9 to 7.4 ns between the port read and the held refresh | five corners | ctrl |
-| arbitration_order | >= 0.5 ns | 4.9 to 10.5 ns, port register loaded before the refresh writes back | five corners | ctrl |
+| arbitration | >= 0.5 ns | 3.85 to 7.38 ns between the port read and the held refresh | five corners | ctrl |
+| arbitration_order | >= 0.5 ns | 4.92 to 10.48 ns, port register loaded before the refresh writes back | five corners | ctrl |
 | refresh_address_latched | >= 0.9 | 1.000 of vdd on the latched row bit | five corners | ctrl |
 | replica_rewrite | <= 10 mV | 0.9 to 7.4 mV after 1000 rewrites | five corners | replica |
 | shifted_read_errors | 0 bits | 0 in every sample | ff_hot, 30 samples at each supply, reads after the 50 us hold with the reference shifted down, then up | margin |
 | offset_sigma | <= 8 mV sigma | 5.43 mV at tt, 5.06 mV at ss_cold, 5.38 mV at ff_hot | amplifier 0 behind its mux and REF gate, 30 samples | offset |
+
+Four planted faults are caught in the sign-off, each a patch in tests/faults/ applied to a copy.
+They are listed in the following table.
+
+| Fault | Slip | Caught by |
+|-------|------|-----------|
+| ladder_up_tap | the ladder's up switch on the wrong tap | shift_up |
+| storage_half_area | the cell schematic's storage device at half its gate area | model_retention |
+| checkerboard_odd_rows | the self-test's pattern without the row bit, so rows hold column stripes | logic_bench |
+| crossed_read_wordlines | two read wordlines crossed in the drawn array | LVS of signoff/gc_array.toml |
 
 At the typical corner the sinusoid reads back bit-exact, as the following plot of the sine run at
 tt in that sign-off run shows (drawn by benches/readback.py from its log).
 
 ![sine readback at tt](doc/sine_readback.png)
 
+The storage levels of a one and a zero through a hold at their worst write bitline bias are shown
+in the following plot, from the retention bench (transistors, extracted array, schematic periphery,
+nominal devices, ff_hot at 1.98 V, signoff sim at commit b795428 by make plots) and from the cell model with the
+parameters that the model bench fitted at ff_hot (model/cell_ff_hot.params, benches/model/tb_hold_curve.sv).
+The dotted lines are the levels at which each state's margin falls to the 40 mV trip.
+
+![storage levels through a hold](doc/retention_hold.png)
+
+The reference steps of the test shift at the five corners in the sign-off run are shown in the
+following plot (shift bench on the column fixture, extracted array).
+
+![shift steps](doc/shift_steps.png)
+
 The write pulse measures 16.17 ns at tt, 18.71 ns at ss_cold, 13.90 ns at ff_hot, 13.25 ns at
 sf_cold and 19.41 ns at fs_hot, a spread of 1.47:1 (ctrl bench). At the strobe the fresh one has
 swung 657 mV at ff_hot and 1.62 V, with V(RBL) 0.96 V for a one, 1.64 V for a zero and V(REF)
 1.44 V (margin bench, review run R1 on the extracted array, commit 0f23831).
 
-The CPU time of each bench in that run is given in the following table, from ngspice's elapsed
-time of each one-thread run (set-up included).
+## 5. Area, current and energy
 
-| Bench | Runs | CPU time of one run | CPU minutes in all |
-|-------|------|---------------------|--------------------|
-| sine | 5 | 2,565 to 2,718 s | 222 |
-| retention | 60 | 108 to 175 s | 136 |
-| offset | 90 | about 35 to 65 s (file times; the deck prints no elapsed time) | about 68 |
-| margin | 60 | 33 to 54 s | 45 |
-| cycle | 10 | 138 to 187 s | 28 |
-| power | 1 | 1,350 s | 23 |
-| access | 2 | 474 to 485 s | 16 |
-| powerup | 2 | 374 to 393 s | 13 |
-| energy | 1 | 522 s | 9 |
-| shift | 5 | 94 to 121 s | 9 |
-| ctrl | 5 | 65 to 81 s | 6 |
-| replica | 5 | 8 to 13 s | 1 |
-| logic | 1 | under 1 s | 0 |
+The area of each part is given in the following table. Only the array is drawn. The logic's
+figures come from the flow bench's routed layout in the sign-off run, and the periphery's are an
+estimate by benches/area_estimate.py from the flattened netlist, which counts each MOSFET's gate
+with a contacted diffusion on each side, each resistor with its heads, doubles the device
+footprints for wells, taps and wiring, and counts MIM plates where they are larger than the
+devices below them.
 
-The whole of `bash .ci/run` on a clean clone of commit 96cf7f1, with an empty HOME, took 5,879 s
-of wall time (98.0 minutes) and 586 core minutes (34,825 s user and 318 s system time) on eight
-cores, against the budget of 300 core minutes and CI's limit of 120 minutes. The macro's
-configuration ran on six cores and the array's on two beside it. The time points of design notes
-5.7 cut the sine runs from 3,553 to 3,736 s in the sign-off run of commit acc97b7, and the five
-sine runs still set the run's length. The same decks take different times from run to run with
-the machine's load. The retention runs, whose circuit changed only in the idle ladder, took 125 to
-223 s in that run and 108 to 175 s in this one.
+| Part | MOSFETs | Area (um2) | Source |
+|------|---------|------------|--------|
+| gc_array, 16 x 16 cells with replicas and dummy rows | 1,026 | 4,476 (66.7 um by 67.1 um) | drawn layout |
+| timing control | 928 | 5,547 | estimate |
+| row decoder and 16 wordline drivers | 600 | 2,316 | estimate |
+| column periphery, 8 sense amplifiers, reference ladder | 316 | 1,411 | estimate |
+| 8 write drivers, 8 port bits, hold and fail_out gates | 716 | 2,240 | estimate |
+| transistor periphery in all | 2,560 | 11,514 | estimate |
+| eistor_ctrl (sky130_fd_sc_hd) | 477 cells | 4,742 of cells on a 16,701 core at 25% utilisation | routed layout |
 
-What is still open is listed, with its reason, in signoff/pending, which CI prints.
+The drawn array and the routed logic are shown in the following pictures.
 
-## 4. Running it
+![gain-cell array](doc/gc_array.png)
 
-The tools come with the chip machine image: ngspice 45 with d_cosim, Icarus Verilog 13, and
-`signoff`, the project's sign-off command, which this project needs and does not contain. The
-Python packages of requirements.txt (klayout among them, for the layout script) are installed by
-`make deps`, which both commands below run first.
+![routed eistor_ctrl](doc/eistor_ctrl_layout.png)
+
+The macro idles at 93.8 nA (energy bench, tt, 1.8 V, 37 C, sign-off run). The power bench's
+5.07 uW with one row refreshed every 3.125 us (two refresh phases) gives, less the idle power of
+0.17 uW, 7.7 pJ per refresh phase, a figure computed from those two measured ones. A port read of
+an empty array takes 6.93 pJ per byte (energy bench).
+
+## 6. Cell model
+
+The model bench runs once at each corner. It sweeps the schematic cell's storage node from -0.7 V
+to vdd with the write bitline at vss and at vdd to get the leakage and the write device's part of
+it, takes the node's capacitance at each level from a small-signal analysis, and writes one row of
+cells through an 18 ns write pulse for the fresh levels. A read of row 7 of the extracted array,
+its 16 cells preset to levels around the trip, with the reference plain, shifted down and shifted
+up, gives the trip level, the margin's slope and the step. The fit writes the parameter file, and
+Icarus runs the model through a worst-bias hold of a one and a zero. The extracted array then holds
+a written row at the same bias until each storage node reaches its 40 mV margin level. Every deck
+uses a gmin of 1e-17 S (design notes 9.1). The bench's figures at each corner are given in the
+following table (model bench in the sign-off run, the same figures as the signoff sim runs of
+design notes 9).
+
+| Corner | Model retention (us) | Transistor retention (us) | Error | Storage capacitance at a one | Leakage at a fresh one |
+|--------|----------------------|---------------------------|-------|------------------------------|------------------------|
+| tt | 30,485 | 29,684 | 2.70% | 19.41 fF | 141 fA |
+| ss_cold | 414,220 | 383,760 | 7.94% | 18.63 fF | 5.4 fA |
+| ff_hot | 4,061 | 4,048 | 0.31% | 19.70 fF | 1,629 fA |
+| sf_cold | 86,796 | 83,438 | 4.02% | 19.19 fF | 36.7 fA |
+| fs_hot | 7,297 | 6,904 | 5.69% | 18.47 fF | 359 fA |
+
+A stored one sets retention at every corner, and no zero reached its trip level within three
+times the one's retention. These are nominal devices, so they lie above the worst of the 30
+mismatch samples of the retention row. Over 200 dies drawn with the schematic cell's mismatch,
+the weakest one of a die holds for 2,268 us at the least and 2,655 us at the median at ff_hot
+(make model-dies, design notes 9.5).
+
+## 7. Running it
+
+The tools come with the chip machine image: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys,
+OpenROAD with the OpenROAD flow scripts at FLOW_HOME, and `signoff`, the project's sign-off
+command, which this project needs and does not contain. The Python packages of requirements.txt
+(klayout among them, for the layout script) are installed by `make deps`, which both commands below
+run first.
 
 The main job loads the sinusoid of tests/cases/sine32.txt through the port at the typical corner,
 reads it back, prints the bytes written and read, and plots them to doc/sine_readback.png:
@@ -216,20 +318,60 @@ prints the open items:
 The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the list of open items, signoff/pending.
 
-Runs outside the sign-off use benches/review.toml, which adds the review and crossing corners, and
-margin and retention on the column fixture (fixture_margin, fixture_retention). `make crossings`
-runs each block's shortest bench once at the crossings.
+Records too long for the sign-off run on the model as make targets. `make model-dies` runs the
+cell model over 200 dies at ff_hot, and `make selftest-screen` runs the self-test on the model over
+planted weak cells and wait counts. `make plots` draws the retention and shift plots of section 4
+from a retention run and the sign-off run's values. Runs outside the sign-off use
+benches/review.toml, which adds the review and crossing corners, and margin and retention on the
+column fixture (fixture_margin, fixture_retention). `make crossings` runs each block's shortest
+bench once at the crossings.
 
-## 5. Files
+The CPU time of each bench in the sign-off run is given in the following table, from ngspice's
+elapsed time of each one-thread run (set-up included).
+
+| Bench | Runs | Time of one run | CPU minutes in all | Before (commit 96cf7f1) |
+|-------|------|-----------------|--------------------|-------------------------|
+| sine | 5 | 3,795 to 4,037 s | 330 | 2,565 to 2,718 s, 222 |
+| retention | 60 | 166 to 254 s | 209 | 108 to 175 s, 136 |
+| offset | 90 | 69 to 123 s (file times; the deck prints no elapsed time) | 151 | about 35 to 65 s, about 68 |
+| margin | 60 | 53 to 80 s | 64 | 33 to 54 s, 45 |
+| cycle | 10 | 261 to 308 s | 47 | 138 to 187 s, 28 |
+| power | 1 | 2,145 s | 36 | 1,350 s, 23 |
+| access | 2 | 599 to 635 s | 21 | 474 to 485 s, 16 |
+| powerup | 2 | 513 to 535 s | 17 | 374 to 393 s, 13 |
+| model | 5 | 118 to 149 s (file times) | 11 | not built |
+| shift | 5 | 139 to 149 s | 12 | 94 to 121 s, 9 |
+| energy | 1 | 725 s | 12 | 522 s, 9 |
+| ctrl | 5 | 123 to 144 s | 11 | 65 to 81 s, 6 |
+| flow | 1 | 428 s (file times) | 7 | not built |
+| replica | 5 | 18 to 21 s | 2 | 8 to 13 s, 1 |
+| logic | 1 | 49 s (file times) | 1 | under 1 s, 0 |
+
+The whole of `bash .ci/run` on a clean clone of commit 5d28fe1, with an empty HOME, took 7,543 s
+of wall time (125.7 minutes) and 951 core minutes (56,649 s user and 414 s system time) on eight
+cores, over CI's limit of 120 minutes. The macro's configuration ran on eight cores and the array's
+on two beside it for its first minutes. The macro's rows took 7,039 s and its three faults 442 s
+after them. Every run of that day was slower than in the sign-off run of commit 96cf7f1 (the
+unchanged retention deck by about 50% a run), because the virtual machine gave about 4.2
+processors' work whether six or eight runs were going (design notes 5.8), so the CPU minutes
+above are not comparable across the two columns. The benches added here cost about 25 minutes of
+single-run CPU time with their faults. Bringing the sign-off within an hour is the next step of the
+work (Eistor architecture, section 7).
+
+What is still open is listed, with its reason, in signoff/pending, which CI prints.
+
+## 8. Files
 
 The repository is laid out as in the following table.
 
 | Folder     | Content |
 |------------|---------|
 | cells/     | one SPICE subcircuit a block; eistor.spice is the macro |
-| rtl/       | eistor_ctrl.sv, the byte pointer and self-test logic |
+| rtl/       | eistor_ctrl.sv, the byte pointer and the retention self-test |
+| model/     | the real-number cell model, the macro model and the cell parameters fitted at ff_hot |
 | layout/    | gc_array.py, the drawing of the gain-cell array |
-| benches/   | ngspice decks, the generator of the whole-macro decks, Python post scripts, the logic bench |
+| flow/      | the OpenROAD flow configuration, constraints and script of eistor_ctrl |
+| benches/   | ngspice decks, the generator of the whole-macro decks, the model bench, Python post scripts, the logic bench, the datasheet plots and area estimate |
 | signoff/   | eistor.toml, gc_array.toml, the locked limits copies, pending |
 | tests/     | pytest tests, cases/ (own test inputs), fixtures/, faults/ |
 | doc/       | design review, design notes, plots |
