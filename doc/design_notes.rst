@@ -267,7 +267,7 @@ went in. Figures come from schematic runs of the benches named.
     pin (nand2 with the pin, then two inverters to holdb), pulls every write bitline to vss
     through its driver for one wait of each pattern. In write_driver the inverter ahead of each
     bitline's output stage became a nand2 with holdb, with its series pair at twice the width, so
-    a write's edges are nearly unchanged. The io bench at tt (signoff sim, schematic) gives a wen
+    a write's edges are nearly unchanged. The io bench at tt (signoff sim, schematic, commit e96f939) gives a wen
     to bitline delay of 0.229 ns against 0.202 ns before (commit 89c713b), a bitline fall of
     0.095 ns against 0.092 ns, 0.24 ns from holdb to a held bitline, and 0.01 mV on a held line.
     At the four crossings of section 8 the hold takes 0.18 to 0.33 ns and leaves at most 0.02 mV,
@@ -278,11 +278,12 @@ went in. Figures come from schematic runs of the benches named.
 4.3 Self-test passed every weak cell without the vss hold
     With wbl_low tied low in a copy of the logic, the logic bench's die with six planted weak
     cells (leak_scale 100, 50 and 30, cap_scale 0.3, 0.2 and 0.4, one row each) came out with an
-    all-zero fail map (Icarus, cell model at ff_hot). Cause: with the bitlines at vdd a one's write
+    all-zero fail map (Icarus, cell model at ff_hot, logic of commit 58cd404). Cause: with the bitlines at vdd a one's write
     device is reverse biased, and at the 2 ms wait a small capacitance alone does not lose enough.
     Fix: the bitlines are held at vss through the waits of the first and third rounds, from the
     falling edge of the first wait clock, one clock after the last write, because that write's
-    cycle can run up to 15 ns past its falling edge. The same die then shows exactly the six rows.
+    cycle can run up to 15 ns past its falling edge. The same die then shows exactly the six rows
+    (logic bench in the sign-off run of commit 5d28fe1, model).
 
 4.4 Reset test blind to one output bit
     The reset test counted 11 of the 12 output bits, so row[3] was never checked. Cause: the
@@ -299,7 +300,8 @@ went in. Figures come from schematic runs of the benches named.
     One leakage evaluation of the cell model takes about 33 us in Icarus, and each zero, written
     at -0.34 V, relaxes through about 340 steps of 1 mV, so the 512 zeros of one self-test cost
     about 10 s. The logic bench therefore clocks the self-test at 1 MHz and the wait at 100 kHz
-    (a count of 200 is a 2 ms wait), and a whole run of the bench takes about 37 s.
+    (a count of 200 is a 2 ms wait), and a whole run of the bench took 49 s in the sign-off run of
+    commit 5d28fe1.
 
 5. Benches
 ----------

@@ -67,9 +67,11 @@ The findings of the first review are listed in the following table.
 |    |                                          |          | input's second mux gate.                 |                                          |
 +----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | R9 | ngspice's gmin of 1e-12 S adds about 1   | minor    | The cell, retention, margin and access   | Retention at ff_hot with gmin 1e-12 and  |
-|    | pA to the storage node.                  |          | benches set gmin to 1e-15. The retention | 1e-15, section 5.                        |
-|    |                                          |          | bench takes it as the parameter          |                                          |
-|    |                                          |          | junction_gmin.                           |                                          |
+|    | pA to the storage node.                  |          | benches set gmin to 1e-15. The retention | 1e-15, section 5. Model bench at ss_cold |
+|    |                                          |          | bench takes it as the parameter          | with gmin 1e-15 to 1e-18, and whole runs |
+|    |                                          |          | junction_gmin. The model bench sets      | at 1e-18 at ss_cold and sf_cold (signoff |
+|    |                                          |          | 1e-17, because 1e-15 still added 15% at  | sim, commit d5e427f).                    |
+|    |                                          |          | ss_cold (design notes 9.1).              |                                          |
 +----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 
 3. Later cases
@@ -161,9 +163,12 @@ is named.
 |     | 500 core minutes.                        |          | bench's CPU time and the sign-off's core |                                          |
 |     |                                          |          | minutes recorded.                        |                                          |
 +-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
-| V8  | Retention stopped at 640 us and reported | minor    | Holds run on to 20.48 ms, and the post   | retention bench: 1,760 us worst at ff_hot|
-|     | a bound.                                 |          | script fails unless the reads bracket    | and 1.62 V, measured (sign-off run of    |
-|     |                                          |          | the crossing.                            | commit 96cf7f1).                         |
+| V8  | Retention stopped at 640 us and reported | minor    | Holds run on to 20.48 ms, and the post   | retention bench: 1,760 us worst at       |
+|     | a bound, so the model's comparison had   |          | script fails unless the reads bracket    | ff_hot and 1.62 V, measured. model       |
+|     | no transistor figure.                    |          | the crossing. The model bench holds the  | bench: transistor retention at all five  |
+|     |                                          |          | extracted array until each storage node  | corners, 4,048 us at ff_hot to 383,765   |
+|     |                                          |          | reaches its trip level, at every corner. | us at ss_cold (sign-off run of commit    |
+|     |                                          |          |                                          | 5d28fe1).                                |
 +-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | V9  | The README's main command failed to plot | minor    | make deps installs requirements.txt      | make sine and make check on a fresh      |
 |     | on a fresh clone.                        |          | before the first simulation.             | clone with an empty HOME.                |
@@ -319,3 +324,26 @@ or folded (``signoff sim`` of the offset bench, 30 samples each, schematic, comm
 row offset_sigma is met at its three corners, and the 40 mV trip level of the retention row is
 more than seven sigma. The R8 threshold bench on that circuit (schematic, commit bc0ff8a, tt) gives a trip
 shift of -1.49 mV, against 2.95 mV before.
+
+7. Review of the corners' closure
+---------------------------------
+
+The findings of the review of the corners' closure that the work on the model, the self-test and
+its flow touched are listed in the following table with their present state. The others (W1, W3,
+W4 and L1 to L5) are not yet worked on.
+
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| ID  | Failing case                             | Severity | Fix or state                             | Covering test or run                     |
++=====+==========================================+==========+==========================================+==========================================+
+| W2  | The sign-off took 98 minutes and 586     | major    | Not fixed. The model bench, the flow,    | Sign-off run of commit 5d28fe1 on a      |
+|     | core minutes on eight cores, 82% of CI's |          | the logic bench and their faults add     | clean clone: 7,543 s (125.7 minutes) and |
+|     | 120, before the model and the flow added |          | about 25 single-run CPU minutes. The     | 951 core minutes, over CI's 120 and the  |
+|     | theirs.                                  |          | macro's configuration runs on every      | plan's 60 minutes (README, CPU table).   |
+|     |                                          |          | core, and the virtual machine gave about |                                          |
+|     |                                          |          | 4.2 processors' work with six or eight   |                                          |
+|     |                                          |          | runs (design notes 5.8).                 |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| W5  | Two stray files were committed at the    | minor    | Removed (commit 971744f). A build log    | A look at the root of the clean clone of |
+|     | repository's root.                       |          | committed at the root later in the same  | commit 5d28fe1, which showed the build   |
+|     |                                          |          | work was removed as well.                | log.                                     |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+

@@ -82,7 +82,7 @@ pairs, so each vss contact with its substrate tap and each read bitline contact 
 The reference column and the two timing columns are drawn as data columns at the right-hand edge,
 and the 3 um MIM plate on tim lies over the top of the timing columns. The block measures
 66.7 um by 67.1 um (4,476 um2, the drawn layout's figure gc_array.area_um2 in the sign-off run of
-commit 96cf7f1), or 17.5 um2 for each of its 256 bits (doc/gc_array.png).
+commit 5d28fe1), or 17.5 um2 for each of its 256 bits (doc/gc_array.png).
 
 ## 2. Ports
 
@@ -156,8 +156,8 @@ pattern in the array, and the host reloads the waveform after it.
 
 On the cell model at ff_hot, with a 10 us clock through the wait, nominal cells pass a 3.5 ms wait
 and fail a 4 ms one, and a 2 ms wait catches every write device three or more times leakier than
-nominal and every storage capacitance at half of nominal or less (make selftest-screen, design
-notes 9.5).
+nominal and every storage capacitance at half of nominal or less (make selftest-screen at commit
+58cd404, model, design notes 9.5).
 
 ## 4. Results
 
@@ -235,7 +235,7 @@ following plot (shift bench on the column fixture, extracted array).
 ![shift steps](doc/shift_steps.png)
 
 The write pulse measures 16.17 ns at tt, 18.71 ns at ss_cold, 13.90 ns at ff_hot, 13.25 ns at
-sf_cold and 19.41 ns at fs_hot, a spread of 1.47:1 (ctrl bench). At the strobe the fresh one has
+sf_cold and 19.41 ns at fs_hot, a spread of 1.47:1 (ctrl bench in the sign-off run, schematic). At the strobe the fresh one has
 swung 657 mV at ff_hot and 1.62 V, with V(RBL) 0.96 V for a one, 1.64 V for a zero and V(REF)
 1.44 V (margin bench, review run R1 on the extracted array, commit 0f23831).
 
@@ -243,7 +243,7 @@ swung 657 mV at ff_hot and 1.62 V, with V(RBL) 0.96 V for a one, 1.64 V for a ze
 
 The area of each part is given in the following table. Only the array is drawn. The logic's
 figures come from the flow bench's routed layout in the sign-off run, and the periphery's are an
-estimate by benches/area_estimate.py from the flattened netlist, which counts each MOSFET's gate
+estimate by benches/area_estimate.py from the flattened netlist of commit 5d28fe1, which counts each MOSFET's gate
 with a contacted diffusion on each side, each resistor with its heads, doubles the device
 footprints for wells, taps and wiring, and counts MIM plates where they are larger than the
 devices below them.
@@ -295,7 +295,7 @@ A stored one sets retention at every corner, and no zero reached its trip level 
 times the one's retention. These are nominal devices, so they lie above the worst of the 30
 mismatch samples of the retention row. Over 200 dies drawn with the schematic cell's mismatch,
 the weakest one of a die holds for 2,268 us at the least and 2,655 us at the median at ff_hot
-(make model-dies, design notes 9.5).
+(make model-dies at commit d5e427f, model, design notes 9.5).
 
 ## 7. Running it
 
@@ -347,16 +347,16 @@ elapsed time of each one-thread run (set-up included).
 | replica | 5 | 18 to 21 s | 2 | 8 to 13 s, 1 |
 | logic | 1 | 49 s (file times) | 1 | under 1 s, 0 |
 
-The whole of `bash .ci/run` on a clean clone of commit 5d28fe1, with an empty HOME, took 7,543 s
-of wall time (125.7 minutes) and 951 core minutes (56,649 s user and 414 s system time) on eight
-cores, over CI's limit of 120 minutes. The macro's configuration ran on eight cores and the array's
-on two beside it for its first minutes. The macro's rows took 7,039 s and its three faults 442 s
-after them. Every run of that day was slower than in the sign-off run of commit 96cf7f1 (the
-unchanged retention deck by about 50% a run), because the virtual machine gave about 4.2
-processors' work whether six or eight runs were going (design notes 5.8), so the CPU minutes
-above are not comparable across the two columns. The benches added here cost about 25 minutes of
-single-run CPU time with their faults. Bringing the sign-off within an hour is the next step of the
-work (Eistor architecture, section 7).
+The whole of `bash .ci/run` on a clean clone of commit 5d28fe1, with an empty HOME, took 7,543 s of
+wall time (125.7 minutes) and 951 core minutes (56,649 s user and 414 s system time) on eight
+cores, over CI's limit of 120 minutes and the plan's budget of 60 minutes. The macro's
+configuration ran on eight cores and the array's on two beside it for its first minutes. The
+macro's rows took 7,039 s and its three faults 442 s after them. Every run of that day was slower
+than in the sign-off run of commit 96cf7f1 (the unchanged retention deck by about 50% a run). On
+this virtual machine a CPU-bound test gave about 4.2 processors' work whether six or eight runs
+were going (design notes 5.8), so the per-run times of the two columns are not comparable. The
+benches added here cost about 25 minutes of single-run CPU time with their faults. Bringing the
+sign-off within an hour is the next step of the work (Eistor architecture, section 7).
 
 What is still open is listed, with its reason, in signoff/pending, which CI prints.
 
