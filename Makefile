@@ -83,9 +83,9 @@ SCREEN_PARAMS := model/cell_ff_hot.params
 SCREEN_WAITS  ?= 500,1000,1500,2000,2500,3000,3500,4000
 SCREEN_FILES  := rtl/eistor_ctrl.sv model/gc_cell_model.sv model/eistor_model.sv benches/logic/tb_screen.sv
 
-selftest-screen: $(SCREEN_FILES) $(SCREEN_PARAMS)
+selftest-screen: $(SCREEN_FILES) benches/logic/host.svh $(SCREEN_PARAMS)
 	mkdir -p build/screen
-	iverilog -g2012 -Wall -o build/screen/screen.vvp $(SCREEN_FILES)
+	iverilog -g2012 -Wall -I benches/logic -o build/screen/screen.vvp $(SCREEN_FILES)
 	vvp -n build/screen/screen.vvp +cell_params=$(SCREEN_PARAMS) +waits=$(SCREEN_WAITS) > build/screen/run.log
 	grep -v '\$$finish' build/screen/run.log > build/selftest_screen.txt
 	cat build/selftest_screen.txt
@@ -97,8 +97,9 @@ SIGNOFF_VALUES ?= build/signoff/eistor/spec/values.csv
 plots: rtl deps gds
 	signoff sim $(CONFIG) retention --corner ff_hot --samples 0 --out build/plots/retention
 	mkdir -p build/plots
-	iverilog -g2012 -Wall -o build/plots/hold.vvp model/gc_cell_model.sv benches/model/tb_hold_curve.sv
-	vvp -n build/plots/hold.vvp +cell_params=model/cell_ff_hot.params | grep -v '\$$finish' > build/plots/hold_ff_hot.csv
+	iverilog -g2012 -Wall -o build/plots/hold.vvp model/gc_cell_model.sv benches/model/tb_retention.sv
+	vvp -n build/plots/hold.vvp +cell_params=model/cell_ff_hot.params +last_hold_ns=2.048e7 +levels \
+	    | grep -E '^(hold_us|[0-9])' > build/plots/hold_ff_hot.csv
 	$(PYTHON) benches/datasheet_plots.py retention build/plots/retention/spec/retention/ff_hot/run.log \
 	    build/plots/hold_ff_hot.csv model/cell_ff_hot.params --png doc/retention_hold.png
 	$(PYTHON) benches/datasheet_plots.py shift $(SIGNOFF_VALUES) --png doc/shift_steps.png

@@ -41,7 +41,7 @@ def icarus_tools():
 def screen(tmp_path, *plusargs):
     icarus_tools()
     binary = tmp_path / "screen.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(s) for s in SCREEN],
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "benches" / "logic"), "-o", str(binary)] + [str(s) for s in SCREEN],
                    check=True)
     return subprocess.run(["vvp", "-n", str(binary)] + list(plusargs),
                           capture_output=True, text=True, cwd=tmp_path)

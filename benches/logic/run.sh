@@ -11,7 +11,7 @@ params=${CELL_PARAMS:-$root/model/cell_ff_hot.params}
 # compile
 iverilog -g2012 -Wall -o "$work/ctrl.vvp" "$root/rtl/eistor_ctrl.sv" "$bench/tb_eistor_ctrl.sv"
 iverilog -g2012 -Wall -o "$work/reset.vvp" "$root/rtl/eistor_ctrl.sv" "$bench/tb_reset.sv"
-iverilog -g2012 -Wall -o "$work/model.vvp" "$root/rtl/eistor_ctrl.sv" "$root/model/gc_cell_model.sv" \
+iverilog -g2012 -Wall -I "$bench" -o "$work/model.vvp" "$root/rtl/eistor_ctrl.sv" "$root/model/gc_cell_model.sv" \
     "$root/model/eistor_model.sv" "$bench/tb_eistor_model.sv"
 
 # run

@@ -49,24 +49,7 @@ module tb_eistor_model;
     logic [7:0] sampled;
     logic       sampled_fail;
 
-    // One clock period from a rising edge. The pins for the next edge move
-    // 10 ns after the falling edge, and the host drives d 5 ns after we.
-    task automatic clock(input logic next_we, input logic [7:0] next_d,
-                         input int period = PERIOD_NS);
-        SRAM_clock = 1'b1;
-        sampled_fail = fail_out;
-        #SAMPLE_NS sampled = d;
-        #(HIGH_NS - SAMPLE_NS) SRAM_clock = 1'b0;
-        #(PINS_NS - HIGH_NS) begin
-            we          = next_we;
-            host_drives = 1'b0;
-        end
-        #(DRIVE_NS - PINS_NS) begin
-            host_d      = next_d;
-            host_drives = next_we;
-        end
-        #(period - DRIVE_NS);
-    endtask
+    `include "host.svh"
 
     // Refresh follows the host's rule, one edge every REFRESH_GAP falling
     // clock edges, ra set 5 ns ahead, rows in turn.
@@ -147,32 +130,12 @@ module tb_eistor_model;
     // first two clocks, keeps we low and reads the 16-bit map after the last
     // shifted read. The self-test is clocked at 1 MHz and the hold at
     // 100 kHz, because every read of the cell model costs simulator time.
-    function automatic logic in_hold(input int k, input int count);
-        int offset = (k - 2) % (96 + count);
-        return k >= 2 && k < 2 + 4 * (96 + count) && offset >= 32 && offset < 32 + count;
-    endfunction
-
     task automatic self_test(input int count, input logic [15:0] expected, input string where);
         logic [15:0] map;
-        int report_start = 2 + 4 * (96 + count);
-        int early = 0;
+        int early;
         writes_done    = 0;
         pattern_errors = 0;
-        test = 1'b1;
-        we   = 1'b1;
-        #(DRIVE_NS - PINS_NS) begin
-            host_d      = count[15:8];
-            host_drives = 1'b1;
-        end
-        #(PERIOD_NS - DRIVE_NS);
-        for (int k = 0; k < report_start + 16 + 2; k++) begin
-            clock(k == 0, count[7:0], in_hold(k, count) ? HOLD_PERIOD : TEST_PERIOD);
-            if (k < report_start && sampled_fail !== 1'b0) early++;
-            if (k >= report_start && k < report_start + 16) map[15 - (k - report_start)] = sampled_fail;
-            if (k >= report_start + 16 && sampled_fail !== 1'b0) early++;
-        end
-        test = 1'b0;
-        repeat (2) clock(1'b0, 8'h00);
+        run_self_test(count, TEST_PERIOD, HOLD_PERIOD, map, early);
         if (map !== expected || early != 0 || writes_done != 4 || pattern_errors != 0) begin
             failures += $countones(map ^ expected) + $countbits(map, 1'bx, 1'bz) + early
                         + (writes_done != 4) + pattern_errors;

@@ -11,6 +11,7 @@ module tb_screen;
     localparam int HIGH_NS   = 30;
     localparam int PINS_NS   = 40;
     localparam int DRIVE_NS  = 45;
+    localparam int SAMPLE_NS = 20;
 
     // Rows 0 to 6 each hold one leaky write device and rows 8 to 14 one small
     // storage gate, weakest last. Rows 7 and 15 are nominal.
@@ -40,6 +41,7 @@ module tb_screen;
     logic       host_drives   = 1'b0;
     wire  [7:0] d;
     logic       fail_out;
+    logic [7:0] sampled;
     logic       sampled_fail;
 
     assign d = host_drives ? host_d : 8'bz;
@@ -55,43 +57,13 @@ module tb_screen;
         initial #1 dut.rows[r + 8].columns[(3 * r + 7) % 16].storage.cap_scale = cap(r);
     end
 
-    task automatic clock(input logic next_we, input logic [7:0] next_d, input int period);
-        SRAM_clock   = 1'b1;
-        sampled_fail = fail_out;
-        #HIGH_NS SRAM_clock = 1'b0;
-        #(PINS_NS - HIGH_NS) begin
-            we          = next_we;
-            host_drives = 1'b0;
-        end
-        #(DRIVE_NS - PINS_NS) begin
-            host_d      = next_d;
-            host_drives = next_we;
-        end
-        #(period - DRIVE_NS);
-    endtask
-
-    function automatic logic in_hold(input int k, input int count);
-        int offset = (k - 2) % (96 + count);
-        return k >= 2 && k < 2 + 4 * (96 + count) && offset >= 32 && offset < 32 + count;
-    endfunction
+    `include "host.svh"
 
     // The self-test runs at 1 MHz and its hold at 100 kHz, so the wait is
     // ten times the count in us.
     task automatic self_test(input int count, output logic [15:0] map);
-        int report_start = 2 + 4 * (96 + count);
-        test = 1'b1;
-        we   = 1'b1;
-        #(DRIVE_NS - PINS_NS) begin
-            host_d      = count[15:8];
-            host_drives = 1'b1;
-        end
-        #(PERIOD_NS - DRIVE_NS);
-        for (int k = 0; k < report_start + 16; k++) begin
-            clock(k == 0, count[7:0], in_hold(k, count) ? HOLD_NS : PERIOD_NS);
-            if (k >= report_start) map[15 - (k - report_start)] = sampled_fail;
-        end
-        test = 1'b0;
-        repeat (2) clock(1'b0, 8'h00, PERIOD_NS);
+        int early;
+        run_self_test(count, PERIOD_NS, HOLD_NS, map, early);
     endtask
 
     // ------------------------------------------------------------------------

@@ -53,10 +53,12 @@ module tb_retention;
     real    write_end_ns;
     bit     one_crossed;
     bit     zero_crossed;
+    bit     print_levels;
 
     initial begin
         if (!$value$plusargs("last_hold_ns=%f", last_hold_ns))
             $fatal(1, "tb_retention: no +last_hold_ns given");
+        print_levels = $test$plusargs("levels");
 
         // same sequence as the cell and hold benches
         #145 wbl_zero = 1'b0;
@@ -74,12 +76,18 @@ module tb_retention;
         $display("model_fresh_one = %0.6g", one.v_one);
         $display("model_fresh_zero = %0.6g", zero.v_zero);
 
+        // +levels lists both storage levels at every read, for the datasheet's plot
+        if (print_levels)
+            $display("hold_us,store_one_v,store_zero_v");
+
         hold_ns = FIRST_HOLD_NS;
         while (hold_ns <= last_hold_ns && !(one_crossed && zero_crossed)) begin
             #(write_end_ns + hold_ns - $realtime) read = 1'b1;
             #1 read = 1'b0;
             one_margin  = one.margin;
             zero_margin = -zero.margin;
+            if (print_levels)
+                $display("%0.6g,%0.6g,%0.6g", hold_ns * 1.0e-3, one.v, zero.v);
             if (!one_crossed && q_one !== 1'b1 && one_margin > 0.0)
                 $fatal(1, "tb_retention: q of the one disagrees with its margin");
             if (!one_crossed && one_margin <= one.trip_margin) begin

@@ -224,7 +224,7 @@ tt in that sign-off run shows (drawn by benches/readback.py from its log).
 The storage levels of a one and a zero through a hold at their worst write bitline bias are shown
 in the following plot, from the retention bench (transistors, extracted array, schematic periphery,
 nominal devices, ff_hot at 1.98 V, signoff sim at commit b795428 by make plots) and from the cell model with the
-parameters that the model bench fitted at ff_hot (model/cell_ff_hot.params, benches/model/tb_hold_curve.sv).
+parameters that the model bench fitted at ff_hot (model/cell_ff_hot.params, the model bench's benches/model/tb_retention.sv with +levels).
 The dotted lines are the levels at which each state's margin falls to the 40 mV trip.
 
 ![storage levels through a hold](doc/retention_hold.png)
