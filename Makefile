@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/eistor.toml
 
-.PHONY: all deps rtl gds decks test check sine crossings model-dies selftest-screen plots clean
+.PHONY: all deps rtl gds decks test check sine crossings model-dies selftest-screen selftest-transistors plots clean
 
 all: rtl
 
@@ -89,6 +89,25 @@ selftest-screen: $(SCREEN_FILES) benches/logic/host.svh $(SCREEN_PARAMS)
 	vvp -n build/screen/screen.vvp +cell_params=$(SCREEN_PARAMS) +waits=$(SCREEN_WAITS) > build/screen/run.log
 	grep -v '\$$finish' build/screen/run.log > build/selftest_screen.txt
 	cat build/selftest_screen.txt
+
+# The self-test on transistors: the whole macro at tt, schematic view, wait
+# count 2, in a copy of the project with the weak cell of tests/cases planted
+# (row 9). Its fail map must flag row 9 alone, and fail_out must stay low
+# outside the report. One ngspice run of several CPU hours, outside CI.
+SELFTEST_COPY := build/selftest/copy
+SELFTEST_RUN  := build/selftest/run
+SELFTEST_LOG  := $(SELFTEST_RUN)/spec/selftest/tt/run.log
+SELFTEST_MAP  := 512
+
+selftest-transistors: rtl deps
+	rm -rf build/selftest
+	mkdir -p $(SELFTEST_COPY)
+	git ls-files -z | xargs -0 cp --parents -t $(SELFTEST_COPY)
+	patch -d $(SELFTEST_COPY) -p1 < tests/cases/selftest_weak_cell.patch
+	$(MAKE) -C $(SELFTEST_COPY) rtl
+	cd $(SELFTEST_COPY) && signoff sim benches/review.toml selftest --corner tt --schematic -j 1 \
+	    --out $(CURDIR)/$(SELFTEST_RUN) > $(CURDIR)/build/selftest/sim.log 2>&1
+	$(PYTHON) benches/selftest_map.py $(SELFTEST_LOG) --expect $(SELFTEST_MAP) | tee build/selftest_transistors.txt
 
 # the datasheet's retention and shift plots, from a nominal retention run at
 # ff_hot, the cell model's hold and the sign-off run's values

@@ -50,7 +50,7 @@ class Host:
         self.clock, self.reset, self.write, self.refresh = [], [], [], []
         self.address = [[] for _ in range(4)]
         self.data = [[] for _ in range(8)]
-        self.release = []
+        self.release, self.test = [], []
         self.released = 0
         self.row, self.refresh_level, self.last_refresh = 0, 0, None
 
@@ -81,7 +81,7 @@ class Host:
         out = [
             "vhost vhost 0 pwl 0 0 100n {vdd}",
             f"vrel release 0 pwl {pwl(self.release, self.released)}",
-            "vtest test_s 0 0",
+            f"vtest test_s 0 pwl {pwl(self.test)}" if self.test else "vtest test_s 0 0",
         ]
 
         def source(name, node, events):
@@ -323,6 +323,74 @@ def powerup():
     return lines
 
 
+# The self-test on transistors: a wait count of 2, and one refresh edge pair during round 0's wait,
+# which the inhibit must drop.
+SELFTEST_COUNT = 2
+SELFTEST_REFRESH_ROW = 9
+
+
+def selftest():
+    """The whole retention self-test with a short count, clocked as the tester's loader would.
+    The fail map is sampled 1 ns before each report edge, and fail_out must stay low outside it."""
+    host = Host()
+    count = SELFTEST_COUNT
+    report = 2 + 4 * (96 + count)
+    edge = [START + PERIOD * k for k in range(report + 18)]
+    host.reset += [(250e-9, 1), (280e-9, 0)]
+    # test and we rise 10 ns after the falling edge before the first test edge, and the host
+    # drives the count's high byte 5 ns later; we falls 5 ns after the second edge
+    host.test.append((START - 40e-9, 1))
+    host.write += [(START - 40e-9, 1), (edge[1] + HOLD, 0)]
+    host.released = 1
+    host.release += [(START - 35e-9, 0), (edge[1] + HOLD - 1e-9, 1)]
+    host.cycle(edge[0], count >> 8)
+    host.cycle(edge[1], count & 0xFF)
+    for k in range(2, len(edge)):
+        host.cycle(edge[k])
+    # one refresh edge pair on falling edges inside round 0's wait; both must be dropped
+    wait = 2 + 32
+    host.refresh_edge(edge[wait] + PERIOD / 2, SELFTEST_REFRESH_ROW)
+    host.refresh_edge(edge[wait + 1] + PERIOD / 2, SELFTEST_REFRESH_ROW)
+
+    lines = header(f"retention self-test, whole macro: wait count {count}, {len(edge)} clocks")
+    lines += section("host") + host.lines() + time_points(host.edges()) + macro()
+    lines += section("fail map, bit of row 15 - k sampled 1 ns before report edge k")
+    stop = edge[-1] + 20e-9
+    replica = f"xdut.wwr{SELFTEST_REFRESH_ROW}"
+    lines += [OPTIONS, f".tran 1n {stop * 1e9:.0f}n 0 5n",
+              f".save v(fail_out) v(test) v(SRAM_clock) v({replica}) " + " ".join(f"v(d{bit})" for bit in range(8))]
+    bits = []
+    for k in range(16):
+        at = edge[report + k] - 1e-9
+        lines.append(f".meas tran map{15 - k} find v(fail_out) at={at * 1e9:.6g}n")
+        bits.append(f"(map{15 - k} > vdd/2 ? {1 << (15 - k)} : 0)")
+    lines += [f".meas tran fail_map param='{' + '.join(bits)}'",
+              f".meas tran early_fail_v max v(fail_out) from={START * 1e9:.6g}n to={(edge[report - 1] + PERIOD / 2) * 1e9:.6g}n",
+              f".meas tran late_fail_v find v(fail_out) at={(edge[report + 17] - 1e-9) * 1e9:.6g}n",
+              f".meas tran supply_level find v(vdd) at={edge[report] * 1e9:.6g}n"]
+    # Every write of a row pulses its replica wordline. The row of the dropped refresh is written
+    # by the test at edges B + 2 row and B + 2 row + 1 of each round and at no other time: not from
+    # the refresh edges to round 1, nor from the report on, where a held refresh would run.
+    row = SELFTEST_REFRESH_ROW
+    written = (edge[2 + 2 * row] - 1e-9, edge[2 + 2 * row + 2] - 1e-9)
+    after_wait = (edge[wait] + PERIOD / 2 - 1e-9, edge[2 + 96 + count] - 1e-9)
+    after_test = (edge[report] - 1e-9, stop)
+    for name, (start, end) in (("replica_written", written), ("replica_after_wait", after_wait),
+                               ("replica_after_test", after_test)):
+        lines.append(f".meas tran {name}_v max v({replica}) from={start * 1e9:.6g}n to={end * 1e9:.6g}n")
+    # the byte on the pad at each self-test read, 1 ns before the falling edge where the logic
+    # compares it, for the record of which cells failed
+    for round_ in range(4):
+        base = 2 + round_ * (96 + count)
+        for shift, first in (("dn", base + 32 + count), ("up", base + 64 + count)):
+            for byte in range(32):
+                at = edge[first + byte] + PERIOD / 2 - 1e-9
+                for bit in range(8):
+                    lines.append(f".meas tran rd{round_}{shift}_{byte}_{bit} find v(d{bit}) at={at * 1e9:.6g}n")
+    lines.append(".end")
+    return lines
+
+
 # Densest legal sequence of the cycle bench: 100 ns clock, refresh high and low for one clock period,
 # alternating rows. Port cycles as (row, phase, write); refresh edges as (clock cycle, offset, row).
 # Each refresh row's phase 0 comes before its timing replica was ever written, so its strobe comes
@@ -482,7 +550,7 @@ def cycle(split=False):
 
 def main():
     decks = {"sine": sine(samples()), "access": access(), "power": power(samples()), "energy": energy(),
-             "cycle": cycle(), "cycle_energy": cycle(split=True), "powerup": powerup()}
+             "cycle": cycle(), "cycle_energy": cycle(split=True), "powerup": powerup(), "selftest": selftest()}
     for name, lines in decks.items():
         (ROOT / "benches" / f"{name}.sp").write_text("\n".join(lines) + "\n")
     return 0

@@ -13,12 +13,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 import make_decks  # noqa: E402
 
 
-@pytest.mark.parametrize("name", ["sine", "access", "power", "energy", "powerup", "cycle", "cycle_energy"])
+@pytest.mark.parametrize("name", ["sine", "access", "power", "energy", "powerup", "cycle", "cycle_energy",
+                                  "selftest"])
 def test_committed_deck_matches_its_generator(name):
     made = {"sine": make_decks.sine(make_decks.samples()), "access": make_decks.access(),
             "power": make_decks.power(make_decks.samples()), "energy": make_decks.energy(),
             "powerup": make_decks.powerup(), "cycle": make_decks.cycle(),
-            "cycle_energy": make_decks.cycle(split=True)}[name]
+            "cycle_energy": make_decks.cycle(split=True), "selftest": make_decks.selftest()}[name]
     assert (ROOT / "benches" / f"{name}.sp").read_text() == "\n".join(made) + "\n"
 
 
@@ -74,3 +75,23 @@ def test_host_edges_are_rising_clock_and_every_refresh_edge():
     host.refresh_edge(450e-9, 3)
     host.refresh_edge(550e-9, 3)
     assert sorted(host.edges()) == [400e-9, 450e-9, 550e-9]
+
+
+def test_selftest_samples_the_report_edges():
+    # count 2: the report starts at edge 2 + 4 * 98 = 394, 400 ns + 39,400 ns, and row 15 comes first
+    deck = "\n".join(make_decks.selftest())
+    assert ".meas tran map15 find v(fail_out) at=39799n" in deck
+    assert ".meas tran map0 find v(fail_out) at=41299n" in deck
+
+
+def test_selftest_loads_the_count_and_drops_a_refresh_in_the_wait():
+    deck = make_decks.selftest()
+    line = {text.split()[0]: text for text in deck if text.startswith("v")}
+    # test and we rise 40 ns before the first edge; we falls 5 ns after the second
+    assert line["vtest"].endswith("360n {0*vdd} 360.2n {1*vdd}")
+    assert "505n {1*vdd} 505.2n {0*vdd}" in line["vwe"]
+    # d1 carries bit 1 of the low byte (2) into the second edge, d0 stays low
+    assert "405n {0*vdd} 405.2n {1*vdd}" in line["vd1"]
+    assert line["vd0"] == "vd0 hd0 0 pwl 0n {0*vdd}"
+    # round 0's wait is edges 34 and 35 (3,800 and 3,900 ns); both refresh edges fall inside it
+    assert line["vref"] == "vref refresh_s 0 pwl 0n {0*vdd} 3850n {0*vdd} 3850.2n {1*vdd} 3950n {1*vdd} 3950.2n {0*vdd}"
