@@ -107,7 +107,8 @@ selftest-transistors: rtl deps
 	$(MAKE) -C $(SELFTEST_COPY) rtl
 	cd $(SELFTEST_COPY) && signoff sim benches/review.toml selftest --corner tt --schematic -j 1 \
 	    --out $(CURDIR)/$(SELFTEST_RUN) > $(CURDIR)/build/selftest/sim.log 2>&1
-	$(PYTHON) benches/selftest_map.py $(SELFTEST_LOG) --expect $(SELFTEST_MAP) | tee build/selftest_transistors.txt
+	@status=0; $(PYTHON) benches/selftest_map.py $(SELFTEST_LOG) --expect $(SELFTEST_MAP) \
+	    > build/selftest_transistors.txt || status=1; cat build/selftest_transistors.txt; exit $$status
 
 # the datasheet's retention and shift plots, from a nominal retention run at
 # ff_hot, the cell model's hold and the sign-off run's values

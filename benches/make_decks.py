@@ -335,11 +335,12 @@ def selftest():
     host = Host()
     count = SELFTEST_COUNT
     report = 2 + 4 * (96 + count)
-    edge = [START + PERIOD * k for k in range(report + 18)]
+    edge = [START + PERIOD * k for k in range(report + 20)]
     host.reset += [(250e-9, 1), (280e-9, 0)]
     # test and we rise 10 ns after the falling edge before the first test edge, and the host
-    # drives the count's high byte 5 ns later; we falls 5 ns after the second edge
-    host.test.append((START - 40e-9, 1))
+    # drives the count's high byte 5 ns later; we falls 5 ns after the second edge. test falls 10 ns
+    # after the falling edge two clocks past the report, and two port reads follow.
+    host.test += [(START - 40e-9, 1), (edge[report + 17] + 60e-9, 0)]
     host.write += [(START - 40e-9, 1), (edge[1] + HOLD, 0)]
     host.released = 1
     host.release += [(START - 35e-9, 0), (edge[1] + HOLD - 1e-9, 1)]
@@ -355,7 +356,7 @@ def selftest():
     lines = header(f"retention self-test, whole macro: wait count {count}, {len(edge)} clocks")
     lines += section("host") + host.lines() + time_points(host.edges()) + macro()
     lines += section("fail map, bit of row 15 - k sampled 1 ns before report edge k")
-    stop = edge[-1] + 20e-9
+    stop = edge[-1] + PERIOD / 2 + 20e-9
     replica = f"xdut.wwr{SELFTEST_REFRESH_ROW}"
     lines += [OPTIONS, f".tran 1n {stop * 1e9:.0f}n 0 5n",
               f".save v(fail_out) v(test) v(SRAM_clock) v({replica}) " + " ".join(f"v(d{bit})" for bit in range(8))]
@@ -370,7 +371,8 @@ def selftest():
               f".meas tran supply_level find v(vdd) at={edge[report] * 1e9:.6g}n"]
     # Every write of a row pulses its replica wordline. The row of the dropped refresh is written
     # by the test at edges B + 2 row and B + 2 row + 1 of each round and at no other time: not from
-    # the refresh edges to round 1, nor from the report on, where a held refresh would run.
+    # the refresh edges to round 1, nor from the report on, where a held refresh would run when
+    # the inhibit ends or when test falls.
     row = SELFTEST_REFRESH_ROW
     written = (edge[2 + 2 * row] - 1e-9, edge[2 + 2 * row + 2] - 1e-9)
     after_wait = (edge[wait] + PERIOD / 2 - 1e-9, edge[2 + 96 + count] - 1e-9)

@@ -11,7 +11,9 @@ own fail_map must agree with the bits, and fail_out must be low before and after
 replica wordline of the row whose refresh edges came in round 0's wait must rise above half the
 supply when the test writes that row, and stay below it from those edges to round 1 and from the
 report on, so the inhibit dropped the refresh rather than held it.
-Exits 1 when the map differs from MAP or either check fails.
+The bytes on the pad at every self-test read give the cells that read wrong, as (row, column), and
+the rows that hold them must be the rows of the map.
+Exits 1 when the map differs from MAP or any check fails.
 """
 
 import argparse
@@ -20,6 +22,8 @@ import re
 import sys
 
 BIT = re.compile(r"^map(\d+)\s*=\s*(\S+)", re.M)
+READ = re.compile(r"^rd(\d)(dn|up)_(\d+)_(\d)\s*=\s*(\S+)", re.M)
+ROUNDS = ("checkerboard, vss hold", "checkerboard, vdd hold", "inverse, vss hold", "inverse, vdd hold")
 NAMED = {name: re.compile(rf"^{name}\s*=\s*(\S+)", re.M)
          for name in ("fail_map", "early_fail_v", "late_fail_v", "supply_level",
                       "replica_written_v", "replica_after_wait_v", "replica_after_test_v")}
@@ -51,6 +55,31 @@ def rows(value):
     return [row for row in range(16) if (value >> row) & 1]
 
 
+def pattern(round_, byte):
+    """The self-test's byte: 00 FF FF 00 repeating, inverted in rounds 2 and 3."""
+    one = (byte % 4 in (1, 2)) != (round_ >= 2)
+    return 0xFF if one else 0x00
+
+
+def wrong_cells(text, supply):
+    """(round, shift, row, column) of every bit read wrong; byte b bit k is cell (b >> 1, 2k + (b & 1))."""
+    levels = {}
+    for round_, shift, byte, bit, value in READ.findall(text):
+        levels[int(round_), shift, int(byte), int(bit)] = float(value)
+    keys = [(round_, shift, byte, bit) for round_ in range(4) for shift in ("dn", "up")
+            for byte in range(32) for bit in range(8)]
+    missing = [key for key in keys if key not in levels]
+    if missing:
+        round_, shift, byte, bit = missing[0]
+        raise ValueError(f"{len(missing)} of {len(keys)} read levels missing, first rd{round_}{shift}_{byte}_{bit}")
+    wrong = []
+    for round_, shift, byte, bit in keys:
+        read = levels[round_, shift, byte, bit] > supply / 2
+        if read != bool((pattern(round_, byte) >> bit) & 1):
+            wrong.append((round_, shift, byte >> 1, 2 * bit + (byte & 1)))
+    return wrong
+
+
 def judge(text, expect):
     """Lines to print and whether the run flagged exactly the expected rows."""
     bits, named = figures(text)
@@ -67,7 +96,15 @@ def judge(text, expect):
              f"refresh in the wait: replica wordline {named['replica_written_v']:.3f} V max when the test "
              f"writes the row, {stray:.3f} V max after the refresh edges; "
              + ("dropped" if dropped else "NOT dropped or not seen")]
-    good = value == expect and outside < supply / 2 and dropped
+    wrong = wrong_cells(text, supply)
+    seen = sum(1 << row for _, _, row, _ in set(wrong))
+    for round_ in range(4):
+        for shift, name in (("dn", "shifted down"), ("up", "shifted up")):
+            cells = sorted({(row, column) for r, s, row, column in wrong if (r, s) == (round_, shift)})
+            lines.append(f"round {round_} ({ROUNDS[round_]}), read {name}: "
+                         + (", ".join(f"row {row} column {column}" for row, column in cells) or "no cell wrong"))
+    lines.append(f"rows read wrong on the pad = {seen} (rows {rows(seen) or 'none'})")
+    good = value == expect and seen == value and outside < supply / 2 and dropped
     lines.append("selftest_transistors: " + ("as expected" if good else "NOT as expected"))
     return lines, good
 

@@ -87,8 +87,9 @@ def test_selftest_samples_the_report_edges():
 def test_selftest_loads_the_count_and_drops_a_refresh_in_the_wait():
     deck = make_decks.selftest()
     line = {text.split()[0]: text for text in deck if text.startswith("v")}
-    # test and we rise 40 ns before the first edge; we falls 5 ns after the second
-    assert line["vtest"].endswith("360n {0*vdd} 360.2n {1*vdd}")
+    # test and we rise 40 ns before the first edge; we falls 5 ns after the second; test falls 10 ns
+    # after the falling edge of report edge 17 (edge 411 at 41,500 ns)
+    assert line["vtest"] == "vtest test_s 0 pwl 0n {0*vdd} 360n {0*vdd} 360.2n {1*vdd} 41560n {1*vdd} 41560.2n {0*vdd}"
     assert "505n {1*vdd} 505.2n {0*vdd}" in line["vwe"]
     # d1 carries bit 1 of the low byte (2) into the second edge, d0 stays low
     assert "405n {0*vdd} 405.2n {1*vdd}" in line["vd1"]
