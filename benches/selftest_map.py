@@ -2,18 +2,9 @@
 # ----------------------------------------------------------------------------
 # selftest_map.py    fail map of the self-test on transistors
 # ----------------------------------------------------------------------------
-"""Read the row fail map of a selftest run and compare it with the rows expected to fail.
+"""Fail map of a selftest run against the rows expected to fail.
 
 usage: selftest_map.py RUN_LOG --expect MAP
-
-Each map bit is fail_out sampled 1 ns before a report edge, a one above half the supply. The deck's
-own fail_map must agree with the bits, and fail_out must be low before and after the report. The
-replica wordline of the row whose refresh edges came in round 0's wait must rise above half the
-supply when the test writes that row, and stay below it from those edges to round 1 and from the
-report on, so the inhibit dropped the refresh rather than held it.
-The bytes on the pad at every self-test read give the cells that read wrong, as (row, column), and
-the rows that hold them must be the rows of the map.
-Exits 1 when the map differs from MAP or any check fails.
 """
 
 import argparse
@@ -88,6 +79,8 @@ def judge(text, expect):
     if int(round(named["fail_map"])) != value:
         raise ValueError(f"deck's fail_map {named['fail_map']:g} differs from the sampled bits {value}")
     outside = max(named["early_fail_v"], named["late_fail_v"])
+    # A refresh run in the wait, or held and run later, pulses the row's replica wordline outside
+    # the test's own writes of that row.
     stray = max(named["replica_after_wait_v"], named["replica_after_test_v"])
     dropped = named["replica_written_v"] > supply / 2 and stray < supply / 2
     lines = [f"fail_map = {value} (rows {rows(value) or 'none'})",
@@ -96,6 +89,7 @@ def judge(text, expect):
              f"refresh in the wait: replica wordline {named['replica_written_v']:.3f} V max when the test "
              f"writes the row, {stray:.3f} V max after the refresh edges; "
              + ("dropped" if dropped else "NOT dropped or not seen")]
+    # the rows that read wrong on the pad must be the rows of the logic's map
     wrong = wrong_cells(text, supply)
     seen = sum(1 << row for _, _, row, _ in set(wrong))
     for round_ in range(4):

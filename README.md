@@ -320,7 +320,10 @@ means that everything that failed is on the list of open items, signoff/pending.
 
 Records too long for the sign-off run on the model as make targets. `make model-dies` runs the
 cell model over 200 dies at ff_hot, and `make selftest-screen` runs the self-test on the model over
-planted weak cells and wait counts. `make plots` draws the retention and shift plots of section 4
+planted weak cells and wait counts. `make selftest-transistors` runs the whole self-test once on
+transistors at tt (schematic view, wait count 2, 414 clocks), in a copy of the project with the
+weak cell of tests/cases/selftest_weak_cell.patch planted, and checks that the fail map flags its
+row alone; it is one ngspice run of about four CPU hours, outside CI. `make plots` draws the retention and shift plots of section 4
 from a retention run and the sign-off run's values. Runs outside the sign-off use
 benches/review.toml, which adds the review and crossing corners, and margin and retention on the
 column fixture (fixture_margin, fixture_retention). `make crossings` runs each block's shortest
