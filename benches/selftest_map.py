@@ -91,7 +91,7 @@ def judge(text, expect):
              + ("dropped" if dropped else "NOT dropped or not seen")]
     # the rows that read wrong on the pad must be the rows of the logic's map
     wrong = wrong_cells(text, supply)
-    seen = sum(1 << row for _, _, row, _ in set(wrong))
+    seen = sum(1 << row for row in {row for _, _, row, _ in wrong})
     for round_ in range(4):
         for shift, name in (("dn", "shifted down"), ("up", "shifted up")):
             cells = sorted({(row, column) for r, s, row, column in wrong if (r, s) == (round_, shift)})

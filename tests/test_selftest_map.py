@@ -124,3 +124,10 @@ def test_missing_read_level_fails():
     text = log([9]).replace("rd2up_5_1 =", "rd2up_5_1 ~")
     with pytest.raises(ValueError, match="rd2up_5_1"):
         selftest_map.judge(text, 512)
+
+
+def test_row_with_many_wrong_bits_counts_once():
+    wrong = {(0, "dn", 18, bit) for bit in range(8)} | {(1, "up", 19, 0)}
+    lines, good = selftest_map.judge(log([9], wrong=wrong), 512)
+    assert good
+    assert lines[-1] == "selftest_transistors: as expected"

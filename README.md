@@ -358,8 +358,10 @@ macro's rows took 7,039 s and its three faults 442 s after them. Every run of th
 than in the sign-off run of commit 96cf7f1 (the unchanged retention deck by about 50% a run). On
 this virtual machine a CPU-bound test gave about 4.2 processors' work whether six or eight runs
 were going (design notes 5.8), so the per-run times of the two columns are not comparable. The
-benches added here cost about 25 minutes of single-run CPU time with their faults. Bringing the
-sign-off within an hour is the next step of the work (Eistor architecture, section 7).
+benches added here cost about 25 minutes of single-run CPU time with their faults. CI's own run
+of commit ff06e62, which holds the same benches and limits, passed in 7,167 s (119.5 minutes),
+just inside its limit. Bringing the sign-off within an hour is the next step of the work (Eistor
+architecture, section 7).
 
 What is still open is listed, with its reason, in signoff/pending, which CI prints.
 
