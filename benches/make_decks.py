@@ -336,7 +336,12 @@ def selftest():
     count = SELFTEST_COUNT
     report = 2 + 4 * (96 + count)
     edge = [START + PERIOD * k for k in range(report + 20)]
-    host.reset += [(250e-9, 1), (280e-9, 0)]
+    # The logic's RTL stand-in gets the pins' first levels without an edge, so the self-test
+    # registers, which a low test clears, stay unknown until a clock edge or a falling test edge
+    # reaches them. One port read with test low clears them, as the flip-flops' level clear would
+    # at power-up, and a second address_reset returns the pointer to byte 0.
+    host.reset += [(250e-9, 1), (280e-9, 0), (320e-9, 1), (350e-9, 0)]
+    host.clock += [(285e-9, 1), (315e-9, 0)]
     # test and we rise 10 ns after the falling edge before the first test edge, and the host
     # drives the count's high byte 5 ns later; we falls 5 ns after the second edge. test falls 10 ns
     # after the falling edge two clocks past the report, and two port reads follow.
@@ -369,12 +374,14 @@ def selftest():
               f".meas tran early_fail_v max v(fail_out) from={START * 1e9:.6g}n to={(edge[report - 1] + PERIOD / 2) * 1e9:.6g}n",
               f".meas tran late_fail_v find v(fail_out) at={(edge[report + 17] - 1e-9) * 1e9:.6g}n",
               f".meas tran supply_level find v(vdd) at={edge[report] * 1e9:.6g}n"]
-    # Every write of a row pulses its replica wordline. The row of the dropped refresh is written
-    # by the test at edges B + 2 row and B + 2 row + 1 of each round and at no other time: not from
-    # the refresh edges to round 1, nor from the report on, where a held refresh would run when
-    # the inhibit ends or when test falls.
+    # The pointer is not reset when the test starts, so rising edge k reaches byte k mod 32, and the
+    # test's first write is byte 2. Every write of a row pulses its replica wordline. The row of
+    # the dropped refresh is written by the test at the two edges of its bytes in each round and at
+    # no other time: not from the refresh edges to round 1, nor from the report on, where a held
+    # refresh would run when the inhibit ends or when test falls.
     row = SELFTEST_REFRESH_ROW
-    written = (edge[2 + 2 * row] - 1e-9, edge[2 + 2 * row + 2] - 1e-9)
+    first_write = next(k for k in range(2, 34) if k % 32 == 2 * row)
+    written = (edge[first_write] - 1e-9, edge[first_write + 2] - 1e-9)
     after_wait = (edge[wait] + PERIOD / 2 - 1e-9, edge[2 + 96 + count] - 1e-9)
     after_test = (edge[report] - 1e-9, stop)
     for name, (start, end) in (("replica_written", written), ("replica_after_wait", after_wait),
@@ -385,8 +392,8 @@ def selftest():
     for round_ in range(4):
         base = 2 + round_ * (96 + count)
         for shift, first in (("dn", base + 32 + count), ("up", base + 64 + count)):
-            for byte in range(32):
-                at = edge[first + byte] + PERIOD / 2 - 1e-9
+            for k in range(first, first + 32):
+                byte, at = k % 32, edge[k] + PERIOD / 2 - 1e-9
                 for bit in range(8):
                     lines.append(f".meas tran rd{round_}{shift}_{byte}_{bit} find v(d{bit}) at={at * 1e9:.6g}n")
     lines.append(".end")

@@ -96,3 +96,21 @@ def test_selftest_loads_the_count_and_drops_a_refresh_in_the_wait():
     assert line["vd0"] == "vd0 hd0 0 pwl 0n {0*vdd}"
     # round 0's wait is edges 34 and 35 (3,800 and 3,900 ns); both refresh edges fall inside it
     assert line["vref"] == "vref refresh_s 0 pwl 0n {0*vdd} 3850n {0*vdd} 3850.2n {1*vdd} 3950n {1*vdd} 3950.2n {0*vdd}"
+
+
+def test_selftest_clears_its_registers_with_test_low_then_resets_the_pointer():
+    deck = make_decks.selftest()
+    line = {text.split()[0]: text for text in deck if text.startswith("v")}
+    # one clock, 285 to 315 ns, between the two address_reset pulses and before test rises at 360 ns
+    assert line["vclk"].startswith("vclk SRAM_clock_s 0 pwl 0n {0*vdd} 285n {0*vdd} 285.2n {1*vdd} 315n {1*vdd} 315.2n {0*vdd} 400n")
+    assert line["vrst"] == ("vrst address_reset_s 0 pwl 0n {0*vdd} 250n {0*vdd} 250.2n {1*vdd} 280n {1*vdd} 280.2n {0*vdd} "
+                            "320n {0*vdd} 320.2n {1*vdd} 350n {1*vdd} 350.2n {0*vdd}")
+
+
+def test_selftest_labels_each_read_by_the_byte_under_the_pointer():
+    deck = "\n".join(make_decks.selftest())
+    # rising edge k reaches byte k mod 32: row 9 (bytes 18 and 19) is written at edges 18 and 19
+    assert ".meas tran replica_written_v max v(xdut.wwr9) from=2199n to=2399n" in deck
+    # round 0's reads shifted down start at edge 2 + 32 + 2 = 36 (4,000 ns), on byte 4
+    assert ".meas tran rd0dn_4_0 find v(d0) at=4049n" in deck
+    assert ".meas tran rd0dn_0_0 find v(d0) at=6849n" in deck
