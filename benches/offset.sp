@@ -143,6 +143,9 @@ Cwsae sae 0 12f
 .save v(vdd) v(iso_in) v(data) v(reference) v(ref) v(rbl0) v(rbl2) v(rbl4) v(rbl6) v(rbl8) v(rbl10) v(rbl12) v(rbl14)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 
+* KLU gives the same time points and figures as the default solver with
+* about a tenth less CPU.
+.options klu
 .tran 0.1n {tstop}
 
 * Each threshold is the mean of the differences (data minus REF, at the

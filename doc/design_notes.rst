@@ -303,6 +303,23 @@ went in. Figures come from schematic runs of the benches named.
     (a count of 200 is a 2 ms wait), and a whole run of the bench took 49 s in the sign-off run of
     commit 5d28fe1.
 
+4.7 Self-test that never started on transistors
+    The first run of make selftest-transistors (schematic, tt, commit 683199d, 13,728 s of
+    analysis) gave a fail map of 65535 where row 9 alone was expected. fail_out stood at 1.755 V
+    from the start of the test, every pad read gave 1.8 V, the window meant for row 9's test write
+    showed none, and the refresh edges inside the first wait were carried out. Cause: d_cosim hands the logic
+    the pins' first levels without an edge, so the self-test registers stayed unknown, as in 4.5.
+    With test high the outputs that it gates were unknown as well (0.9 V from the bridges), the
+    sequence never left its first step and the inhibit never came on. A second fault lay in the
+    deck alone. It labelled the reads and the window of row 9's write as if the test's first
+    write were byte 0, while the pointer is not reset when the test starts, so rising edge k
+    reaches byte k mod 32 and the first test write is byte 2. Fix: before test rises, the deck's
+    host gives one port read with test low between two address_reset pulses, and the read labels
+    and the write window follow the pointer. The deck of commit 3f35aef cut at 2.7 us, with its
+    measures replaced by probes (signoff sim, schematic, tt), then gave the test write enable and the
+    inhibit at 1.8 V at 1 us, fail_out below 1 uV, and row 9's replica wordline at 2.05 V before
+    2,390 ns. The whole run has not been repeated yet.
+
 5. Benches
 ----------
 
@@ -401,6 +418,19 @@ went in. Figures come from schematic runs of the benches named.
     growth came from the slower host. Every row met in the run of commit 96cf7f1 was met again,
     power gave 5.07 uW against 5.05 uW, and the three faults of the macro's configuration and
     the array's layout fault were caught.
+
+5.9 Set-up time of the whole-macro runs
+    Each whole-macro run spends about 270 s of CPU in ngspice's subcircuit and parameter
+    expansion before its first time point (the self-test deck cut to 1 ns, schematic, tt, run
+    alone with ngspice on the deck that signoff wrote), against 19 s for a retention run
+    (ff_hot, 1.62 V). The kit's fet subcircuits carry their binned model cards, and the expansion
+    grows faster than the device count: 1,000 nfet_01v8 instances took 8.9 s and 2,000 took 48 s
+    in a flat deck. Setting ng_nomodcheck changed the macro's expansion by less than the spread
+    between two runs. Every device taken out of the macro therefore saves set-up time in each of
+    the eleven whole-macro runs of the sign-off as well as time in each step. The offset bench
+    now uses KLU, which gave the same 10,629 time points and the same figures as the default
+    solver in 23.2 s of analysis against 26.2 s (tt, sample 1, and the same figures in samples 2
+    to 4, signoff sim).
 
 6. Open misses
 --------------
