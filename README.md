@@ -148,7 +148,9 @@ wait count and each round r (0 to 3) starts at edge B = 2 + r (96 + N).
 | B + 64 + N to B + 95 + N | read up | reference shifted up, inhibit | as above |
 | R to R + 15, R = 2 + 4 (96 + N) | report | fail_out = row 15 - (edge - R) | |
 
-The whole test takes 4N + 402 clocks, and a count of 0 waits 65,536 clocks. The wait is counted in
+The pointer keeps counting through the self-test, so with the pointer at byte 0 on the first edge
+with test high, edge k reaches byte k mod 32 and the first write is byte 2. The whole test takes
+4N + 402 clocks, and a count of 0 waits 65,536 clocks. The wait is counted in
 SRAM_clock cycles, so a tester may slow the clock through it. A byte written at edge B + j is read
 shifted down 32 + N clocks and shifted up 64 + N clocks later. Test low clears the self-test at
 once and drives the shift, inhibit, bitline hold and fail_out low. The self-test leaves its own
@@ -323,8 +325,11 @@ cell model over 200 dies at ff_hot, and `make selftest-screen` runs the self-tes
 planted weak cells and wait counts. `make selftest-transistors` runs the whole self-test once on
 transistors at tt (schematic view, wait count 2, 414 clocks), in a copy of the project with the
 weak cell of tests/cases/selftest_weak_cell.patch planted, and checks that the fail map flags its
-row alone; it is one ngspice run of about four CPU hours, outside CI. `make plots` draws the retention and shift plots of section 4
-from a retention run and the sign-off run's values. Runs outside the sign-off use
+row alone; it is one ngspice run of about four CPU hours, outside CI. Its first run (commit
+683199d) never started the test, because the logic's registers stayed unknown under d_cosim (design
+notes 4.7). The deck is fixed, and its whole run is still to be repeated (signoff/pending).
+`make plots` draws the retention and shift plots of section 4 from a retention run and the sign-off
+run's values. Runs outside the sign-off use
 benches/review.toml, which adds the review and crossing corners, and margin and retention on the
 column fixture (fixture_margin, fixture_retention). `make crossings` runs each block's shortest
 bench once at the crossings.
