@@ -432,6 +432,18 @@ went in. Figures come from schematic runs of the benches named.
     solver in 23.2 s of analysis against 26.2 s (tt, sample 1, and the same figures in samples 2
     to 4, signoff sim).
 
+5.10 Retention runs ended at the crossing
+    A retention run that ended after the first read under the trip would save about a third of
+    its time steps, because the crossing lies near 2 ms and the holds run to 20.48 ms. With the
+    reads measured in a control loop that paused the run after each read and resumed it, the
+    reads after the first pause gave other bitline levels (ff_hot, 1.62 V, sample 1, signoff
+    sim). With pauses only halfway through the holds from 1.28 ms on, reads 1 to 8 matched the
+    uninterrupted run, but read 9 gave a zero's margin of 78.5 mV against 200.0 mV and a
+    retention of 2,153 us against 2,099 us, with the storage node 0.05 mV apart. A resumed run
+    takes other time steps, and the read's bitline levels follow them more than the stored
+    level does. The bench therefore still runs every hold to its end. How far the read levels
+    move with the step has not been measured.
+
 6. Open misses
 --------------
 
