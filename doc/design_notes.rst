@@ -318,7 +318,16 @@ went in. Figures come from schematic runs of the benches named.
     and the write window follow the pointer. The deck of commit 3f35aef cut at 2.7 us, with its
     measures replaced by probes (signoff sim, schematic, tt), then gave the test write enable and the
     inhibit at 1.8 V at 1 us, fail_out below 1 uV, and row 9's replica wordline at 2.05 V before
-    2,390 ns. The whole run has not been repeated yet.
+    2,390 ns.
+
+    The first 10.45 us of the deck, with the weak cell planted and the measures cut to round 0
+    (signoff sim, schematic, tt, commit 774c54c, 2,166 s of analysis), then gave fail_out below
+    1 uV, row 9's replica wordline at 2.04 V in the window of its test write and at most 3.9 mV
+    from the refresh edges to round 1, so both edges were dropped, and all 512 pad reads of
+    round 0 as the pattern. The weak cell was among them, as expected. It holds a one in round 0,
+    and its leak pulls it toward its write bitline, which sits at vdd except in the 200 ns hold,
+    so it can fail only in rounds 2 and 3, where it holds a zero. The whole run, about 2.5 hours
+    alone at that rate, has not been repeated yet.
 
 5. Benches
 ----------

@@ -325,9 +325,11 @@ cell model over 200 dies at ff_hot, and `make selftest-screen` runs the self-tes
 planted weak cells and wait counts. `make selftest-transistors` runs the whole self-test once on
 transistors at tt (schematic view, wait count 2, 414 clocks), in a copy of the project with the
 weak cell of tests/cases/selftest_weak_cell.patch planted, and checks that the fail map flags its
-row alone; it is one ngspice run of about four CPU hours, outside CI. Its first run (commit
+row alone; it is one ngspice run of three to four CPU hours, outside CI. Its first run (commit
 683199d) never started the test, because the logic's registers stayed unknown under d_cosim (design
-notes 4.7). The deck is fixed, and its whole run is still to be repeated (signoff/pending).
+notes 4.7). The deck is fixed, and round 0 of it on transistors starts the test, drops the refresh
+edges inside the wait and reads every bit as written. The whole run is still to be repeated
+(signoff/pending).
 `make plots` draws the retention and shift plots of section 4 from a retention run and the sign-off
 run's values. Runs outside the sign-off use
 benches/review.toml, which adds the review and crossing corners, and margin and retention on the
