@@ -186,10 +186,11 @@ is named.
 +-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | V13 | A refresh held during the self-test's    | minor    | A refresh edge that comes while the      | logic bench on the macro model: a        |
 |     | inhibit started when test fell, 10 ns    |          | inhibit is on is dropped (arbiter).      | refresh edge during the inhibit is       |
-|     | before a read.                           |          |                                          | dropped. Its one run on transistors      |
-|     |                                          |          |                                          | never started the test (design notes     |
-|     |                                          |          |                                          | 4.7); the fixed deck is still to be run  |
-|     |                                          |          |                                          | whole (signoff/pending).                 |
+|     | before a read.                           |          |                                          | dropped. On transistors, round 0 of the  |
+|     |                                          |          |                                          | fixed self-test deck drops both refresh  |
+|     |                                          |          |                                          | edges of its wait (design notes 4.7);    |
+|     |                                          |          |                                          | the whole run is still to be repeated    |
+|     |                                          |          |                                          | (signoff/pending).                       |
 +-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | V14 | The replica cells had one write gate, on | major    | A third write wordline per row (wwr)     | powerup deck, as V4.                     |
 |     | the phase-0 write wordline.              |          | drives both replica columns.             |                                          |
