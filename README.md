@@ -336,39 +336,42 @@ benches/review.toml, which adds the review and crossing corners, and margin and 
 column fixture (fixture_margin, fixture_retention). `make crossings` runs each block's shortest
 bench once at the crossings.
 
-The CPU time of each bench in the sign-off run is given in the following table, from ngspice's
-elapsed time of each one-thread run (set-up included).
+The CPU time of each bench in the sign-off run of commit 774c54c is given in the following table,
+from ngspice's elapsed time of each one-thread run (set-up included) or, where the run prints none,
+from its files' times, beside that of commit 5d28fe1.
 
-| Bench | Runs | Time of one run | CPU minutes in all | Before (commit 96cf7f1) |
-|-------|------|-----------------|--------------------|-------------------------|
-| sine | 5 | 3,795 to 4,037 s | 330 | 2,565 to 2,718 s, 222 |
-| retention | 60 | 166 to 254 s | 209 | 108 to 175 s, 136 |
-| offset | 90 | 69 to 123 s (file times; the deck prints no elapsed time) | 151 | about 35 to 65 s, about 68 |
-| margin | 60 | 53 to 80 s | 64 | 33 to 54 s, 45 |
-| cycle | 10 | 261 to 308 s | 47 | 138 to 187 s, 28 |
-| power | 1 | 2,145 s | 36 | 1,350 s, 23 |
-| access | 2 | 599 to 635 s | 21 | 474 to 485 s, 16 |
-| powerup | 2 | 513 to 535 s | 17 | 374 to 393 s, 13 |
-| model | 5 | 118 to 149 s (file times) | 11 | not built |
-| shift | 5 | 139 to 149 s | 12 | 94 to 121 s, 9 |
-| energy | 1 | 725 s | 12 | 522 s, 9 |
-| ctrl | 5 | 123 to 144 s | 11 | 65 to 81 s, 6 |
-| flow | 1 | 428 s (file times) | 7 | not built |
-| replica | 5 | 18 to 21 s | 2 | 8 to 13 s, 1 |
-| logic | 1 | 49 s (file times) | 1 | under 1 s, 0 |
+| Bench | Runs | Time of one run | CPU minutes in all | Commit 5d28fe1 |
+|-------|------|-----------------|--------------------|----------------|
+| sine | 5 | 2,157 to 2,302 s | 186 | 3,795 to 4,037 s, 330 |
+| retention | 60 | 85 to 165 s | 128 | 166 to 254 s, 209 |
+| offset | 90 | 28 to 54 s | 58 | 69 to 123 s, 151 |
+| margin | 60 | 31 to 54 s | 40 | 53 to 80 s, 64 |
+| cycle | 10 | 136 to 182 s | 26 | 261 to 308 s, 47 |
+| power | 1 | 1,163 s | 19 | 2,145 s, 36 |
+| access | 2 | 364 to 370 s | 12 | 599 to 635 s, 21 |
+| powerup | 2 | 322 to 329 s | 11 | 513 to 535 s, 17 |
+| energy | 1 | 426 s | 7 | 725 s, 12 |
+| shift | 5 | 65 to 77 s | 6 | 139 to 149 s, 12 |
+| model | 5 | 43 to 53 s | 4 | 118 to 149 s, 11 |
+| ctrl | 5 | 44 to 66 s | 4 | 123 to 144 s, 11 |
+| flow | 1 | 171 s | 3 | 428 s, 7 |
+| replica | 5 | 9 to 13 s | 1 | 18 to 21 s, 2 |
+| logic | 1 | 18 s | 0.3 | 49 s, 1 |
 
-The whole of `bash .ci/run` on a clean clone of commit 5d28fe1, with an empty HOME, took 7,543 s of
-wall time (125.7 minutes) and 951 core minutes (56,649 s user and 414 s system time) on eight
-cores, over CI's limit of 120 minutes and the plan's budget of 60 minutes. The macro's
-configuration ran on eight cores and the array's on two beside it for its first minutes. The
-macro's rows took 7,039 s and its three faults 442 s after them. Every run of that day was slower
-than in the sign-off run of commit 96cf7f1 (the unchanged retention deck by about 50% a run). On
-this virtual machine a CPU-bound test gave about 4.2 processors' work whether six or eight runs
-were going (design notes 5.8), so the per-run times of the two columns are not comparable. The
-benches added here cost about 25 minutes of single-run CPU time with their faults. CI's own run
-of commit ff06e62, which holds the same benches and limits, passed in 7,167 s (119.5 minutes),
-just inside its limit. Bringing the sign-off within an hour is the next step of the work (Eistor
-architecture, section 7).
+The whole of `bash .ci/run` on a clean clone of commit 774c54c, with an empty HOME, took 4,095 s of
+wall time (68.3 minutes) and 519 core minutes (30,828 s user and 330 s system time) on eight
+cores. The macro's rows took 3,820 s and its three faults 238 s after them, and 117 tests passed.
+The benches are those of commit 5d28fe1 except the offset bench, which now uses KLU (the same time
+points and figures, about a tenth less CPU, design notes 5.9), and every row's worst figure
+equals that of commit 5d28fe1. Every bench ran faster than in that run, so most of the difference
+comes from the load of the virtual machine's host (design notes 5.8), which the project cannot set.
+On the same benches, the clean-clone run of commit 5d28fe1 took 125.7 minutes and CI's own run of
+commit ff06e62 passed in 7,167 s (119.5 minutes), while CI's run of commit a9f7b92 went past its
+limit of 7,200 s. The sign-off therefore still needs the plan's budget of 60 minutes on a loaded
+host, and bringing it there is the next step of the work (Eistor architecture, section 7). Each
+whole-macro run spends about 270 s of CPU before its first time point, because the kit's fet
+subcircuits carry their binned model cards (design notes 5.9), so every device taken out of the
+macro saves time both in that set-up and in each time step of its eleven whole-macro runs.
 
 What is still open is listed, with its reason, in signoff/pending, which CI prints.
 
