@@ -340,11 +340,11 @@ W4 and L1 to L5) are not yet worked on.
 +=====+==========================================+==========+==========================================+==========================================+
 | W2  | The sign-off took 98 minutes and 586     | major    | Not fixed. The model bench, the flow,    | Sign-off run of commit 5d28fe1 on a      |
 |     | core minutes on eight cores, 82% of CI's |          | the logic bench and their faults add     | clean clone: 7,543 s (125.7 minutes) and |
-|     | 120, before the model and the flow added |          | about 25 single-run CPU minutes. The     | 951 core minutes, over CI's 120 and the  |
-|     | theirs.                                  |          | macro's configuration runs on every      | plan's 60 minutes (README, CPU table).   |
-|     |                                          |          | core, and the virtual machine gave about |                                          |
-|     |                                          |          | 4.2 processors' work with six or eight   |                                          |
-|     |                                          |          | runs (design notes 5.8).                 |                                          |
+|     | 120, before the model and the flow added |          | about 25 single-run CPU minutes. The     | 951 core minutes; of commit 774c54c,     |
+|     | theirs.                                  |          | macro's configuration runs on every      | with the same figures (offset on KLU):   |
+|     |                                          |          | core, and the virtual machine gave about | 4,095 s and 519 core minutes on a less   |
+|     |                                          |          | 4.2 processors' work with six or eight   | loaded host. Both are over the plan's 60 |
+|     |                                          |          | runs (design notes 5.8).                 | minutes (README, CPU table).             |
 +-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | W5  | Two stray files were committed at the    | minor    | Removed (commit 971744f). A build log    | A look at the root of the clean clone of |
 |     | repository's root.                       |          | committed at the root later in the same  | commit 5d28fe1, which showed the build   |
