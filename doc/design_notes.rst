@@ -327,7 +327,7 @@ went in. Figures come from schematic runs of the benches named.
     round 0 as the pattern. The weak cell was among them, as expected. It holds a one in round 0,
     and its leak pulls it toward its write bitline, which sits at vdd except in the 200 ns hold,
     so it can fail only in rounds 2 and 3, where it holds a zero. The whole run, about 2.5 hours
-    alone at that rate, has not been repeated yet.
+    at that rate, has not been completed.
 
 5. Benches
 ----------

@@ -325,7 +325,7 @@ cell model over 200 dies at ff_hot, and `make selftest-screen` runs the self-tes
 planted weak cells and wait counts. `make selftest-transistors` runs the whole self-test once on
 transistors at tt (schematic view, wait count 2, 414 clocks), in a copy of the project with the
 weak cell of tests/cases/selftest_weak_cell.patch planted, and checks that the fail map flags its
-row alone; it is one ngspice run of three to four CPU hours, outside CI. Its first run (commit
+row alone; it is one ngspice run of 2.5 to 4 CPU hours, outside CI. Its first run (commit
 683199d) never started the test, because the logic's registers stayed unknown under d_cosim (design
 notes 4.7). The deck is fixed, and round 0 of it on transistors starts the test, drops the refresh
 edges inside the wait and reads every bit as written. The whole run is still to be repeated
@@ -360,18 +360,17 @@ from its files' times, beside that of commit 5d28fe1.
 
 The whole of `bash .ci/run` on a clean clone of commit 774c54c, with an empty HOME, took 4,095 s of
 wall time (68.3 minutes) and 519 core minutes (30,828 s user and 330 s system time) on eight
-cores. The macro's rows took 3,820 s and its three faults 238 s after them, and 117 tests passed.
+cores, inside CI's limit of 120 minutes and over the plan's budget of 60 minutes. The macro's rows
+took 3,820 s and its three faults 238 s after them, and 117 tests passed.
 The benches are those of commit 5d28fe1 except the offset bench, which now uses KLU (the same time
 points and figures, about a tenth less CPU, design notes 5.9), and every row's worst figure
 equals that of commit 5d28fe1. Every bench ran faster than in that run, so most of the difference
 comes from the load of the virtual machine's host (design notes 5.8), which the project cannot set.
 On the same benches, the clean-clone run of commit 5d28fe1 took 125.7 minutes and CI's own run of
 commit ff06e62 passed in 7,167 s (119.5 minutes), while CI's run of commit a9f7b92 went past its
-limit of 7,200 s. The sign-off therefore still needs the plan's budget of 60 minutes on a loaded
-host, and bringing it there is the next step of the work (Eistor architecture, section 7). Each
-whole-macro run spends about 270 s of CPU before its first time point, because the kit's fet
-subcircuits carry their binned model cards (design notes 5.9), so every device taken out of the
-macro saves time both in that set-up and in each time step of its eleven whole-macro runs.
+limit of 7,200 s. Bringing the sign-off within the plan's hour on a loaded host is the next step
+of the work (Eistor architecture, section 7), and fewer devices in the macro shorten both the
+set-up and the time steps of each whole-macro run (design notes 5.9).
 
 What is still open is listed, with its reason, in signoff/pending, which CI prints.
 
