@@ -327,8 +327,9 @@ transistors at tt (schematic view, wait count 2, 414 clocks), in a copy of the p
 weak cell of tests/cases/selftest_weak_cell.patch planted, and checks that the fail map flags its
 row alone; it is one ngspice run of 2.5 to 4 CPU hours, outside CI. Its first run (commit
 683199d) never started the test, because the logic's registers stayed unknown under d_cosim (design
-notes 4.7). The deck is fixed, and round 0 of it on transistors starts the test, drops the refresh
-edges inside the wait and reads every bit as written. The whole run is still to be repeated
+notes 4.7). The deck is fixed, and round 0 of it on transistors (signoff sim of commit 774c54c,
+schematic, tt) starts the test, drops the refresh edges inside the wait and reads every bit as
+written. The whole run is still to be repeated
 (signoff/pending).
 `make plots` draws the retention and shift plots of section 4 from a retention run and the sign-off
 run's values. Runs outside the sign-off use
