@@ -186,11 +186,10 @@ is named.
 +-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | V13 | A refresh held during the self-test's    | minor    | A refresh edge that comes while the      | logic bench on the macro model: a        |
 |     | inhibit started when test fell, 10 ns    |          | inhibit is on is dropped (arbiter).      | refresh edge during the inhibit is       |
-|     | before a read.                           |          |                                          | dropped. On transistors, round 0 of the  |
-|     |                                          |          |                                          | fixed self-test deck drops both refresh  |
-|     |                                          |          |                                          | edges of its wait (design notes 4.7);    |
-|     |                                          |          |                                          | the whole run is still to be repeated    |
-|     |                                          |          |                                          | (signoff/pending).                       |
+|     | before a read.                           |          |                                          | dropped. On transistors, make            |
+|     |                                          |          |                                          | selftest-transistors at commit ca33be2   |
+|     |                                          |          |                                          | (schematic, tt) drops both refresh edges |
+|     |                                          |          |                                          | of its wait (design notes 4.7).          |
 +-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | V14 | The replica cells had one write gate, on | major    | A third write wordline per row (wwr)     | powerup deck, as V4.                     |
 |     | the phase-0 write wordline.              |          | drives both replica columns.             |                                          |

@@ -159,7 +159,9 @@ pattern in the array, and the host reloads the waveform after it.
 On the cell model at ff_hot, with a 10 us clock through the wait, nominal cells pass a 3.5 ms wait
 and fail a 4 ms one, and a 2 ms wait catches every write device three or more times leakier than
 nominal and every storage capacitance at half of nominal or less (make selftest-screen at commit
-58cd404, model, design notes 9.5).
+58cd404, model, design notes 9.5). On transistors at tt, with a wait count of 2 and one weak cell
+planted in row 9, the whole self-test flags row 9 alone (make selftest-transistors at commit
+ca33be2, schematic, design notes 4.7).
 
 ## 4. Results
 
@@ -325,12 +327,9 @@ cell model over 200 dies at ff_hot, and `make selftest-screen` runs the self-tes
 planted weak cells and wait counts. `make selftest-transistors` runs the whole self-test once on
 transistors at tt (schematic view, wait count 2, 414 clocks), in a copy of the project with the
 weak cell of tests/cases/selftest_weak_cell.patch planted, and checks that the fail map flags its
-row alone; it is one ngspice run of 2.5 to 4 CPU hours, outside CI. Its first run (commit
+row alone; it is one ngspice run of about two CPU hours, outside CI. Its first run (commit
 683199d) never started the test, because the logic's registers stayed unknown under d_cosim (design
-notes 4.7). The deck is fixed, and round 0 of it on transistors (signoff sim of commit 774c54c,
-schematic, tt) starts the test, drops the refresh edges inside the wait and reads every bit as
-written. The whole run is still to be repeated
-(signoff/pending).
+notes 4.7); with the deck fixed, its run at commit ca33be2 (7,388 s) flags row 9 alone (section 3).
 `make plots` draws the retention and shift plots of section 4 from a retention run and the sign-off
 run's values. Runs outside the sign-off use
 benches/review.toml, which adds the review and crossing corners, and margin and retention on the
