@@ -336,41 +336,41 @@ benches/review.toml, which adds the review and crossing corners, and margin and 
 column fixture (fixture_margin, fixture_retention). `make crossings` runs each block's shortest
 bench once at the crossings.
 
-The CPU time of each bench in the sign-off run of commit 774c54c is given in the following table,
-from ngspice's elapsed time of each one-thread run (set-up included) or, where the run prints none,
-from its files' times, beside that of commit 5d28fe1.
+The CPU time of each bench in the last sign-off run, that of `bash .ci/run` on a clean clone of
+commit 96f790b, is given in the following table, from ngspice's elapsed time of each one-thread
+run (set-up included) or, where the run prints none, from its files' times, beside that of
+commit 5d28fe1.
 
 | Bench | Runs | Time of one run | CPU minutes in all | Commit 5d28fe1 |
 |-------|------|-----------------|--------------------|----------------|
-| sine | 5 | 2,157 to 2,302 s | 186 | 3,795 to 4,037 s, 330 |
-| retention | 60 | 85 to 165 s | 128 | 166 to 254 s, 209 |
-| offset | 90 | 28 to 54 s | 58 | 69 to 123 s, 151 |
-| margin | 60 | 31 to 54 s | 40 | 53 to 80 s, 64 |
-| cycle | 10 | 136 to 182 s | 26 | 261 to 308 s, 47 |
-| power | 1 | 1,163 s | 19 | 2,145 s, 36 |
-| access | 2 | 364 to 370 s | 12 | 599 to 635 s, 21 |
-| powerup | 2 | 322 to 329 s | 11 | 513 to 535 s, 17 |
-| energy | 1 | 426 s | 7 | 725 s, 12 |
-| shift | 5 | 65 to 77 s | 6 | 139 to 149 s, 12 |
-| model | 5 | 43 to 53 s | 4 | 118 to 149 s, 11 |
-| ctrl | 5 | 44 to 66 s | 4 | 123 to 144 s, 11 |
-| flow | 1 | 171 s | 3 | 428 s, 7 |
-| replica | 5 | 9 to 13 s | 1 | 18 to 21 s, 2 |
-| logic | 1 | 18 s | 0.3 | 49 s, 1 |
+| sine | 5 | 2,501 to 2,649 s | 217 | 3,795 to 4,037 s, 330 |
+| retention | 60 | 115 to 168 s | 139 | 166 to 254 s, 209 |
+| offset | 90 | 29 to 49 s | 54 | 69 to 123 s, 151 |
+| margin | 60 | 36 to 51 s | 43 | 53 to 80 s, 64 |
+| cycle | 10 | 114 to 157 s | 23 | 261 to 308 s, 47 |
+| power | 1 | 1,260 s | 21 | 2,145 s, 36 |
+| access | 2 | 393 to 423 s | 14 | 599 to 635 s, 21 |
+| powerup | 2 | 360 to 364 s | 12 | 513 to 535 s, 17 |
+| energy | 1 | 498 s | 8 | 725 s, 12 |
+| shift | 5 | 75 to 83 s | 7 | 139 to 149 s, 12 |
+| ctrl | 5 | 57 to 86 s | 6 | 123 to 144 s, 11 |
+| model | 5 | 58 to 68 s | 5 | 118 to 149 s, 11 |
+| flow | 1 | 212 s | 4 | 428 s, 7 |
+| replica | 5 | 7 to 8 s | 1 | 18 to 21 s, 2 |
+| logic | 1 | 25 s | 0.4 | 49 s, 1 |
 
-The whole of `bash .ci/run` on a clean clone of commit 774c54c, with an empty HOME, took 4,095 s of
-wall time (68.3 minutes) and 519 core minutes (30,828 s user and 330 s system time) on eight
-cores, inside CI's limit of 120 minutes and over the plan's budget of 60 minutes. The macro's rows
-took 3,820 s and its three faults 238 s after them, and 117 tests passed.
-The benches are those of commit 5d28fe1 except the offset bench, which now uses KLU (the same time
-points and figures, about a tenth less CPU, design notes 5.9), and every row's worst figure
-equals that of commit 5d28fe1. Every bench ran faster than in that run, so most of the difference
-comes from the load of the virtual machine's host (design notes 5.8), which the project cannot set.
-On the same benches, the clean-clone run of commit 5d28fe1 took 125.7 minutes and CI's own run of
-commit ff06e62 passed in 7,167 s (119.5 minutes), while CI's run of commit a9f7b92 went past its
-limit of 7,200 s. Bringing the sign-off within the plan's hour on a loaded host is the next step
-of the work (Eistor architecture, section 7), and fewer devices in the macro shorten both the
-set-up and the time steps of each whole-macro run (design notes 5.9).
+That run, with an empty HOME, took 4,588 s of wall time (76.5 minutes) and 570 core minutes (33,987
+s user and 217 s system time) on eight cores, inside CI's limit of 120 minutes and over the plan's
+60 minutes of wall time and 300 core minutes. The macro's rows took 4,245 s and its three faults 297
+s after them, and 117 tests passed. The benches are those of commit 5d28fe1 except the offset bench,
+which now uses KLU (the same time points and figures, about a tenth less CPU, design notes 5.9), and
+every worst figure of section 4 came out again. On the same benches and figures, the clean-clone
+runs of commits 5d28fe1 and 774c54c took 125.7 and 68.3 minutes, and CI's own runs took 7,167 s for
+commit ff06e62, more than its limit of 7,200 s for commit a9f7b92, and 3,576 s for commit ca33be2.
+Each bench's time moves with the load of the virtual machine's host (design notes 5.8), which the
+project cannot set. Keeping the sign-off within the plan's hour on a loaded host is the next step of
+the work (Eistor architecture, section 7), and fewer devices in the macro shorten both the set-up
+and the time steps of each whole-macro run (design notes 5.9).
 
 What is still open is listed, with its reason, in signoff/pending, which CI prints.
 
