@@ -320,18 +320,16 @@ went in. Figures come from schematic runs of the benches named.
     inhibit at 1.8 V at 1 us, fail_out below 1 uV, and row 9's replica wordline at 2.05 V before
     2,390 ns.
 
-    The first 10.45 us of the deck, cut to round 0 (signoff sim, schematic, tt, commit 774c54c),
-    read all 512 bits of round 0 as written, the weak cell among them: it holds a one there, and its
-    leak pulls it toward its write bitline, which sits at vdd except in the 200 ns hold, so it can
-    fail only in rounds 2 and 3, where it holds a zero. The whole run of make selftest-transistors
-    at commit ca33be2 (schematic, tt, wait count 2, 414 clocks, the weak cell planted in a copy,
-    7,279 s of analysis and 7,388 s in all) gave a fail map of 512, row 9 alone, as expected.
-    fail_out stayed below 1 uV outside the report, and row 9's bit of the report was 1.800 V. Row
-    9's replica wordline reached 2.043 V in the window of its test write and at most 3.9 mV after
-    the two refresh edges, so both were dropped. Rounds 0 and 1 (checkerboard, write bitlines held
-    at vss and at vdd) read every cell as written, shifted down and shifted up. Rounds 2 and 3
-    (inverse pattern) read the weak cell, row 9 column 6, wrong at both shifts and every other cell
-    as written.
+    The whole run of make selftest-transistors at commit ca33be2 (schematic, tt, wait count 2, 414
+    clocks, the weak cell planted in a copy, 7,279 s of analysis and 7,388 s in all) gave a fail map
+    of 512, row 9 alone, as expected. fail_out stayed below 1 uV outside the report, and row 9's bit
+    of the report was 1.800 V. Row 9's replica wordline reached 2.043 V in the window of its test
+    write and at most 3.9 mV after the two refresh edges, so both were dropped. Rounds 0 and 1
+    (checkerboard, write bitlines held at vss and at vdd) read every cell as written, shifted down
+    and shifted up. Rounds 2 and 3 (inverse pattern) read the weak cell, row 9 column 6, wrong at
+    both shifts and every other cell as written. The weak cell holds a one in rounds 0 and 1, and
+    its leak pulls it toward its write bitline, which sits at vdd except in the 200 ns hold, so it
+    can fail only where it holds a zero.
 
 5. Benches
 ----------

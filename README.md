@@ -329,7 +329,7 @@ transistors at tt (schematic view, wait count 2, 414 clocks), in a copy of the p
 weak cell of tests/cases/selftest_weak_cell.patch planted, and checks that the fail map flags its
 row alone; it is one ngspice run of about two CPU hours, outside CI. Its first run (commit
 683199d) never started the test, because the logic's registers stayed unknown under d_cosim (design
-notes 4.7); with the deck fixed, its run at commit ca33be2 (7,388 s) flags row 9 alone (section 3).
+notes 4.7); with the deck fixed, its run at commit ca33be2 took 7,388 s (its result in section 3).
 `make plots` draws the retention and shift plots of section 4 from a retention run and the sign-off
 run's values. Runs outside the sign-off use
 benches/review.toml, which adds the review and crossing corners, and margin and retention on the
