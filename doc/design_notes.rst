@@ -595,6 +595,102 @@ went in. Figures come from schematic runs of the benches named.
     cycle of 23.96 ns. The row holds with the bench's own settings, but its margin there is
     numerical.
 
+6.2.2 Plan of the lean control
+    The three attempts of 6.2 trimmed delays and buffers and kept the structure, so the control
+    still spends 4.17 pJ a refresh phase against the 2.4 pJ of the Eistor architecture, section 4,
+    and holds 928 of the macro's 3,546 MOSFETs. The lean control takes all three means of that
+    section. rwen and wwen reach only the four wordline drivers of the selected row group, the
+    wordline and write drivers get one write enable for each phase, so ph reaches the column mux
+    alone, and the edge pulses, request latches, mutual exclusion and start chain use as few
+    stages as their hazards allow. The function, the two-stage requests of section 3 and the pin
+    timing of section 1 stay as they are.
+
+    Every latch of the control becomes a pass-gate latch of 8 MOSFETs (input gate, two inverters,
+    feedback gate) whose enable and its complement are shared by all latches on it, in place of
+    the 18-MOSFET NAND latch. The row and phase latches take the logic's outputs straight from the
+    pin bridges, and ra is latched straight from its pins, so only SRAM_clock, refresh, we and
+    test keep receivers. Delays that only order two events become two inverters. The three
+    res_high_po delays (write pulse, replica discharge, read time-out) stay, because their spread
+    over the corners sets the cycle budget.
+
+    The stages from each edge are listed in the following table. Gate names are those of the
+    netlists, and a latch counts as one stage.
+
+    ===========  ==========================================================================
+    Path         Stages
+    ===========  ==========================================================================
+    port edge    two receivers, NAND of ck and ck delayed by three inverters (about 1 ns),
+                 two buffers to cap and capb; cap sets the port request and closes the
+                 port latches (we or test write, row, phase)
+    refresh      two receivers, AOI22 of rf, rfb and their copies delayed by two long
+    edge         inverters (a pulse on both edges), two buffers to pref and prefb; pref
+                 closes the ra and phase latches and, with the inhibit off, sets the
+                 refresh request
+    grant        NAND mutex with its filter, one inverter to each grant, NAND to gany
+    start        NAND of gany and idle, its copy delayed by two long inverters, NOR of the
+                 two to start (about 0.5 ns after the later of grant and idle), NOR latch
+                 to go; idle is a NAND3 of read at rest, write at rest and not go, with
+                 one inverter
+    registers    pass-gate mux of port and refresh latches by the grant, cycle latch open
+                 while idle: a3..a0 and their complements, ph and its complement, wr
+    clear        NAND of go and go delayed by two long inverters, gated by the owner into
+                 the port or the refresh request, about 1.5 ns, falling with go
+    read         NOR of not go and wr to rgo, NAND with not s1 to rwenb, one inverter to
+                 rwen; in the row decoder a NAND of rwen and the row group, one inverter,
+                 and in the selected row's driver a NAND with its low address and the
+                 output inverter to rwl
+    strobe       detector inverter on tim, NOR with the time-out, NOR with not rgo, NOR
+                 latch to s1; two inverters to iso; two long inverters and one buffer to
+                 sae (about 0.5 ns after iso)
+    result       two inverters and a NAND after sae to s1d; pcb from a NAND of rgo and not
+                 s1d, ld from a NAND3 of the owner, not wr and s1d; rdone two inverters
+                 after s1d
+    write        one complex gate of go, wr, the owner and s1d to w; delay_rc to t20 and
+                 t3; NAND of w and not t20, then a NOR with ph or its complement to wwen0
+                 and wwen1; the same with t20 delayed by two inverters to wen0 and wen1;
+                 NAND of w and not t3 to rwbl; wdone two inverters after t20 delayed
+    end          AOI21 of rdone with the owner and wdone, one inverter to done, which
+                 resets go
+    ===========  ==========================================================================
+
+    The row decoder predecodes a1 a0 into four low selects and a3 a2 into four row groups, and
+    gates rwen, wwen0 and wwen1 with each group, so an enable swings the inputs of four drivers
+    instead of sixteen. A row's driver is a NAND and an inverter for each of its read and two
+    write wordlines, and its replica write wordline is the NAND of the two write wordlines'
+    inverted drives, so it pulses on a write of either phase. Each write driver selects port or
+    sensed data with one AOI22 and drives each of its bitlines with an AOI21 of its phase's enable,
+    the zero and the self-test hold. data_io takes the complements of cap, ld, test and the test
+    data from the control instead of making its own.
+
+    The energy and device budget of each leaf block is given in the following table, at tt,
+    1.8 V and 37 C, for one refresh phase of the cycle_energy bench. The device counts are those
+    of the flattened netlist.
+
+    ================  ==============  ==============  ===========  ===========
+    Block             Energy now      Energy budget   MOSFETs now  MOSFETs budget
+    ================  ==============  ==============  ===========  ===========
+    ctrl_input        0.33 pJ         0.20 pJ         344          140
+    arbiter           1.24 pJ         0.55 pJ         368          180
+    read_timing       1.23 pJ         0.85 pJ         114          75
+    write_timing      1.38 pJ         0.80 pJ         102          55
+    timing control    4.17 pJ         2.40 pJ         928          450
+    row path          0.50 pJ         0.50 pJ         600          460
+    write drivers     (column)        (column)        336          160
+    data_io           (port)          (port)          368          280
+    ================  ==============  ==============  ===========  ===========
+
+    The cycle budget of section 4 holds unchanged. Each cycle must end within 40 ns at ss_cold at
+    0 and 70 C (38.24 ns today for a refresh that times out at 70 C), and the lean paths have
+    fewer stages from each edge to the wordline, so no step may grow. The start keeps its 0.5 ns
+    after the later of the grant and idle, so the granted row and phase have passed the mux before
+    the cycle latches close (1.6), and the clear pulse keeps its 1.5 ns, longer than either edge
+    pulse (1.7), and falls with go (1.8). The inhibit latch stays transparent only while sae is
+    low.
+
+    The power bench then presets all 32 timing replica nodes as the reference replicas are (L5 of
+    the design review), and the power budget is 0.17 uW of idle current and 32 phases of 5.4 pJ
+    in 50 us, 3.63 uW in all.
+
 6.3 Shift steps at the MIM corners
     With Cc at 3.6 um the down step is 79.90 mV at ff, 1.98 V and 70 C with the MIM plates high,
     against the 80 mV limit, and the up step is 44.76 mV at ss, 1.62 V and 0 C with them low (3.9).
