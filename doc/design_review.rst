@@ -349,3 +349,81 @@ W4 and L1 to L5) are not yet worked on.
 |     | repository's root.                       |          | committed at the root later in the same  | commit 5d28fe1, which showed the build   |
 |     |                                          |          | work was removed as well.                | log.                                     |
 +-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+
+8. Review of the lean control plan
+----------------------------------
+
+The plan of the lean control (design notes 6.2.2) was reviewed before its netlists were written,
+from the specification, the architecture and the plan alone. The review worked the pin sequences
+of the ctrl and cycle benches through the plan stage by stage at ss_cold and ff_hot, each at 0 and
+70 C. Its stage delays come from two decks of single gates at those corners (an inverter at fanout
+four takes 0.149 ns at ss, 1.62 V and 0.053 ns at ff, 1.98 V, 70 C), and the rest was reasoned
+from stage counts. The mutex near a tie, the inhibit latch and the access time were not worked.
+The failing and doubtful cases are listed in the following table with their fix and covering run.
+
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| ID  | Failing case                             | Severity | Fix                                      | Covering run                             |
++=====+==========================================+==========+==========================================+==========================================+
+| P1  | The plan gates the clear, ld, w, the     | blocker  | The owner is latched with the cycle      | ctrl bench, arbitration rows (case 5),   |
+|     | data select and done by the owner, but   |          | registers while idle (ownp, as today),   | and cycle bench, cycles_run and          |
+|     | its cycle registers hold no owner bit,   |          | and every signal gated by the owner      | cycles_on_own_row, at ss_cold and        |
+|     | so the owner can only be the mutex       |          | takes the latched bit.                   | ff_hot, 0 and 70 C.                      |
+|     | grant, which moves as soon as the clear  |          |                                          |                                          |
+|     | removes the running request. A refresh   |          |                                          |                                          |
+|     | edge 5 ns after a port write's edge      |          |                                          |                                          |
+|     | (cycle bench) is granted while go is     |          |                                          |                                          |
+|     | still high, the clear lands on it and    |          |                                          |                                          |
+|     | the refresh is lost, and a refresh loses |          |                                          |                                          |
+|     | its owner at its own clear.              |          |                                          |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| P2  | Read at rest and write at rest are not   | major    | Idle keeps today's rrest, the NOR of the | ctrl bench case 5 at ff_hot,             |
+|     | defined. If they are rgo and w low, the  |          | strobe latch and the delayed result      | collision_gap_ns, and cycle bench at     |
+|     | next start reaches the go latch about    |          | (rdone), and wrest, the NOR of the write | ss_cold 0 C, cycles_run.                 |
+|     | 1.2 ns at ss_cold (0.42 ns at ff_hot)    |          | pulse and its delayed end (wdone), so it |                                          |
+|     | before done falls after a port read, go  |          | waits for done to fall. rgo is taken     |                                          |
+|     | and its complement are low together, rgo |          | from go.                                 |                                          |
+|     | rises without go and the waiting refresh |          |                                          |                                          |
+|     | writes stale sensed data.                |          |                                          |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| P3  | The ctrl bench moves we 2 ns after the   | minor    | Kept as a stress of the 1 ns capture     | None needed for the rows. The cycle      |
+|     | 300 ns and 400 ns edges, inside the      |          | pulse (R3). No row of the ctrl bench     | bench's port writes and reads run on     |
+|     | port's 5 ns hold, so the kind of those   |          | judges those two cycles. Legal we        | their own rows at every corner.          |
+|     | two cycles is not defined at ss_cold and |          | timing, 10 ns setup and 5 ns hold, is    |                                          |
+|     | ff_hot.                                  |          | the cycle bench's.                       |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| P4  | The plan ends the bitline enable two     | minor    | wen0 and wen1 end after t20 delayed by   | sine readback at all five corners and    |
+|     | inverters after the write wordline       |          | delay_gate and five more stages, against | the margin rows at ff_hot, both          |
+|     | enable, while the wordline still passes  |          | six stages from t20 to the wordline's    | supplies, on the extracted array.        |
+|     | the group gate and its driver, so a      |          | fall.                                    |                                          |
+|     | written zero ends 72 mV higher at        |          |                                          |                                          |
+|     | ss_cold and 17 mV higher at ff_hot than  |          |                                          |                                          |
+|     | with the bitline held 3 ns longer        |          |                                          |                                          |
+|     | (review deck of the end of a write).     |          |                                          |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| P5  | Read literally, the plan's pcb (a NAND   | minor    | pcb and ld keep today's output stages,   | ctrl bench, read_load_ns and             |
+|     | of rgo and not s1d) is high while idle   |          | so pcb is low (precharge on) while idle  | collision_order_ns, at all five corners. |
+|     | and its ld (a NAND3) falls at the load.  |          | and ld rises at the load.                |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| P6  | The plan says that pref closes the       | major    | The refresh latches are transparent only | ctrl bench, refresh_address_latched, and |
+|     | refresh latches but not when they        |          | while pref is high, as today.            | cycle bench, cycles_on_own_row, at all   |
+|     | reopen. If they follow ra after the      |          |                                          | five corners.                            |
+|     | pulse, the refresh that waits behind a   |          |                                          |                                          |
+|     | port write latches ra after it has       |          |                                          |                                          |
+|     | moved, and row 3 is refreshed in place   |          |                                          |                                          |
+|     | of row 10.                               |          |                                          |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| P7  | The longest cycle of today's control is  | minor    | Each changed block is run in the cycle   | cycle bench at ss_cold, 70 C,            |
+|     | 38.24 ns at ss_cold and 70 C, so 1.76 ns |          | bench at ss_cold and 70 C before it      | cycle_length.                            |
+|     | of the 40 ns is left, and the plan's     |          | replaces today's, and its longest cycle  |                                          |
+|     | timed-out refresh has some 23 gate       |          | is recorded in the design notes.         |                                          |
+|     | stages besides the time-out and the      |          |                                          |                                          |
+|     | write pulse.                             |          |                                          |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| P8  | At ff_hot and 70 C the low select of the | minor    | Planned and not yet made: the cycle      | cycle bench at ff_hot, 70 C,             |
+|     | next row changes about 0.4 ns after the  |          | bench's step is to stay under 0.1 ns     | cycles_on_own_row.                       |
+|     | write wordline falls at the end of a     |          | across every detector's trip (L4), with  |                                          |
+|     | port write, less than the 0.48 ns step   |          | this sequence kept as a case. Until then |                                          |
+|     | that moved today's cycle registers       |          | the row holds with the bench's own       |                                          |
+|     | (design notes 6.2.1).                    |          | settings, and its margin there is        |                                          |
+|     |                                          |          | numerical (design notes 6.2.1).          |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
