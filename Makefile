@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/eistor.toml
 
-.PHONY: all deps rtl gds decks test check sine crossings model-dies selftest-screen selftest-transistors plots clean
+.PHONY: all deps rtl gds decks test check sine sine-tight crossings model-dies selftest-screen selftest-transistors plots clean
 
 all: rtl
 
@@ -60,6 +60,14 @@ sine: rtl deps gds
 	signoff sim $(CONFIG) sine --corner tt
 	$(PYTHON) benches/readback.py build/signoff/eistor.sim.sine/spec/sine/tt/run.log --png doc/sine_readback.png
 
+# The sinusoid once at ff_hot with no device bypass, reltol 1e-3 and a 0.1 ns
+# step limit, outside the sign-off. Its bytes must be those written, as in the
+# sign-off's sine rows.
+sine-tight: rtl deps gds
+	signoff sim benches/review.toml sine_tight --corner ff_hot -j 1 --out build/sine_tight
+	$(PYTHON) benches/readback.py build/sine_tight/spec/sine_tight/ff_hot/run.log | tee build/sine_tight/bytes.txt
+	grep -q '^bit_errors = 0$$' build/sine_tight/bytes.txt
+
 # each block's shortest bench once at the crossings, outside the sign-off
 CROSSINGS := cross_slow_cold cross_fast_hot_low cross_ss_passives_low cross_ff_passives_high
 CROSSING_BENCHES := ctrl rowpath io column shift threshold
@@ -110,9 +118,10 @@ selftest-transistors: rtl deps
 	@status=0; $(PYTHON) benches/selftest_map.py $(SELFTEST_LOG) --expect $(SELFTEST_MAP) \
 	    > build/selftest_transistors.txt || status=1; cat build/selftest_transistors.txt; exit $$status
 
-# the datasheet's retention and shift plots, from a nominal retention run at
-# ff_hot, the cell model's hold and the sign-off run's values
+# the datasheet's retention, shift and power plots, from a nominal retention
+# run at ff_hot, the cell model's hold and the sign-off run's values and logs
 SIGNOFF_VALUES ?= build/signoff/eistor/spec/values.csv
+SIGNOFF_RUNS   ?= build/signoff/eistor/spec
 
 plots: rtl deps gds
 	signoff sim $(CONFIG) retention --corner ff_hot --samples 0 --out build/plots/retention
@@ -123,6 +132,8 @@ plots: rtl deps gds
 	$(PYTHON) benches/datasheet_plots.py retention build/plots/retention/spec/retention/ff_hot/run.log \
 	    build/plots/hold_ff_hot.csv model/cell_ff_hot.params --png doc/retention_hold.png
 	$(PYTHON) benches/datasheet_plots.py shift $(SIGNOFF_VALUES) --png doc/shift_steps.png
+	$(PYTHON) benches/datasheet_plots.py power $(SIGNOFF_RUNS)/power/tt/run.log $(SIGNOFF_RUNS)/energy/tt/run.log \
+	    $(SIGNOFF_VALUES) --png doc/power_interval.png
 
 clean:
 	rm -rf build

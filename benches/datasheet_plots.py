@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# datasheet_plots.py    retention and shift plots of the datasheet
+# datasheet_plots.py    retention, shift and power plots of the datasheet
 # ----------------------------------------------------------------------------
 """Draw the datasheet's curves from the logs of named runs.
 
 usage: datasheet_plots.py retention TRANSISTOR_LOG MODEL_CSV PARAMS --png FILE
        datasheet_plots.py shift VALUES_CSV --png FILE
+       datasheet_plots.py power POWER_LOG ENERGY_LOG VALUES_CSV --png FILE
 """
 
 import argparse
@@ -18,6 +19,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import retention  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
+
+# The power bench refreshes one row, both phases, every 3.125 us at tt and 1.8 V.
+BENCH_INTERVAL_US = 3.125
+ROWS = 16
+VDD = 1.8
 
 
 class PlotError(Exception):
@@ -91,6 +97,35 @@ def shift_steps(text):
     return {corner: (steps[corner]["shift_up"], steps[corner]["shift_down"]) for corner in CORNERS}
 
 
+def power_figures(power_log, energy_log, values_text):
+    """Idle power (uW), energy of one refresh phase (pJ) and the longest row interval (us) that the
+    least measured retention allows, from the power and energy benches' logs and the run's values."""
+    try:
+        power = retention.number(retention.parse_values(power_log), "power_uw")
+        idle_a = retention.number(retention.parse_values(energy_log), "idle")
+    except retention.LogError as error:
+        raise PlotError(str(error)) from error
+    idle_uw = -1e6 * VDD * idle_a
+    if not 0 < idle_uw < power:
+        raise PlotError(f"idle power {idle_uw:.3g} uW is not between 0 and the bench's {power:.3g} uW")
+    phase_pj = (power - idle_uw) * BENCH_INTERVAL_US / 2
+    holds = []
+    for row in csv.DictReader(values_text.splitlines()):
+        if row.get("row") == "retention":
+            try:
+                holds.append(float(row["value"]))
+            except (KeyError, TypeError, ValueError) as error:
+                raise PlotError(f"unreadable value in {row}: {error}") from error
+    if not holds:
+        raise PlotError("the run's values hold no retention row")
+    return idle_uw, phase_pj, min(holds) / ROWS
+
+
+def refresh_power(idle_uw, phase_pj, interval_us):
+    """Average power (uW) with one row, both phases, refreshed every interval_us."""
+    return idle_uw + 2 * phase_pj / interval_us
+
+
 # ----------------------------------------------------------------------------
 # plots
 # ----------------------------------------------------------------------------
@@ -137,6 +172,21 @@ def plot_shift(steps, path):
     figure.savefig(path, dpi=100)
 
 
+def plot_power(idle_uw, phase_pj, longest_us, path):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(6, 3))
+    count = 60
+    intervals = [BENCH_INTERVAL_US * (longest_us / BENCH_INTERVAL_US) ** (k / count) for k in range(count + 1)]
+    axes.semilogx(intervals, [refresh_power(idle_uw, phase_pj, t) for t in intervals], color="C0")
+    axes.axhline(idle_uw, color="0.4", linestyle=":", linewidth=1)
+    axes.text(intervals[0], idle_uw * 1.15, "idle", fontsize=7, color="0.3")
+    axes.set_xlabel("row refresh interval (us)")
+    axes.set_ylabel("average supply power (uW)")
+    axes.set_ylim(0, None)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+
+
 # ----------------------------------------------------------------------------
 # command line
 # ----------------------------------------------------------------------------
@@ -152,14 +202,27 @@ def main(argv=None):
     step = commands.add_parser("shift")
     step.add_argument("values_csv", type=pathlib.Path)
     step.add_argument("--png", type=pathlib.Path, required=True)
+    supply = commands.add_parser("power")
+    supply.add_argument("power_log", type=pathlib.Path)
+    supply.add_argument("energy_log", type=pathlib.Path)
+    supply.add_argument("values_csv", type=pathlib.Path)
+    supply.add_argument("--png", type=pathlib.Path, required=True)
     args = parser.parse_args(argv)
 
     if args.command == "retention":
         transistor = transistor_series(args.transistor_log.read_text())
         model = model_series(args.model_csv.read_text())
         plot_retention(transistor, model, trip_levels(args.params.read_text()), args.png)
-    else:
+    elif args.command == "shift":
         plot_shift(shift_steps(args.values_csv.read_text()), args.png)
+    else:
+        idle_uw, phase_pj, longest_us = power_figures(args.power_log.read_text(), args.energy_log.read_text(),
+                                                      args.values_csv.read_text())
+        print(f"idle {idle_uw:.3f} uW, refresh phase {phase_pj:.2f} pJ, longest row interval {longest_us:.1f} us")
+        for interval in (BENCH_INTERVAL_US, 6.25, 12.5, 25.0, 50.0, longest_us):
+            if interval <= longest_us:
+                print(f"row interval {interval:8.3f} us: {refresh_power(idle_uw, phase_pj, interval):.3f} uW")
+        plot_power(idle_uw, phase_pj, longest_us, args.png)
     return 0
 
 

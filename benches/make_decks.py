@@ -155,7 +155,12 @@ def section(title):
             "* ----------------------------------------------------------------------------"]
 
 
-def sine(values):
+# Settings of the sine's cross-check outside the sign-off: no device bypass, a tenth of the relative
+# tolerance's step and a 0.1 ns step limit everywhere.
+TIGHT_OPTIONS = ".options klu bypass=0 reltol=1e-3"
+
+
+def sine(values, tight=False):
     host = Host()
     edge = [START + PERIOD * k for k in range(64)]
     # A read of byte 0 before the writes turns the bus around at the rule's limit: we rises 10 ns
@@ -172,10 +177,11 @@ def sine(values):
     for cycle, row in SINE_REFRESH:
         host.refresh_edge(edge[cycle] + PERIOD / 2, row)
 
-    lines = header("sine readback, whole macro: 32 port writes, address_reset, 32 port reads")
+    title = "sine readback, whole macro: 32 port writes, address_reset, 32 port reads"
+    lines = header(title + (", tight settings" if tight else ""))
     lines += section("host") + host.lines() + time_points(host.edges()) + macro()
     lines += section("readback, each bit sampled 1 ns before the next rising edge")
-    lines += [OPTIONS, f".tran 1n {(edge[63] + PERIOD) * 1e9:.0f}n 0 5n",
+    lines += [TIGHT_OPTIONS if tight else OPTIONS, f".tran {'0.1n' if tight else '1n'} {(edge[63] + PERIOD) * 1e9:.0f}n 0 {'0.1n' if tight else '5n'}",
               ".save " + " ".join(f"v(d{bit})" for bit in range(8)) + " v(vdd)"]
     errors = []
     for k in range(32):
@@ -227,7 +233,9 @@ def power(values):
     """No port access, shift off, one refresh pulse (both phases of a row) every 3.125 us for 50 us,
     with the sinusoid stored. Data must be stored, because an empty array discharges no bitline and
     its replicas time the strobe out. It is preset by .ic to the levels a write leaves, not written
-    through the port, because 32 port writes cost about 24 CPU minutes of whole-macro transient."""
+    through the port, because 32 port writes cost about 24 CPU minutes of whole-macro transient.
+    Each row is refreshed once in the window, so a timing replica left empty would time out the
+    strobe of every phase-0 refresh, half of the phases, which a running macro never does."""
     host = Host()
     interval = 3.125e-6
     first = 1e-6
@@ -245,13 +253,15 @@ def power(values):
     lines += stored(values)
     lines += section("average power over 16 refresh intervals, after the ramp")
     lines += [OPTIONS, f".tran 1n {(window[1] + 0.2e-6) * 1e9:.0f}n 0 50n", ".save i(vdd)",
-              f".meas tran supply avg i(vdd) from={window[0] * 1e9:.6g}n to={window[1] * 1e9:.6g}n",
-              ".meas tran power_uw param='-1e6*vdd*supply'", ".end"]
+              f".meas tran supply avg i(vdd) from={window[0] * 1e9:.6g}n to={window[1] * 1e9:.6g}n"]
+    lines += preset_guard()
+    lines += [".meas tran power_uw param='-1e6*vdd*supply + 0*timing_preset'", ".end"]
     return lines
 
 
-def energy():
-    """Idle, then eight port reads at 100 ns; the energy of a read is the excess over idle."""
+def energy(values):
+    """Idle, then eight port reads at 100 ns; the energy of a read is the excess over idle. The
+    sinusoid is stored, so the reads discharge the bitlines of its ones."""
     host = Host()
     reads = 8
     idle = (START - 100e-9, START + 400e-9)
@@ -264,24 +274,46 @@ def energy():
 
     lines = header("read energy, whole macro: eight port reads less the idle energy")
     lines += section("host") + host.lines() + time_points(host.edges()) + macro()
+    lines += section("sinusoid stored, at the levels a write leaves at tt")
+    lines += stored(values)
     lines += section("energy per byte read")
     lines += [OPTIONS, f".tran 1n {(busy[1] + 50e-9) * 1e9:.0f}n 0 5n", ".save i(vdd)",
               f".meas tran idle avg i(vdd) from={idle[0] * 1e9:.6g}n to={idle[1] * 1e9:.6g}n",
-              f".meas tran busy avg i(vdd) from={busy[0] * 1e9:.6g}n to={busy[1] * 1e9:.6g}n",
-              f".meas tran read_energy_pj param='-1e12*vdd*(busy-idle)*{(busy[1] - busy[0]) / reads:.6g}'", ".end"]
+              f".meas tran busy avg i(vdd) from={busy[0] * 1e9:.6g}n to={busy[1] * 1e9:.6g}n"]
+    lines += preset_guard()
+    lines += [f".meas tran read_energy_pj param='-1e12*vdd*(busy-idle)*{(busy[1] - busy[0]) / reads:.6g} + 0*timing_preset'", ".end"]
     return lines
 
 
 # Levels a port write leaves on a storage node at tt (margin bench, fresh one about 1.0 V; a zero
 # recovers from its wordline kick to about 0 V within microseconds). The names are those of the
-# extracted array, which every sign-off bench simulates. Its timing replica nets carry no label,
-# so the timing replica starts empty and each row's first refresh phase strobes on the time-out.
+# extracted array, which every sign-off bench simulates.
 STORED_ONE = 1.0
 STORED_ZERO = 0.0
 
+# The timing replica's storage nets carry no label in the drawn array, so the extraction names
+# them by position: the two replica columns at x 58.38 and 61.78 um, and each row's store at the
+# y below (um, row 0 first).
+TIMING_REPLICA_X = ("58_38", "61_78")
+TIMING_REPLICA_Y = ("4_66", "9_45", "11_86", "16_65", "19_06", "23_85", "26_26", "31_05",
+                    "33_46", "38_25", "40_66", "45_45", "47_86", "52_65", "55_06", "59_85")
+
+
+def timing_replica_nodes():
+    return [f"xdut.xarray.net_{x}_{y}" for y in TIMING_REPLICA_Y for x in TIMING_REPLICA_X]
+
+
+def preset_guard():
+    """A measure of every timing replica node just after the preset. ngspice drops an .ic on a node
+    that does not exist without a word, so a renamed net must fail the figure that depends on it."""
+    lines = [f".meas tran tp{k} find v({node}) at=2n" for k, node in enumerate(timing_replica_nodes())]
+    terms = " + ".join(f"tp{k}" for k in range(len(TIMING_REPLICA_X) * len(TIMING_REPLICA_Y)))
+    return lines + [f".meas tran timing_preset param='{terms}'"]
+
 
 def stored(values):
-    """.ic lines that hold the sinusoid in the array and a written one in every reference replica."""
+    """.ic lines that hold the sinusoid in the array and a written one in every reference and timing
+    replica."""
     levels = {}
     for byte, value in enumerate(values):
         row, phase = byte >> 1, byte & 1
@@ -290,6 +322,8 @@ def stored(values):
             levels[f"xdut.xarray.xcell_{row}_{2 * bit + phase}_store"] = STORED_ONE if one else STORED_ZERO
     for row in range(16):
         levels[f"xdut.xarray.xref_{row}_store"] = STORED_ONE
+    for node in timing_replica_nodes():
+        levels[node] = STORED_ONE
     names = sorted(levels)
     return [".ic " + " ".join(f"v({name})={levels[name]:g}" for name in names[start:start + 6])
             for start in range(0, len(names), 6)]
@@ -558,7 +592,7 @@ def cycle(split=False):
     return lines
 
 def main():
-    decks = {"sine": sine(samples()), "access": access(), "power": power(samples()), "energy": energy(),
+    decks = {"sine": sine(samples()), "sine_tight": sine(samples(), tight=True), "access": access(), "power": power(samples()), "energy": energy(samples()),
              "cycle": cycle(), "cycle_energy": cycle(split=True), "powerup": powerup(), "selftest": selftest()}
     for name, lines in decks.items():
         (ROOT / "benches" / f"{name}.sp").write_text("\n".join(lines) + "\n")

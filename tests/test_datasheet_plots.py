@@ -73,3 +73,48 @@ def test_transistor_series_reads_levels_in_hold_order():
         lines += [f"hold_us_{k} = {hold}", f"margin_one_mv_{k} = 400", f"margin_zero_mv_{k} = 250",
                   f"store_one_{k} = {one}", f"store_zero_{k} = {zero}"]
     assert datasheet_plots.transistor_series("\n".join(lines)) == [(10.0, 1.18, -0.09), (20.0, 1.17, -0.04)]
+
+
+POWER_LOG = "supply = -2.5e-06\npower_uw = 4.5\n"
+ENERGY_LOG = "idle = -1e-07\nbusy = -2e-06\nread_energy_pj = 6.0\n"
+RETENTION = "row,where,value,unit,netlist\nretention,ff_hot vdd=1.98,2000,us,extracted\nretention,ff_hot vdd=1.62,1600,us,extracted\n"
+
+
+def test_power_figures_known_answer():
+    idle_uw, phase_pj, longest_us = datasheet_plots.power_figures(POWER_LOG, ENERGY_LOG, RETENTION)
+    assert idle_uw == pytest.approx(0.18)
+    # 4.32 uW of refresh over 3.125 us is 13.5 pJ, two phases of 6.75 pJ
+    assert phase_pj == pytest.approx(6.75)
+    assert longest_us == pytest.approx(100.0)
+
+
+def test_refresh_power_at_the_bench_interval_and_twice_it():
+    idle_uw, phase_pj, _ = datasheet_plots.power_figures(POWER_LOG, ENERGY_LOG, RETENTION)
+    assert datasheet_plots.refresh_power(idle_uw, phase_pj, 3.125) == pytest.approx(4.5)
+    assert datasheet_plots.refresh_power(idle_uw, phase_pj, 6.25) == pytest.approx(0.18 + 2.16)
+
+
+def test_least_retention_sets_the_longest_interval_in_either_order():
+    swapped = RETENTION.replace("2000", "x").replace("1600", "2000").replace("x", "1600")
+    for text in (RETENTION, swapped):
+        assert datasheet_plots.power_figures(POWER_LOG, ENERGY_LOG, text)[2] == pytest.approx(100.0)
+
+
+def test_missing_power_figure_fails():
+    with pytest.raises(datasheet_plots.PlotError):
+        datasheet_plots.power_figures("supply = -2.5e-06\n", ENERGY_LOG, RETENTION)
+
+
+def test_garbled_idle_fails():
+    with pytest.raises(datasheet_plots.PlotError):
+        datasheet_plots.power_figures(POWER_LOG, "idle = failed\n", RETENTION)
+
+
+def test_idle_above_the_bench_power_fails():
+    with pytest.raises(datasheet_plots.PlotError):
+        datasheet_plots.power_figures(POWER_LOG, "idle = -5e-06\n", RETENTION)
+
+
+def test_missing_retention_fails():
+    with pytest.raises(datasheet_plots.PlotError):
+        datasheet_plots.power_figures(POWER_LOG, ENERGY_LOG, "row,where,value,unit,netlist\n")

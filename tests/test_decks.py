@@ -13,11 +13,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 import make_decks  # noqa: E402
 
 
-@pytest.mark.parametrize("name", ["sine", "access", "power", "energy", "powerup", "cycle", "cycle_energy",
-                                  "selftest"])
+@pytest.mark.parametrize("name", ["sine", "sine_tight", "access", "power", "energy", "powerup", "cycle",
+                                  "cycle_energy", "selftest"])
 def test_committed_deck_matches_its_generator(name):
-    made = {"sine": make_decks.sine(make_decks.samples()), "access": make_decks.access(),
-            "power": make_decks.power(make_decks.samples()), "energy": make_decks.energy(),
+    made = {"sine": make_decks.sine(make_decks.samples()),
+            "sine_tight": make_decks.sine(make_decks.samples(), tight=True), "access": make_decks.access(),
+            "power": make_decks.power(make_decks.samples()), "energy": make_decks.energy(make_decks.samples()),
             "powerup": make_decks.powerup(), "cycle": make_decks.cycle(),
             "cycle_energy": make_decks.cycle(split=True), "selftest": make_decks.selftest()}[name]
     assert (ROOT / "benches" / f"{name}.sp").read_text() == "\n".join(made) + "\n"
@@ -114,3 +115,32 @@ def test_selftest_labels_each_read_by_the_byte_under_the_pointer():
     # round 0's reads shifted down start at edge 2 + 32 + 2 = 36 (4,000 ns), on byte 4
     assert ".meas tran rd0dn_4_0 find v(d0) at=4049n" in deck
     assert ".meas tran rd0dn_0_0 find v(d0) at=6849n" in deck
+
+
+@pytest.mark.parametrize("name", ["power", "energy"])
+def test_every_replica_is_preset_and_guarded(name):
+    deck = "\n".join(getattr(make_decks, name)(make_decks.samples()))
+    preset = set(re.findall(r"v\((xdut\.xarray\.[^)]+)\)=", deck))
+    timing = set(make_decks.timing_replica_nodes())
+    assert len(timing) == 32
+    assert timing <= preset
+    assert {f"xdut.xarray.xref_{row}_store" for row in range(16)} <= preset
+    guarded = set(re.findall(r"^\.meas tran tp\d+ find v\(([^)]+)\)", deck, re.M))
+    assert guarded == timing
+    figure = "power_uw" if name == "power" else "read_energy_pj"
+    assert re.search(rf"^\.meas tran {figure} param='.*\+ 0\*timing_preset'$", deck, re.M)
+
+
+def test_timing_replica_names_follow_the_rows():
+    nodes = make_decks.timing_replica_nodes()
+    assert nodes[0] == "xdut.xarray.net_58_38_4_66"
+    assert nodes[1] == "xdut.xarray.net_61_78_4_66"
+    assert nodes[-1] == "xdut.xarray.net_61_78_59_85"
+
+
+def test_tight_sine_differs_only_in_its_settings():
+    loose = make_decks.sine(make_decks.samples())
+    tight = make_decks.sine(make_decks.samples(), tight=True)
+    changed = [(a, b) for a, b in zip(loose, tight) if a != b]
+    assert len(loose) == len(tight)
+    assert [b for _, b in changed][1:] == [".options klu bypass=0 reltol=1e-3", ".tran 0.1n 6800n 0 0.1n"]
