@@ -56,9 +56,14 @@ Xladder ref up dn rd vdd_ladder 0 ref_ladder
 xhgo go_s 0 0 vhost vhost go sky130_fd_sc_hd__buf_2
 xhwr wr_s 0 0 vhost vhost wr sky130_fd_sc_hd__buf_2
 
-Xread  go wr vdd tim rwen pcb iso sae rd ld s1d rdone rrest vdd 0 read_timing
-Xwrite go wr vdd s1d wwen wen rwbl sel wdone wrest vdd 0 write_timing
-Xwl7   0 rwen wwen 0 vdd rwl7 wwa7 wwb7 wwr7 vdd 0 wl_driver
+Xread  go wr vdd tim rwenb pcb iso sae rd ld s1d rdone rrest vdd 0 read_timing
+Xwrite go wr vdd s1d 0 vdd wwenb0 wwenb1 wen0 wen1 rwbl sel selb wdone wrest vdd 0 write_timing
+
+* the decoder's gates of row group 1, then row 7's driver
+Xre1   rwenb  0 re1 vdd 0 nor2 wn=0.84 wp=2.52 l=0.2
+Xwa1   wwenb0 0 wa1 vdd 0 nor2 wn=0.84 wp=2.52 l=0.2
+Xwb1   wwenb1 0 wb1 vdd 0 nor2 wn=0.84 wp=2.52 l=0.2
+Xwl7   vdd re1 wa1 wb1 rwl7 wwa7 wwb7 wwr7 vdd 0 wl_driver
 
 * ----------------------------------------------------------------------------
 * next-stage loads
@@ -82,11 +87,18 @@ Cqb5 qb5  0 10f
 Cqb6 qb6  0 10f
 Cqb7 qb7  0 10f
 
-* The fifteen other wordline drivers load rwen and wwen with their gates.
-Cl_rwen  rwen  0 75f
-Cl_wwen  wwen  0 140f
-Cl_wen   wen   0 50f
-Cl_sel   sel   0 45f
+* The other three groups' gates load the enables, and the group's other
+* three drivers load its gated enables.
+Cl_rwenb  rwenb  0 26f
+Cl_wwenb0 wwenb0 0 26f
+Cl_wwenb1 wwenb1 0 26f
+Cl_re1    re1    0 16f
+Cl_wa1    wa1    0 16f
+Cl_wb1    wb1    0 16f
+Cl_wen0  wen0  0 44f
+Cl_wen1  wen1  0 44f
+Cl_sel   sel   0 32f
+Cl_selb  selb  0 32f
 Cl_ld    ld    0 40f
 Cl_rdone rdone 0 10f
 Cl_rrest rrest 0 10f

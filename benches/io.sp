@@ -73,7 +73,15 @@ XRCV   pad     rcvo  vdds 0 inv wn=0.65 wp=1.0 l=0.15
 
 XIO  pad q ld cap tst tdat web dl vdd 0 data_io
 CDL  dl  0 4.5f    $ 30 um at 0.15 fF/um
-XWD  dl ds sel wen ph holdb wbl0 wbl1 vdd 0 write_driver
+XWD  dl ds sel selb wen0 wen1 hold wbl0 wbl1 vdd 0 write_driver
+
+* output stages of the write timing and the hold gate
+XSSB  sel   selb  vdds 0 inv  wn=0.84 wp=1.68 l=0.15
+XSWB  wen   wenb  vdds 0 inv  wn=0.42 wp=0.84 l=0.15
+XSPB  ph    phb   vdds 0 inv  wn=0.42 wp=0.84 l=0.15
+XSW0  wenb  ph    wen0 vdds 0 nor2 wn=1 wp=4 l=0.15
+XSW1  wenb  phb   wen1 vdds 0 nor2 wn=1 wp=4 l=0.15
+XSHD  holdb hold  vdds 0 inv  wn=1 wp=2 l=0.15
 
 * write bitlines, 16 cell and 2 dummy write drains with the wordlines off, and
 * 55 um of wire at 0.15 fF/um

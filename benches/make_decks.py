@@ -501,16 +501,18 @@ def cycle(split=False):
                   "+ pclk pref cap wel rowl0 rowl1 rowl2 rowl3 phll ral0 ral1 ral2 ral3 rph inhc up dn web tsto tdo vinput vss ctrl_input",
                   "xarb pclk pref inhc sae wel rowl0 rowl1 rowl2 rowl3 phll ral0 ral1 ral2 ral3 rph",
                   "+ rdone wdone rrest wrest go ownp wr a0 a1 a2 a3 ph phb varbiter vss arbiter",
-                  "xread go wr ownp tim rwen pcb iso sae rd ld s1d rdone rrest vread vss read_timing",
-                  "xwrite go wr ownp s1d wwen wen rwbl sel wdone wrest vwrite vss write_timing",
+                  "xread go wr ownp tim rwenb pcb iso sae rd ld s1d rdone rrest vread vss read_timing",
+                  "xwrite go wr ownp s1d ph phb wwenb0 wwenb1 wen0 wen1 rwbl sel selb wdone wrest vwrite vss write_timing",
                   "cw_go go vss 4.5f", "cw_wr wr vss 4.5f", "cw_ownp ownp vss 4.5f", "cw_s1d s1d vss 4.5f", "cw_saei sae vss 4.5f"]
     else:
         lines += ["xctrl clk we refr ra0 ra1 ra2 ra3 lo row0 row1 row2 row3 phl lo lo lo lo lo",
-                  "+ tim a0 a1 a2 a3 ph phb rwen wwen pcb iso sae wen sel ld cap rwbl up dn rd web tsto tdo vctl vss timing_ctrl"]
+                  "+ tim a0 a1 a2 a3 ph phb rwenb wwenb0 wwenb1 pcb iso sae wen0 wen1 sel selb ld cap rwbl up dn rd web tsto tdo vctl vss timing_ctrl"]
     lines += [
-              "xdec a0 a1 a2 a3 " + " ".join(f"selb{r}" for r in range(16)) + " vrow vss row_decoder"]
+              "xdec a0 a1 a2 a3 rwenb wwenb0 wwenb1 l0 l1 l2 l3 re0 re1 re2 re3 wa0 wa1 wa2 wa3 wb0 wb1 wb2 wb3 vrow vss row_decoder",
+              "cw_rwenb rwenb vss 6f", "cw_wwenb0 wwenb0 vss 6f", "cw_wwenb1 wwenb1 vss 6f"]
     for r in range(16):
-        lines += [f"xwl{r} selb{r} rwen wwen ph phb rwl{r} wwa{r} wwb{r} wwr{r} vrow vss wl_driver",
+        group, low = r >> 2, r & 3
+        lines += [f"xwl{r} l{low} re{group} wa{group} wb{group} rwl{r} wwa{r} wwb{r} wwr{r} vrow vss wl_driver",
                   f"cl_rwl{r} rwl{r} vss {ARRAY_RWL_FF}f", f"cl_wwa{r} wwa{r} vss {ARRAY_WW_FF}f",
                   f"cl_wwb{r} wwb{r} vss {ARRAY_WW_FF}f", f"cl_wwr{r} wwr{r} vss {ARRAY_WWR_FF}f"]
 
@@ -522,8 +524,8 @@ def cycle(split=False):
               "xctim tim vss sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0",
               "cw_tim tim vss 24f", "cw_rwbl rwbl vss 38f"]
     lines += ["* eight amplifiers, port bits, write drivers and ladder, and the estimated control wires",
-              "cl_sae sae vss 40f", "cl_iso iso vss 30f", "cl_pcb pcb vss 60f", "cl_ph ph vss 40f", "cl_phb phb vss 40f",
-              "cl_wen wen vss 40f", "cl_sel sel vss 30f", "cl_ld ld vss 40f", "cl_cap cap vss 40f", "cl_tsto tsto vss 30f",
+              "cl_sae sae vss 40f", "cl_iso iso vss 30f", "cl_pcb pcb vss 60f", "cl_ph ph vss 40f",
+              "cl_wen0 wen0 vss 44f", "cl_wen1 wen1 vss 44f", "cl_sel sel vss 32f", "cl_selb selb vss 32f", "cl_ld ld vss 40f", "cl_cap cap vss 40f", "cl_tsto tsto vss 30f",
               "cl_tdo tdo vss 30f", "cl_web web vss 40f", "cl_rd rd vss 10f", "cl_up up vss 6f", "cl_dn dn vss 6f"]
 
     lines += section("one cycle per edge, each on its own row and phase, within 40 ns")

@@ -40,41 +40,41 @@ XDA1  a1in   a1   vdds 0 inv wn=0.42 wp=0.84 l=0.15
 XDA2  a2in   a2   vdds 0 inv wn=0.42 wp=0.84 l=0.15
 XDA3  a3in   a3   vdds 0 inv wn=0.42 wp=0.84 l=0.15
 
-* enable and phase buffers, 48 um of wire at 0.15 fF/um
-XDRW  rwenin rwen  vdds 0 inv wn=1.0 wp=2.0 l=0.15
-XDWW  wwenin wwen  vdds 0 inv wn=1.0 wp=2.0 l=0.15
-XDPH  phin   ph    vdds 0 inv wn=1.0 wp=2.0 l=0.15
-XDPB  ph     phb   vdds 0 inv wn=1.0 wp=2.0 l=0.15
-CRW   rwen   0 7.2f
-CWW   wwen   0 7.2f
-CPH   ph     0 7.2f
-CPB   phb    0 7.2f
+* enable and phase stages of the timing control, 40 um of wire at 0.15 fF/um
+XDRW  rwenin rwen   vdds 0 inv   wn=0.42 wp=0.84 l=0.15
+XDRB  rwen   rwenb  vdds 0 inv   wn=1.0  wp=2.0  l=0.15
+XDWW  wwenin wwen   vdds 0 inv   wn=0.42 wp=0.84 l=0.15
+XDPH  phin   ph     vdds 0 inv   wn=1.0  wp=2.0  l=0.15
+XDPB  ph     phb    vdds 0 inv   wn=1.0  wp=2.0  l=0.15
+XDWA  wwen   phb    wwenb0 vdds 0 nand2 wn=1.26 wp=1.26 l=0.15
+XDWB  wwen   ph     wwenb1 vdds 0 nand2 wn=1.26 wp=1.26 l=0.15
+CRW   rwenb  0 6f
+CWA   wwenb0 0 6f
+CWB   wwenb1 0 6f
 
 * ----------------------------------------------------------------------------
 * row path
 * ----------------------------------------------------------------------------
 
-XDEC a0 a1 a2 a3
-+ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7
-+ selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15
+XDEC a0 a1 a2 a3 rwenb wwenb0 wwenb1
++ l0 l1 l2 l3 re0 re1 re2 re3 wa0 wa1 wa2 wa3 wb0 wb1 wb2 wb3
 + vdd 0 row_decoder
-
-XWL0  selb0  rwen wwen ph phb rwl0  wwa0  wwb0 wwr0  vdd 0 wl_driver
-XWL1  selb1  rwen wwen ph phb rwl1  wwa1  wwb1 wwr1  vdd 0 wl_driver
-XWL2  selb2  rwen wwen ph phb rwl2  wwa2  wwb2 wwr2  vdd 0 wl_driver
-XWL3  selb3  rwen wwen ph phb rwl3  wwa3  wwb3 wwr3  vdd 0 wl_driver
-XWL4  selb4  rwen wwen ph phb rwl4  wwa4  wwb4 wwr4  vdd 0 wl_driver
-XWL5  selb5  rwen wwen ph phb rwl5  wwa5  wwb5 wwr5  vdd 0 wl_driver
-XWL6  selb6  rwen wwen ph phb rwl6  wwa6  wwb6 wwr6  vdd 0 wl_driver
-XWL7  selb7  rwen wwen ph phb rwl7  wwa7  wwb7 wwr7  vdd 0 wl_driver
-XWL8  selb8  rwen wwen ph phb rwl8  wwa8  wwb8 wwr8  vdd 0 wl_driver
-XWL9  selb9  rwen wwen ph phb rwl9  wwa9  wwb9 wwr9  vdd 0 wl_driver
-XWL10 selb10 rwen wwen ph phb rwl10 wwa10 wwb10 wwr10 vdd 0 wl_driver
-XWL11 selb11 rwen wwen ph phb rwl11 wwa11 wwb11 wwr11 vdd 0 wl_driver
-XWL12 selb12 rwen wwen ph phb rwl12 wwa12 wwb12 wwr12 vdd 0 wl_driver
-XWL13 selb13 rwen wwen ph phb rwl13 wwa13 wwb13 wwr13 vdd 0 wl_driver
-XWL14 selb14 rwen wwen ph phb rwl14 wwa14 wwb14 wwr14 vdd 0 wl_driver
-XWL15 selb15 rwen wwen ph phb rwl15 wwa15 wwb15 wwr15 vdd 0 wl_driver
+XWL0  l0 re0 wa0 wb0 rwl0  wwa0  wwb0  wwr0  vdd 0 wl_driver
+XWL1  l1 re0 wa0 wb0 rwl1  wwa1  wwb1  wwr1  vdd 0 wl_driver
+XWL2  l2 re0 wa0 wb0 rwl2  wwa2  wwb2  wwr2  vdd 0 wl_driver
+XWL3  l3 re0 wa0 wb0 rwl3  wwa3  wwb3  wwr3  vdd 0 wl_driver
+XWL4  l0 re1 wa1 wb1 rwl4  wwa4  wwb4  wwr4  vdd 0 wl_driver
+XWL5  l1 re1 wa1 wb1 rwl5  wwa5  wwb5  wwr5  vdd 0 wl_driver
+XWL6  l2 re1 wa1 wb1 rwl6  wwa6  wwb6  wwr6  vdd 0 wl_driver
+XWL7  l3 re1 wa1 wb1 rwl7  wwa7  wwb7  wwr7  vdd 0 wl_driver
+XWL8  l0 re2 wa2 wb2 rwl8  wwa8  wwb8  wwr8  vdd 0 wl_driver
+XWL9  l1 re2 wa2 wb2 rwl9  wwa9  wwb9  wwr9  vdd 0 wl_driver
+XWL10 l2 re2 wa2 wb2 rwl10 wwa10 wwb10 wwr10 vdd 0 wl_driver
+XWL11 l3 re2 wa2 wb2 rwl11 wwa11 wwb11 wwr11 vdd 0 wl_driver
+XWL12 l0 re3 wa3 wb3 rwl12 wwa12 wwb12 wwr12 vdd 0 wl_driver
+XWL13 l1 re3 wa3 wb3 rwl13 wwa13 wwb13 wwr13 vdd 0 wl_driver
+XWL14 l2 re3 wa3 wb3 rwl14 wwa14 wwb14 wwr14 vdd 0 wl_driver
+XWL15 l3 re3 wa3 wb3 rwl15 wwa15 wwb15 wwr15 vdd 0 wl_driver
 
 * ----------------------------------------------------------------------------
 * array loads
@@ -220,7 +220,7 @@ BMX15 top15 0 V=max(max(v(rwl15),v(wwa15)),v(wwb15))
 
 .tran 0.5n 720n
 
-.save i(vcore) v(a3) v(selb10) v(rwen) v(wwen) v(ph) v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4)
+.save i(vcore) v(a3) v(xdec.h2b) v(rwen) v(wwen) v(ph) v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4)
 .save v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14)
 .save v(rwl15) v(wwa0) v(wwa1) v(wwa2) v(wwa3) v(wwa4) v(wwa5) v(wwa6) v(wwa7) v(wwa8) v(wwa9)
 .save v(wwa10) v(wwa11) v(wwa12) v(wwa13) v(wwa14) v(wwa15) v(wwb0) v(wwb1) v(wwb2) v(wwb3)
@@ -267,8 +267,8 @@ BMX15 top15 0 V=max(max(v(rwl15),v(wwa15)),v(wwb15))
 .meas tran wwb_on_ns   param='wwb_on*1e9'
 .meas tran wwb_off_ns  param='wwb_off*1e9'
 
-* decoder, a3 rising to the new select, row 5 to row 10
-.meas tran dec        trig v(a3) val={0.5*vdd} rise=1 td=475n targ v(selb10) val={0.5*vdd} fall=1 td=475n
+* decoder, a3 rising to the new group, row 5 to row 10
+.meas tran dec        trig v(a3) val={0.5*vdd} rise=1 td=475n targ v(xdec.h2b) val={0.5*vdd} fall=1 td=475n
 .meas tran dec_ns     param='dec*1e9'
 
 * ----------------------------------------------------------------------------

@@ -26,33 +26,32 @@ xfo2 failb   fail_out vdd vss inv wn=1 wp=2
 * timing control
 * ------------------------------------------------------------------
 xctrl SRAM_clock we refresh ra0 ra1 ra2 ra3 test row0 row1 row2 row3 phase twe tdat up_l dn_l inh_l
-+ tim a0 a1 a2 a3 ph phb rwen wwen pcb iso sae wen sel ld cap rwbl up dn rd web tsto tdo vdd vss timing_ctrl
++ tim a0 a1 a2 a3 ph phb rwenb wwenb0 wwenb1 pcb iso sae wen0 wen1 sel selb ld cap rwbl up dn rd web tsto tdo vdd vss timing_ctrl
 
 * write bitline hold of the self-test, gated by the test pin
 xhg1 hold_l test holdn vdd vss nand2
-xhg2 holdn  hold       vdd vss inv
-xhg3 hold   holdb      vdd vss inv wn=0.84 wp=1.68  $ 16 gate pairs and 80 um
+xhg2 holdn  hold       vdd vss inv wn=1 wp=2  $ 16 bitline gates and 80 um, about 84 fF
 
 * ------------------------------------------------------------------
 * row path
 * ------------------------------------------------------------------
-xdec a0 a1 a2 a3 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 vdd vss row_decoder
-xwl0  selb0  rwen wwen ph phb rwl0  wwa0  wwb0 wwr0  vdd vss wl_driver
-xwl1  selb1  rwen wwen ph phb rwl1  wwa1  wwb1 wwr1  vdd vss wl_driver
-xwl2  selb2  rwen wwen ph phb rwl2  wwa2  wwb2 wwr2  vdd vss wl_driver
-xwl3  selb3  rwen wwen ph phb rwl3  wwa3  wwb3 wwr3  vdd vss wl_driver
-xwl4  selb4  rwen wwen ph phb rwl4  wwa4  wwb4 wwr4  vdd vss wl_driver
-xwl5  selb5  rwen wwen ph phb rwl5  wwa5  wwb5 wwr5  vdd vss wl_driver
-xwl6  selb6  rwen wwen ph phb rwl6  wwa6  wwb6 wwr6  vdd vss wl_driver
-xwl7  selb7  rwen wwen ph phb rwl7  wwa7  wwb7 wwr7  vdd vss wl_driver
-xwl8  selb8  rwen wwen ph phb rwl8  wwa8  wwb8 wwr8  vdd vss wl_driver
-xwl9  selb9  rwen wwen ph phb rwl9  wwa9  wwb9 wwr9  vdd vss wl_driver
-xwl10 selb10 rwen wwen ph phb rwl10 wwa10 wwb10 wwr10 vdd vss wl_driver
-xwl11 selb11 rwen wwen ph phb rwl11 wwa11 wwb11 wwr11 vdd vss wl_driver
-xwl12 selb12 rwen wwen ph phb rwl12 wwa12 wwb12 wwr12 vdd vss wl_driver
-xwl13 selb13 rwen wwen ph phb rwl13 wwa13 wwb13 wwr13 vdd vss wl_driver
-xwl14 selb14 rwen wwen ph phb rwl14 wwa14 wwb14 wwr14 vdd vss wl_driver
-xwl15 selb15 rwen wwen ph phb rwl15 wwa15 wwb15 wwr15 vdd vss wl_driver
+xdec a0 a1 a2 a3 rwenb wwenb0 wwenb1 l0 l1 l2 l3 re0 re1 re2 re3 wa0 wa1 wa2 wa3 wb0 wb1 wb2 wb3 vdd vss row_decoder
+xwl0  l0 re0 wa0 wb0 rwl0  wwa0  wwb0  wwr0  vdd vss wl_driver
+xwl1  l1 re0 wa0 wb0 rwl1  wwa1  wwb1  wwr1  vdd vss wl_driver
+xwl2  l2 re0 wa0 wb0 rwl2  wwa2  wwb2  wwr2  vdd vss wl_driver
+xwl3  l3 re0 wa0 wb0 rwl3  wwa3  wwb3  wwr3  vdd vss wl_driver
+xwl4  l0 re1 wa1 wb1 rwl4  wwa4  wwb4  wwr4  vdd vss wl_driver
+xwl5  l1 re1 wa1 wb1 rwl5  wwa5  wwb5  wwr5  vdd vss wl_driver
+xwl6  l2 re1 wa1 wb1 rwl6  wwa6  wwb6  wwr6  vdd vss wl_driver
+xwl7  l3 re1 wa1 wb1 rwl7  wwa7  wwb7  wwr7  vdd vss wl_driver
+xwl8  l0 re2 wa2 wb2 rwl8  wwa8  wwb8  wwr8  vdd vss wl_driver
+xwl9  l1 re2 wa2 wb2 rwl9  wwa9  wwb9  wwr9  vdd vss wl_driver
+xwl10 l2 re2 wa2 wb2 rwl10 wwa10 wwb10 wwr10 vdd vss wl_driver
+xwl11 l3 re2 wa2 wb2 rwl11 wwa11 wwb11 wwr11 vdd vss wl_driver
+xwl12 l0 re3 wa3 wb3 rwl12 wwa12 wwb12 wwr12 vdd vss wl_driver
+xwl13 l1 re3 wa3 wb3 rwl13 wwa13 wwb13 wwr13 vdd vss wl_driver
+xwl14 l2 re3 wa3 wb3 rwl14 wwa14 wwb14 wwr14 vdd vss wl_driver
+xwl15 l3 re3 wa3 wb3 rwl15 wwa15 wwb15 wwr15 vdd vss wl_driver
 
 * ------------------------------------------------------------------
 * array and column
@@ -72,14 +71,14 @@ xsa4  bl4 rf4 sae q4 qb4 vdd vss sense_amp
 xsa5  bl5 rf5 sae q5 qb5 vdd vss sense_amp
 xsa6  bl6 rf6 sae q6 qb6 vdd vss sense_amp
 xsa7  bl7 rf7 sae q7 qb7 vdd vss sense_amp
-xwd0  dl0 q0 sel wen ph holdb wbl0 wbl1 vdd vss write_driver
-xwd1  dl1 q1 sel wen ph holdb wbl2 wbl3 vdd vss write_driver
-xwd2  dl2 q2 sel wen ph holdb wbl4 wbl5 vdd vss write_driver
-xwd3  dl3 q3 sel wen ph holdb wbl6 wbl7 vdd vss write_driver
-xwd4  dl4 q4 sel wen ph holdb wbl8 wbl9 vdd vss write_driver
-xwd5  dl5 q5 sel wen ph holdb wbl10 wbl11 vdd vss write_driver
-xwd6  dl6 q6 sel wen ph holdb wbl12 wbl13 vdd vss write_driver
-xwd7  dl7 q7 sel wen ph holdb wbl14 wbl15 vdd vss write_driver
+xwd0  dl0 q0 sel selb wen0 wen1 hold wbl0 wbl1 vdd vss write_driver
+xwd1  dl1 q1 sel selb wen0 wen1 hold wbl2 wbl3 vdd vss write_driver
+xwd2  dl2 q2 sel selb wen0 wen1 hold wbl4 wbl5 vdd vss write_driver
+xwd3  dl3 q3 sel selb wen0 wen1 hold wbl6 wbl7 vdd vss write_driver
+xwd4  dl4 q4 sel selb wen0 wen1 hold wbl8 wbl9 vdd vss write_driver
+xwd5  dl5 q5 sel selb wen0 wen1 hold wbl10 wbl11 vdd vss write_driver
+xwd6  dl6 q6 sel selb wen0 wen1 hold wbl12 wbl13 vdd vss write_driver
+xwd7  dl7 q7 sel selb wen0 wen1 hold wbl14 wbl15 vdd vss write_driver
 xio0  d0 q0 ld cap tsto tdo web dl0 vdd vss data_io
 xio1  d1 q1 ld cap tsto tdo web dl1 vdd vss data_io
 xio2  d2 q2 ld cap tsto tdo web dl2 vdd vss data_io
@@ -98,17 +97,19 @@ cw_pcb   pcb   vss 12f
 cw_iso   iso   vss 12f
 cw_sae   sae   vss 12f
 cw_ph    ph    vss 12f
-cw_phb   phb   vss 12f
-cw_wen   wen   vss 12f
+cw_wen0  wen0  vss 12f
+cw_wen1  wen1  vss 12f
 cw_sel   sel   vss 12f
+cw_selb  selb  vss 12f
 cw_ld    ld    vss 12f
 cw_cap   cap   vss 12f
 cw_web   web   vss 12f
 cw_tsto  tsto  vss 12f
 cw_tdo   tdo   vss 12f
-cw_holdb holdb vss 12f
-cw_rwen  rwen  vss 7f
-cw_wwen  wwen  vss 7f
+cw_hold  hold  vss 12f
+cw_rwenb  rwenb  vss 6f
+cw_wwenb0 wwenb0 vss 6f
+cw_wwenb1 wwenb1 vss 6f
 cw_a0    a0    vss 6f
 cw_a1    a1    vss 6f
 cw_a2    a2    vss 6f

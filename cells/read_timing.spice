@@ -2,7 +2,7 @@
 * read_timing.spice    read wordline, strobe and port register load
 * ----------------------------------------------------------------------------
 
-.subckt read_timing go wr ownp tim rwen pcb iso sae rd ld s1d rdone rrest vdd vss
+.subckt read_timing go wr ownp tim rwenb pcb iso sae rd ld s1d rdone rrest vdd vss
 
 xwrb   wr    wrb   vdd vss inv
 xrgo   go    wrb   rgo   vdd vss and2
@@ -24,8 +24,7 @@ xs1    s1set gob   s1    s1b    vdd vss srlatch
 * read wordline, up from the start to the strobe
 * ------------------------------------------------------------------
 xrwn1  rgo   s1b   rwenl vdd vss and2
-xrwn2  rwenl rwenb vdd vss inv
-xrwn3  rwenb rwen  vdd vss inv wn=1 wp=2
+xrwn2  rwenl rwenb vdd vss inv wn=1 wp=2  $ the decoder's four read group gates and 40 um
 xrd    rwenb rd    vdd vss inv
 
 * ------------------------------------------------------------------

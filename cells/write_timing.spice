@@ -2,7 +2,7 @@
 * write_timing.spice    write pulse, replica rewrite and data select
 * ----------------------------------------------------------------------------
 
-.subckt write_timing go wr ownp s1d wwen wen rwbl sel wdone wrest vdd vss
+.subckt write_timing go wr ownp s1d ph phb wwenb0 wwenb1 wen0 wen1 rwbl sel selb wdone wrest vdd vss
 
 * ------------------------------------------------------------------
 * write start
@@ -25,19 +25,24 @@ xt20   w     t20   vdd vss delay_rc rl=580 cw=3
 xt3    w     t3    vdd vss delay_rc rl=75 cw=2 ldet=4
 
 * ------------------------------------------------------------------
-* write wordline, then the bitlines
+* write wordline of the cycle's phase, then the bitlines
 * ------------------------------------------------------------------
+* ph reaches only these gates and the column mux, so a phase change no
+* longer swings the wordline and write drivers.
 xt20b  t20   t20b  vdd vss inv
 xwwe   w     t20b  wwenl vdd vss and2
-xwwe2  wwenl wwenb vdd vss inv
-xwwe3  wwenb wwen  vdd vss inv wn=1.5 wp=3
+xwwa   wwenl phb   wwenb0 vdd vss nand2 wn=1.26 wp=1.26  $ four write group gates and 40 um
+xwwb   wwenl ph    wwenb1 vdd vss nand2 wn=1.26 wp=1.26
 
-* the bitlines are held until the wordline is down
+* The bitlines are held until the wordline is down. Two inverters keep the
+* release as many stages behind the wordline's fall as before the group gates.
 xt20d  t20   t20d  vdd vss delay_gate
 xt20db t20d  t20db vdd vss inv
-xwen   w     t20db wenl  vdd vss and2
-xwen2  wenl  wenb  vdd vss inv
-xwen3  wenb  wen   vdd vss inv wn=1 wp=2
+xwen   w     t20db wenn  vdd vss nand2
+xwen2  wenn  wenl  vdd vss inv
+xwen3  wenl  wenb  vdd vss inv
+xwen0  wenb  ph    wen0  vdd vss nor2 wn=1 wp=4  $ eight bitline gates and 80 um, about 44 fF
+xwen1  wenb  phb   wen1  vdd vss nor2 wn=1 wp=4
 
 * ------------------------------------------------------------------
 * replica write bitline
@@ -52,8 +57,8 @@ xrwb3  rwbb  rwbl  vdd vss inv wn=1 wp=2
 * ------------------------------------------------------------------
 * port data or sensed data, and cycle end
 * ------------------------------------------------------------------
-xsel1  ownp  selb  vdd vss inv
-xsel2  selb  sel   vdd vss inv wn=1 wp=2
+xsel   ownpb sel   vdd vss inv wn=0.84 wp=1.68
+xsel3  sel   selb  vdd vss inv wn=0.84 wp=1.68
 
 xwdn   t20d  wdone vdd vss delay_gate
 xwrst  w     wdone wrest vdd vss nor2
