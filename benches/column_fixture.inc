@@ -60,9 +60,9 @@ Xread  go wr vdd tim rwenb pcb iso sae rd ld s1d rdone rrest vdd 0 read_timing
 Xwrite go wr vdd s1d 0 vdd wwenb0 wwenb1 wen0 wen1 rwbl sel selb wdone wrest vdd 0 write_timing
 
 * the decoder's gates of row group 1, then row 7's driver
-Xre1   rwenb  0 re1 vdd 0 nor2 wn=0.84 wp=2.52 l=0.2
-Xwa1   wwenb0 0 wa1 vdd 0 nor2 wn=0.84 wp=2.52 l=0.2
-Xwb1   wwenb1 0 wb1 vdd 0 nor2 wn=0.84 wp=2.52 l=0.2
+Xre1   rwenb  0 re1 vdd 0 nor2 wn=0.42 wp=1.68 l=0.2
+Xwa1   wwenb0 0 wa1 vdd 0 nor2 wn=0.42 wp=1.68 l=0.2
+Xwb1   wwenb1 0 wb1 vdd 0 nor2 wn=0.42 wp=1.68 l=0.2
 Xwl7   vdd re1 wa1 wb1 rwl7 wwa7 wwb7 wwr7 vdd 0 wl_driver
 
 * ----------------------------------------------------------------------------
@@ -89,9 +89,9 @@ Cqb7 qb7  0 10f
 
 * The other three groups' gates load the enables, and the group's other
 * three drivers load its gated enables.
-Cl_rwenb  rwenb  0 26f
-Cl_wwenb0 wwenb0 0 26f
-Cl_wwenb1 wwenb1 0 26f
+Cl_rwenb  rwenb  0 20f
+Cl_wwenb0 wwenb0 0 20f
+Cl_wwenb1 wwenb1 0 20f
 Cl_re1    re1    0 16f
 Cl_wa1    wa1    0 16f
 Cl_wb1    wb1    0 16f

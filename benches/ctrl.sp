@@ -41,15 +41,15 @@ xdut clk we refr ra0 lo lo lo tst row0 lo lo lo lo lo lo lo lo lo
 xhts vdd tst vdd vss inv
 
 * read wordline of any row: the group gate and driver stages of the row path
-xrg  rwenb vss  rge  vdd vss nor2 wn=0.84 wp=2.52 l=0.2
+xrg  rwenb vss  rge  vdd vss nor2 wn=0.42 wp=1.68 l=0.2
 xrn  rge   vdd  rwlb vdd vss nand2 wn=1.0 wp=1.0 l=0.2
 xrd  rwlb  rwl       vdd vss inv wn=1.5 wp=4.0 l=0.25
 cl0  rwl   0 57f
 
 * next-stage loads: the other group gates and their wires
-cl1  rwenb  0 26f
-cl2  wwenb0 0 32f
-cl2b wwenb1 0 32f
+cl1  rwenb  0 20f
+cl2  wwenb0 0 26f
+cl2b wwenb1 0 26f
 cl3 sae  0 50f
 cl4 pcb  0 50f
 cl5 wen0 0 44f

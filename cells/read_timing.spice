@@ -24,7 +24,7 @@ xs1    s1set gob   s1    s1b    vdd vss srlatch
 * read wordline, up from the start to the strobe
 * ------------------------------------------------------------------
 xrwn1  rgo   s1b   rwenl vdd vss and2
-xrwn2  rwenl rwenb vdd vss inv wn=1 wp=2  $ the decoder's four read group gates and 40 um
+xrwn2  rwenl rwenb vdd vss inv wn=1 wp=2  $ four read group gates and 40 um
 xrd    rwenb rd    vdd vss inv
 
 * ------------------------------------------------------------------

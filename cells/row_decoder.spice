@@ -51,20 +51,20 @@ XH3N a3  a2  h3b  vdd vss nand2 wn=0.42 wp=0.42 l=0.2
 * The enable sits on input a, next to the output, because it is the input
 * that switches. Each output drives four driver gates and 20 um of wire.
 
-XRE0 rwenb  h0b re0 vdd vss nor2 wn=0.84 wp=2.52 l=0.2
-XRE1 rwenb  h1b re1 vdd vss nor2 wn=0.84 wp=2.52 l=0.2
-XRE2 rwenb  h2b re2 vdd vss nor2 wn=0.84 wp=2.52 l=0.2
-XRE3 rwenb  h3b re3 vdd vss nor2 wn=0.84 wp=2.52 l=0.2
+XRE0 rwenb  h0b re0 vdd vss nor2 wn=0.42 wp=1.68 l=0.2
+XRE1 rwenb  h1b re1 vdd vss nor2 wn=0.42 wp=1.68 l=0.2
+XRE2 rwenb  h2b re2 vdd vss nor2 wn=0.42 wp=1.68 l=0.2
+XRE3 rwenb  h3b re3 vdd vss nor2 wn=0.42 wp=1.68 l=0.2
 
-XWA0 wwenb0 h0b wa0 vdd vss nor2 wn=0.84 wp=2.52 l=0.2
-XWA1 wwenb0 h1b wa1 vdd vss nor2 wn=0.84 wp=2.52 l=0.2
-XWA2 wwenb0 h2b wa2 vdd vss nor2 wn=0.84 wp=2.52 l=0.2
-XWA3 wwenb0 h3b wa3 vdd vss nor2 wn=0.84 wp=2.52 l=0.2
+XWA0 wwenb0 h0b wa0 vdd vss nor2 wn=0.42 wp=1.68 l=0.2
+XWA1 wwenb0 h1b wa1 vdd vss nor2 wn=0.42 wp=1.68 l=0.2
+XWA2 wwenb0 h2b wa2 vdd vss nor2 wn=0.42 wp=1.68 l=0.2
+XWA3 wwenb0 h3b wa3 vdd vss nor2 wn=0.42 wp=1.68 l=0.2
 
-XWB0 wwenb1 h0b wb0 vdd vss nor2 wn=0.84 wp=2.52 l=0.2
-XWB1 wwenb1 h1b wb1 vdd vss nor2 wn=0.84 wp=2.52 l=0.2
-XWB2 wwenb1 h2b wb2 vdd vss nor2 wn=0.84 wp=2.52 l=0.2
-XWB3 wwenb1 h3b wb3 vdd vss nor2 wn=0.84 wp=2.52 l=0.2
+XWB0 wwenb1 h0b wb0 vdd vss nor2 wn=0.42 wp=1.68 l=0.2
+XWB1 wwenb1 h1b wb1 vdd vss nor2 wn=0.42 wp=1.68 l=0.2
+XWB2 wwenb1 h2b wb2 vdd vss nor2 wn=0.42 wp=1.68 l=0.2
+XWB3 wwenb1 h3b wb3 vdd vss nor2 wn=0.42 wp=1.68 l=0.2
 
 * group enable wire, 20 um at 0.15 fF/um
 CRE0 re0 vss 3f
