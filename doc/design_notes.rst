@@ -691,6 +691,80 @@ went in. Figures come from schematic runs of the benches named.
     the design review), and the power budget is 0.17 uW of idle current and 32 phases of 5.4 pJ
     in 50 us, 3.63 uW in all.
 
+6.2.3 Timing replicas preset in the power bench
+    The power bench presets the storage nodes of the data cells and reference replicas by .ic, but
+    the 32 timing replica nodes carry no label in the drawn array, so they started empty and every
+    row's phase-0 refresh, half of the bench's phases, strobed on the time-out (L5 of the design
+    review). The extraction names those nets by position (net_58_38_Y and net_61_78_Y, with Y the
+    row's storage y in um), and the power and energy decks now preset them to a written one by
+    those names. ngspice drops an .ic on a node that does not exist without a word, so each deck
+    measures every one of the 32 nodes 2 ns after the start and its figure depends on that
+    measure, and a renamed net fails the row instead of leaving the replica empty. With the
+    control of commit 4779933 and the sense amplifier of 6.4, the power bench gave 4.75 uW
+    against 5.07 uW in the sign-off run of commit 96f790b (signoff sim at commit 43c1c25, tt),
+    with every timing node at 0.999 V after 2 ns.
+
+6.2.4 Row groups and one write enable for each phase
+    The fourth attempt at the power takes the first two means of the Eistor architecture,
+    section 4, in the row path and the write path. The row decoder keeps its 2+2 predecode and
+    gates rwen and the two write enables with each row group, so an enable swings the inputs of
+    four wordline drivers instead of sixteen. The timing control drives the enables active low
+    (rwenb, wwenb0, wwenb1), and each group gate is a NOR of the enable and the group's active-low
+    predecode, so the gated paths have as many stages from go to the wordline as before. A
+    driver is a NAND and an inverter for each wordline, with the low select on the NAND's other
+    input, and its replica write wordline is the NAND of its two write wordlines' inverted drives.
+    write_timing makes one bitline enable for each phase (wen0, wen1) and the select's
+    complement, and each write driver is an AOI22 that selects port or sensed data and one AOI21
+    for each bitline, of its phase's enable, the zero and the self-test's hold. ph reaches only
+    the column mux and four gates of write_timing. The bitline enables end after t20 delayed by
+    delay_gate and five more stages, against six stages from t20 to the wordline's fall (P4 of
+    the design review).
+
+    The row path fell from 600 to 448 MOSFETs and the write drivers from 336 to 160, and the
+    timing control grew from 928 to 936. The energy of each block in one refresh phase, from the
+    cycle_energy bench at tt (signoff sim of benches/review.toml, schematic), is given in the
+    following table beside that of commit 4779933 (6.2). The group gates belong to the row path,
+    so part of the enables' charge moved into it from the control.
+
+    ==================  ===========  ===========  ===========
+    Block               4779933      739a721      09f973d
+    ==================  ===========  ===========  ===========
+    ctrl_input          0.33 pJ      0.33 pJ      0.35 pJ
+    arbiter             1.24 pJ      1.10 pJ      1.14 pJ
+    read_timing         1.23 pJ      1.18 pJ      1.16 pJ
+    write_timing        1.38 pJ      1.22 pJ      1.20 pJ
+    timing control      4.17 pJ      3.84 pJ      3.84 pJ
+    row path            0.50 pJ      0.62 pJ      0.61 pJ
+    ==================  ===========  ===========  ===========
+
+    Commit 09f973d narrows the group gates. ctrl_input and the arbiter did not change between the
+    three columns, so their spread of about 0.03 pJ is what the fixed 47 ns window takes of edges
+    that moved with the row path's timing. The power bench gave 4.38 uW at commit 739a721 with the
+    timing replicas preset (signoff sim, tt), against 4.75 uW before the change, because the
+    phase line no longer swings the write drivers' gates and the wordline drivers' enables. The
+    read and write wordlines alone take about 0.43 pJ of the row path's 0.61 pJ in the bench.
+
+    The timing of commit 739a721 is given in the following table (signoff sim of the ctrl bench
+    and the cycle bench, schematic). The arbitration rows and refresh_address_latched hold at the
+    five corners, and no cycle was lost, ran twice or wrote outside its own row and phase.
+
+    ============  ============  ============  ============  ============
+    Corner        Collision     Order         Longest       Longest
+                  gap (ns)      (ns)          cycle 0 C     cycle 70 C
+    ============  ============  ============  ============  ============
+    tt            4.95          6.41          not run       not run
+    ss_cold       7.27          10.32         34.99         38.39
+    ff_hot        3.79          4.80          21.01         23.90
+    sf_cold       6.44          8.82          not run       not run
+    fs_hot        6.12          8.42          not run       not run
+    ============  ============  ============  ============  ============
+
+    With the narrower group gates of commit 09f973d the longest cycle at ss_cold and 70 C is 38.29
+    ns (signoff sim of the cycle bench), and the cycle_energy bench at tt gives 28.53 ns. The shift
+    bench on the column fixture gave steps of 61.5 mV up and 61.8 mV down at tt, and the fixture's
+    margin bench 425 mV for a one and 230 mV for a zero at ff_hot and 1.62 V, against 426 and 230 mV
+    before (signoff sim at commit 09f973d).
+
 6.3 Shift steps at the MIM corners
     With Cc at 3.6 um the down step is 79.90 mV at ff, 1.98 V and 70 C with the MIM plates high,
     against the 80 mV limit, and the up step is 44.76 mV at ss, 1.62 V and 0 C with them low (3.9).
