@@ -6,92 +6,80 @@
 + pclk pref cap wel rowl0 rowl1 rowl2 rowl3 phll ral0 ral1 ral2 ral3 rph inhc up dn web tsto tdo vdd vss
 
 * ------------------------------------------------------------------
-* receivers
+* receivers and column drivers
 * ------------------------------------------------------------------
-xrck1  clk   clkb  vdd vss inv
-xrck2  clkb  ck    vdd vss inv
-xrwe1  we    web1  vdd vss inv
-xrwe2  web1  wei   vdd vss inv
-xrrf1  refr  rfb   vdd vss inv
-xrrf2  rfb   rf    vdd vss inv
-xrts1  tst   tstb  vdd vss inv
-xrts2  tstb  ts    vdd vss inv
-xra0a  ra0   ra0b  vdd vss inv
-xra0b  ra0b  rai0  vdd vss inv
-xra1a  ra1   ra1b  vdd vss inv
-xra1b  ra1b  rai1  vdd vss inv
-xra2a  ra2   ra2b  vdd vss inv
-xra2b  ra2b  rai2  vdd vss inv
-xra3a  ra3   ra3b  vdd vss inv
-xra3b  ra3b  rai3  vdd vss inv
-xrw0a  row0  rw0b  vdd vss inv
-xrw0b  rw0b  rwi0  vdd vss inv
-xrw1a  row1  rw1b  vdd vss inv
-xrw1b  rw1b  rwi1  vdd vss inv
-xrw2a  row2  rw2b  vdd vss inv
-xrw2b  rw2b  rwi2  vdd vss inv
-xrw3a  row3  rw3b  vdd vss inv
-xrw3b  rw3b  rwi3  vdd vss inv
-xrpha  phl   phlb  vdd vss inv
-xrphb  phlb  phli  vdd vss inv
-xrtwa  twe   tweb  vdd vss inv
-xrtwb  tweb  twei  vdd vss inv
-xrupa  upl   uplb  vdd vss inv
-xrupb  uplb  upli  vdd vss inv
-xrdna  dnl   dnlb  vdd vss inv
-xrdnb  dnlb  dnli  vdd vss inv
-xrina  inhl  inhlb vdd vss inv
-xrinb  inhlb inhli vdd vss inv
-xrtda  tdl   tdlb  vdd vss inv
-* test data fans out to eight port latches
-xrtdb  tdlb  tdo   vdd vss inv wn=0.84 wp=1.68
+* Row, phase, ra and the logic's lines come from real drivers and reach the
+* latches and gates unbuffered.
+xrck   clk   clkb  vdd vss inv
+xrrf   refr  rfb   vdd vss inv
+xrwe   we    web1  vdd vss inv
+xrts   tst   tstb  vdd vss inv
+
 * we drives the eight pad drivers' enables
 xweo   web1  web   vdd vss inv wn=1 wp=2
-xtso1  tstb  tsto  vdd vss inv wn=0.84 wp=1.68
+* test and test data fan out to the eight port bits
+xtso   tstb  tsto  vdd vss inv wn=0.84 wp=1.68
+xtdb   tdl   tdlb  vdd vss inv
+xtdo   tdlb  tdo   vdd vss inv wn=0.84 wp=1.68
 
 * ------------------------------------------------------------------
 * clock edge pulse and port request capture
 * ------------------------------------------------------------------
-* cap is about 1 ns wide, inside the 5 ns hold of d and we
-xckd   ck    ckd   vdd vss delay_chain l=1
-xckdb  ckd   ckdn  vdd vss inv
-xpck   ck    ckdn  pclk  vdd vss and2
-xcap1  pclk  capb  vdd vss inv wn=0.84 wp=1.68
-xcap2  capb  cap   vdd vss inv wn=2 wp=4
+* The pulse is about 1 ns wide at tt. The latches must close inside the 5 ns
+* hold of d and we, and pclk must end before the arbiter's clear pulse does,
+* or the request is set again. One long, narrow stage gives the delay, and
+* only the rising edge of the clock needs it.
+xckd   clkb  ckd   vdd vss inv wn=0.42 wp=0.42 l=1.8
+xpck   clkb  ckd   pclk  vdd vss nor2
+xcapb  pclk  capb  vdd vss inv
+* cap reaches the eight port bits' capture latches
+xcap   capb  cap   vdd vss inv wn=1 wp=2
 
-xwem   ts    twei  wesel1 vdd vss nand2
-xwemb  tstb  wei   wesel0 vdd vss nand2
-xwemo  wesel1 wesel0 wec  vdd vss nand2
-xlwe   wec   cap   wel   welb   vdd vss latch
-xlr0   rwi0  cap   rowl0 rowl0b vdd vss latch
-xlr1   rwi1  cap   rowl1 rowl1b vdd vss latch
-xlr2   rwi2  cap   rowl2 rowl2b vdd vss latch
-xlr3   rwi3  cap   rowl3 rowl3b vdd vss latch
-xlph   phli  cap   phll  phllb  vdd vss latch
+* we, or the self-test's write while test is high
+xmwe   web   wec   tstb  tsto  vdd vss tgate
+xmtw   twe   wec   tsto  tstb  vdd vss tgate
+
+* port write, row and phase
+xlwe   wec   cap   capb  wel   welb   vdd vss pass_latch
+xlr0   row0  cap   capb  rowl0 rowl0b vdd vss pass_latch
+xlr1   row1  cap   capb  rowl1 rowl1b vdd vss pass_latch
+xlr2   row2  cap   capb  rowl2 rowl2b vdd vss pass_latch
+xlr3   row3  cap   capb  rowl3 rowl3b vdd vss pass_latch
+xlph   phl   cap   capb  phll  phllb  vdd vss pass_latch
 
 * ------------------------------------------------------------------
 * refresh edge pulse and refresh request capture
 * ------------------------------------------------------------------
 * Both refresh edges make a pulse, which latches ra and the phase, so the
 * host may move ra once the hold time has passed, even while a refresh waits.
-* two long, narrow inverters for about 60% of a four-stage chain's charge
-xrfd1  rf    rfd1  vdd vss inv wn=0.42 wp=0.42 l=1.5
-xrfd2  rfd1  rfd   vdd vss inv wn=0.42 wp=0.42 l=1.5
-xx1    rf    rfd   xa    vdd vss nand2
-xx2    rf    xa    xb    vdd vss nand2
-xx3    rfd   xa    xc    vdd vss nand2
-xx4    xb    xc    pref  vdd vss nand2
-xlra0  rai0  pref  ral0  ral0b  vdd vss latch
-xlra1  rai1  pref  ral1  ral1b  vdd vss latch
-xlra2  rai2  pref  ral2  ral2b  vdd vss latch
-xlra3  rai3  pref  ral3  ral3b  vdd vss latch
-xlrph  rfb   pref  rph   rphb   vdd vss latch
+* The pin and rfb steer prefb to rfd3 after a rising edge and to rfd2 after a
+* falling one. Each is low before its own edge and rises one delay after it,
+* through one long stage's rise and one fall, so both pulses are about the
+* same width. Two long, narrow stages take less charge than a chain of short
+* ones.
+xrfd1  rfb   rfd1  vdd vss inv wn=0.42 wp=0.42 l=1.3
+xrfd2  rfd1  rfd2  vdd vss inv wn=0.42 wp=0.42 l=1.3
+xrfd3  rfd2  rfd3  vdd vss inv
+xpra   rfd3  prefb refr  rfb   vdd vss tgate
+xprf   rfd2  prefb rfb   refr  vdd vss tgate
+xpr    prefb pref  vdd vss inv
+
+* refresh row and phase
+xlra0  ra0   pref  prefb ral0  ral0b  vdd vss pass_latch
+xlra1  ra1   pref  prefb ral1  ral1b  vdd vss pass_latch
+xlra2  ra2   pref  prefb ral2  ral2b  vdd vss pass_latch
+xlra3  ra3   pref  prefb ral3  ral3b  vdd vss pass_latch
+xlrph  rfb   pref  prefb rph   rphb   vdd vss pass_latch
 
 * ------------------------------------------------------------------
 * self-test controls, gated by the test pin
 * ------------------------------------------------------------------
-xinhc  inhli ts    inhc  vdd vss and2
-xup    upli  ts    up    vdd vss and2
-xdn    dnli  ts    dn    vdd vss and2
+* Each line passes while test is high and is held at vss while it is low.
+xginh  inhl  inhc  tsto  tstb  vdd vss tgate
+XMINH  inhc  tstb  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgup   upl   up    tsto  tstb  vdd vss tgate
+XMUP   up    tstb  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgdn   dnl   dn    tsto  tstb  vdd vss tgate
+XMDN   dn    tstb  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends ctrl_input
