@@ -9,18 +9,20 @@
 * receivers and column drivers
 * ------------------------------------------------------------------
 * Row, phase, ra and the logic's lines come from real drivers and reach the
-* latches and gates unbuffered.
+* latches and gates unbuffered. The wide drivers of the column and the port
+* bits use L 0.2, because their pfets are off while idle and leak far less
+* than at L 0.15.
 xrck   clk   clkb  vdd vss inv
 xrrf   refr  rfb   vdd vss inv
 xrwe   we    web1  vdd vss inv
 xrts   tst   tstb  vdd vss inv
 
 * we drives the eight pad drivers' enables
-xweo   web1  web   vdd vss inv wn=1 wp=2
+xweo   web1  web   vdd vss inv wn=1 wp=2 l=0.2
 * test and test data fan out to the eight port bits
-xtso   tstb  tsto  vdd vss inv wn=0.84 wp=1.68
+xtso   tstb  tsto  vdd vss inv wn=0.84 wp=1.68 l=0.2
 xtdb   tdl   tdlb  vdd vss inv
-xtdo   tdlb  tdo   vdd vss inv wn=0.84 wp=1.68
+xtdo   tdlb  tdo   vdd vss inv wn=0.84 wp=1.68 l=0.2
 
 * ------------------------------------------------------------------
 * clock edge pulse and port request capture
@@ -33,7 +35,7 @@ xckd   clkb  ckd   vdd vss inv wn=0.42 wp=0.42 l=1.8
 xpck   clkb  ckd   pclk  vdd vss nor2
 xcapb  pclk  capb  vdd vss inv
 * cap reaches the eight port bits' capture latches
-xcap   capb  cap   vdd vss inv wn=1 wp=2
+xcap   capb  cap   vdd vss inv wn=1 wp=2 l=0.2
 
 * we, or the self-test's write while test is high
 xmwe   web   wec   tstb  tsto  vdd vss tgate
