@@ -251,6 +251,30 @@ went in. Figures come from schematic runs of the benches named.
     schematic periphery). With the time points of 5.7 the steps at mim_high are 74.7 mV up and
     77.9 mV down.
 
+3.18 Margin and retention on the fixture in the sign-off
+    The sign-off runs fixture_margin and fixture_retention with nominal devices at ff_hot and both
+    supply ends, as own rows with the limits of the margin and retention rows, while the 60
+    mismatch runs of those rows stay on the stand-in strobe. Both strobes are compared with
+    nominal devices in the following table (signoff sim at ff_hot, commits 09f973d and 1f50c1a,
+    whose netlists are the same, extracted array, schematic periphery, row groups of 6.2.4).
+
+    ============  ============  ============  ============  ============
+    Supply        Strobe        Margin one    Margin zero   Retention
+                                (mV)          (mV)          (us)
+    ============  ============  ============  ============  ============
+    1.62 V        stand-in      376           203           2,366
+    1.62 V        fixture       425           230           2,198
+    1.98 V        stand-in      480           275           4,008
+    1.98 V        fixture       592           340           3,916
+    ============  ============  ============  ============  ============
+
+    The fixture's margins are 49 and 27 mV larger at 1.62 V and 112 and 65 mV larger at 1.98 V,
+    because its strobe comes later after the read wordline (3.15). Its retention is 7.1% shorter
+    at 1.62 V and 2.3% shorter at 1.98 V, because its shorter write pulse leaves a lower one. The
+    mismatch rows' worst figures on the stand-in (section 4 of the README) are therefore
+    pessimistic for margin and about 7% optimistic for retention, which leaves the worst sample
+    about 16 times the 100 us limit at 1.62 V.
+
 4. Logic
 --------
 
