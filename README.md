@@ -314,6 +314,15 @@ reads it back, prints the bytes written and read, and plots them to doc/sine_rea
 
     make sine
 
+It is one ngspice run of the whole macro on one core. On a fresh clone of commit 034b234 with an
+empty HOME it took 3,575 s (about 60 minutes), of which ngspice took 3,566 s, on the eight-core
+machine while other simulations kept five to eight of its cores busy. On an idle machine the sine
+at tt takes about 42 to 44 CPU minutes (the CPU table below), so expect 45 to 60 minutes. While
+ngspice runs, nothing is printed after the make lines of the RTL, the Python packages, the drawn
+array and the `signoff sim` command. At the end the run prints its measured levels and the
+readback_typical and readback rows, then a table of the 32 bytes written and read and the count of
+bit errors.
+
 The test command runs the pytest tests and `signoff run` on every configuration in signoff/, then
 prints the open items:
 
