@@ -11,92 +11,92 @@
 * The inhibit is sampled only while the strobe is low, so a running cycle is
 * never cut short. A refresh edge that comes while it is on is dropped.
 xsaeb  sae   saeb  vdd vss inv
-xinhl  inhc  saeb  inh   inhb   vdd vss latch
-xsetr  pref  inhb  setr  vdd vss and2
+xinhl  inhc  saeb  sae   inh   inhb  vdd vss pass_latch
 
-* set by the edge, cleared as its own cycle starts
-xrqp   pclk  clrp  rqp   rqpb   vdd vss srlatch
-xrqr   setr  clrr  rqr   rqrb   vdd vss srlatch
-xrr    rqr   inhb  rr    vdd vss and2
+* Each request is set by its edge and cleared as its own cycle starts. The
+* clear wins while both are high, so it must outlast the edge pulse.
+xrqp   clr   ownp  rqpb  rqp   vdd vss aoi21
+xrqpb  pclk  rqp   rqpb  vdd vss nor2
+xrqr   clr   ownpb rqrb  rqr   vdd vss aoi21
+xrqrb  pref  inhb  rqr   rqrb  vdd vss aoi21
 
-xmutex rqp   rr    gp    gr     vdd vss mutex
-xgany  gp    gr    gany  vdd vss or2
+* mutual exclusion, the refresh held off while the inhibit is on
+xn1    rqp   n2    n1    vdd vss nand2
+xn2    rqr   n1    inhb  n2    vdd vss nand3
+* Each grant is pulled up only from the other NAND output, so neither grant
+* rises while the two NAND outputs sit together near the middle.
+XPGP   gp    n1    n2    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNGP   gp    n1    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPGR   gr    n2    n1    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNGR   gr    n2    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xgpb   gp    gpb   vdd vss inv
 
 * ------------------------------------------------------------------
 * cycle start, from idle only
 * ------------------------------------------------------------------
-xrest  rrest wrest rest  vdd vss and2
-xidle  rest  gob   idle  vdd vss and2
-* the cycle registers settle in the 0.5 ns between idle and the start
-xidd1  idle  idd1  vdd vss inv l=0.95
-xidd2  idd1  idled vdd vss inv l=0.95
-xida   idle  idled idlest vdd vss and2
-* The start waits about 0.5 ns after the grant, so the latched row and phase
-* of the granted request have passed the mux before the registers close. Two
-* long inverters give the delay of four short ones for about 60% of the charge.
-xgand1 gany  gand1 vdd vss inv l=0.95
-xgand2 gand1 ganyd vdd vss inv l=0.95
-xgst   gany  ganyd gst   vdd vss and2
-xst    gst   idlest start vdd vss and2
-xgo    start done  go    gob    vdd vss srlatch
+xidlen wrest rrest gob   idleb vdd vss nand3
+xidle  idleb idle  vdd vss inv
+
+* The start waits about 0.5 ns after the later of the grant and idle, so the
+* row and phase of the granted request have passed the mux before the cycle
+* registers close, and the owner latch has taken the new grant. One narrow
+* delay on the AND of the two stands in for a delay on each.
+xstn   gp    idle  gr    idle  stn   vdd vss aoi22
+xstd1  stn   std1  vdd vss inv wn=0.42 wp=0.42 l=0.6
+xstd2  std1  stnd  vdd vss inv wn=0.42 wp=0.42 l=0.6
+xstart stn   stnd  start vdd vss nor2
+xgo    start done  go    gob   vdd vss srlatch
 
 * The request is cleared by a pulse at the start, about 1.5 ns wide, so an
 * edge pulse that is still high when its own cycle starts cannot set it
-* again. The NAND stage falls as soon as go does, so a cycle that starts
-* right after the last one still gets its pulse once the first two stages
-* have recovered. The narrow long stages keep the charge per pulse low.
-xcw1   go    cw1n  vdd vss inv   wn=0.42 wp=0.42 l=0.9
-xcw1i  cw1n  cw1   vdd vss inv   wn=0.42 wp=0.42 l=0.9
-xcw2   go    cw1   cw2n  vdd vss nand2 wn=0.42 wp=0.42 l=0.9
-xcw2i  cw2n  godl  vdd vss inv   wn=0.42 wp=0.42 l=0.9
-xgodb  godl  godlb vdd vss inv
-xclr   go    godlb clr   vdd vss and2
-xclp   clr   ownp  clrp  vdd vss and2
-xclrr  clr   ownpb clrr  vdd vss and2
+* again. Each stage has one long device for the delay and one short device
+* for the recovery, so the delayed copy falls with go and a cycle that starts
+* right after the last still gets its whole pulse.
+XCAP   ca    go    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCAN   ca    go    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCBP   cb    ca    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCBN   cb    ca    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclr   gob   cb    clr   vdd vss nor2
 
 * ------------------------------------------------------------------
 * cycle registers, open while idle and held to the end of the tail
 * ------------------------------------------------------------------
-xown   gp    idle  ownp  ownpb  vdd vss latch
+* Idle falls two gates after gob, and the grant moves four gates after it,
+* through the clear, so the registers close first.
+xown   gp    idle  idleb ownp  ownpb vdd vss pass_latch
 
-xm0a   gp    rowl0 m0a   vdd vss nand2
-xm0b   gpb   ral0  m0b   vdd vss nand2
-xm0    m0a   m0b   an0   vdd vss nand2
-xm1a   gp    rowl1 m1a   vdd vss nand2
-xm1b   gpb   ral1  m1b   vdd vss nand2
-xm1    m1a   m1b   an1   vdd vss nand2
-xm2a   gp    rowl2 m2a   vdd vss nand2
-xm2b   gpb   ral2  m2b   vdd vss nand2
-xm2    m2a   m2b   an2   vdd vss nand2
-xm3a   gp    rowl3 m3a   vdd vss nand2
-xm3b   gpb   ral3  m3b   vdd vss nand2
-xm3    m3a   m3b   an3   vdd vss nand2
-xmpa   gp    phll  mpa   vdd vss nand2
-xmpb   gpb   rph   mpb   vdd vss nand2
-xmp    mpa   mpb   pn    vdd vss nand2
-xmw    gp    wel   wn    vdd vss and2
+* port or refresh by the grant, refresh while neither is granted
+xm0p   rowl0 m0    gp    gpb   vdd vss tgate
+xm0r   ral0  m0    gpb   gp    vdd vss tgate
+xm1p   rowl1 m1    gp    gpb   vdd vss tgate
+xm1r   ral1  m1    gpb   gp    vdd vss tgate
+xm2p   rowl2 m2    gp    gpb   vdd vss tgate
+xm2r   ral2  m2    gpb   gp    vdd vss tgate
+xm3p   rowl3 m3    gp    gpb   vdd vss tgate
+xm3r   ral3  m3    gpb   gp    vdd vss tgate
+xmpp   phll  mph   gp    gpb   vdd vss tgate
+xmpr   rph   mph   gpb   gp    vdd vss tgate
+* no write in a refresh
+xmwp   wel   mw    gp    gpb   vdd vss tgate
+XMWR   mw    gpb   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-xla0   an0   idle  a0    a0b    vdd vss latch
-xla1   an1   idle  a1    a1b    vdd vss latch
-xla2   an2   idle  a2    a2b    vdd vss latch
-xla3   an3   idle  a3    a3b    vdd vss latch
-xlph   pn    idle  phi   phib   vdd vss latch
-xlwr   wn    idle  wr    wrb    vdd vss latch
+xla0   m0    idle  idleb a0    a0b   vdd vss pass_latch
+xla1   m1    idle  idleb a1    a1b   vdd vss pass_latch
+xla2   m2    idle  idleb a2    a2b   vdd vss pass_latch
+xla3   m3    idle  idleb a3    a3b   vdd vss pass_latch
+xlph   mph   idle  idleb phq   phqb  vdd vss pass_latch
+xlwr   mw    idle  idleb wr    wrb   vdd vss pass_latch
 
-* ph and phb reach 16 wordline drivers, 8 write drivers and the column mux
-xphb   phi   phb   vdd vss inv wn=1 wp=2
-xph    phb   ph    vdd vss inv wn=1 wp=2
+* ph about 40 fF, phb about 12 fF
+xph    phqb  ph    vdd vss inv wn=0.64 wp=1.28
+xphb   phq   phb   vdd vss inv
 
 * ------------------------------------------------------------------
 * cycle end
 * ------------------------------------------------------------------
 * A refresh and a port write end with their write pulse, a port read with
-* its precharge.
-xneed  ownp  wrb   needwb vdd vss and2
-xneedi needwb needw vdd vss inv
-xdnw   needw  wdone dnw  vdd vss nand2
-xdnr   needwb rdone dnr  vdd vss nand2
-xdone  dnw   dnr   done  vdd vss nand2
+* its precharge. rdone stays low in a port write, and wdone in a port read.
+xdoneb rdone ownp  wdone doneb vdd vss aoi21
+xdone  doneb done  vdd vss inv
 
 .ends arbiter
