@@ -37,13 +37,13 @@ xgpb   gp    gpb   vdd vss inv
 xidlen wrest rrest gob   idleb vdd vss nand3
 xidle  idleb idle  vdd vss inv
 
-* The start waits about 0.5 ns after the later of the grant and idle, so the
+* The start waits about 0.6 ns after the later of the grant and idle, so the
 * row and phase of the granted request have passed the mux before the cycle
-* registers close, and the owner latch has taken the new grant. One narrow
-* delay on the AND of the two stands in for a delay on each.
+* registers close, and the owner latch has taken the new grant. One delay on
+* the AND of grant and idle serves both.
 xstn   gp    idle  gr    idle  stn   vdd vss aoi22
-xstd1  stn   std1  vdd vss inv wn=0.42 wp=0.42 l=0.6
-xstd2  std1  stnd  vdd vss inv wn=0.42 wp=0.42 l=0.6
+xstd1  stn   std1  vdd vss inv l=0.7
+xstd2  std1  stnd  vdd vss inv l=0.7
 xstart stn   stnd  start vdd vss nor2
 xgo    start done  go    gob   vdd vss srlatch
 
