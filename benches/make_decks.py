@@ -531,8 +531,10 @@ def cycle(split=False):
     lines += section("one cycle per edge, each on its own row and phase, within 40 ns")
     # With the default truncation error, steps of 0.3 to 1 ns across the control's self-timed loops
     # let the start, request and strobe latches settle in a wrong state. The whole-macro decks run
-    # with trtol held at 1 by their d_cosim logic, and so does this one, with a 0.5 ns step limit.
-    lines += [OPTIONS + " trtol=1", f".tran 0.5n {end * 1e9:.0f}n 0 0.5n",
+    # with trtol held at 1 by their d_cosim logic, and so does this one. A step of up to 0.5 ns
+    # across a delay detector's trip still let the lean control write a waiting refresh on the
+    # port write's phase at ff_hot and 70 C, so the step stays under 0.1 ns throughout.
+    lines += [OPTIONS + " trtol=1", f".tran 0.1n {end * 1e9:.0f}n 0 0.1n",
               ".save " + " ".join(["i(vctl)", "i(vrow)"] + ([f"i(v{block})" for block in SPLIT_BLOCKS] if split else []) + [f"v({idle})"]) + " " + " ".join(f"v(rwl{r}) v(wwa{r}) v(wwb{r}) v(wwr{r})" for r in range(16))]
     expected, wrong = {}, []
 
