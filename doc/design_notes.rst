@@ -93,6 +93,17 @@ went in. Figures come from schematic runs of the benches named.
     strobe comes from the time-out at ss_cold and 70 C: 10.9 ns of read wordline and a 23.3 ns write pulse. Fix: the write resistor from 200 to
     185 um and the time-out resistor from 85 to 75 um.
 
+1.11 Waiting refresh written on the port write's phase
+    With the lean input block and arbiter of 6.2.5 and the row groups of 6.2.4, the cycle bench at
+    ff_hot and 70 C wrote the refresh of row 10, which waits behind the port write of row 2, on
+    row 10's phase-1 wordline for its whole pulse (signoff sim at commit c5e9ec2, one cycle run
+    wrong and 13.97 ns of stray write). A copy of the same deck that saved more nodes ran clean, and
+    so did the deck with a 0.1 ns step limit (wrong_cycles 0, 0.0003 ns of stray write), so the
+    phase register settled in a state that no circuit path allows, across a step of up to 0.5 ns
+    in which a delay detector tripped, as in 6.2.1. Fix: the cycle bench and the cycle_energy bench
+    run with a 0.1 ns step limit throughout (L4 of the design review), which doubled the CPU time
+    of a cycle run at ff_hot and 70 C on a loaded machine (4.2 against about 2 CPU minutes).
+
 2. Row path and port
 --------------------
 
@@ -788,6 +799,77 @@ went in. Figures come from schematic runs of the benches named.
     bench on the column fixture gave steps of 61.5 mV up and 61.8 mV down at tt, and the fixture's
     margin bench 425 mV for a one and 230 mV for a zero at ff_hot and 1.62 V, against 426 and 230 mV
     before (signoff sim at commit 09f973d).
+
+6.2.5 Lean input block and arbiter
+    The fifth attempt rebuilt ctrl_input and the arbiter with their ports unchanged. Every latch
+    is a pass-gate latch (pass_latch, 8 MOSFETs) whose enable pair is shared: cap and capb for the
+    port latches, pref and prefb for the refresh latches, idle and its complement for the cycle
+    registers and the owner. In ctrl_input only SRAM_clock, refresh, we and test keep a
+    receiver. The port pulse is a NOR of the inverted clock and its copy through one long, narrow
+    stage (about 1.0 ns at tt, 1.75 ns at ss_cold and 0.73 ns at ff_hot), and the refresh pulse on
+    either edge comes from two transmission gates, steered by the pin and its complement, that
+    pass a delayed copy to prefb. The self-test lines pass through a transmission gate while test
+    is high and are held at vss by an nfet while it is low. In the arbiter the requests are
+    cross-coupled AOI21 and NOR gates, with the owner's clear and the inhibit inside the latch
+    gates, the mutex keeps its filter, the start is an AOI22 of the grants and idle with a delayed
+    copy through two inverters at L 0.7 (0.57 ns at tt), and the clear is two skewed stages from
+    go and a NOR with its complement (1.43 ns at tt), so it falls with go (1.8). The cycle
+    registers are transmission-gate muxes by the grant into pass-gate latches, and done is an
+    AOI21 and an inverter. The plan's owner bit (P1) and rest signals (P2) stay as the latched
+    ownp and today's rrest and wrest.
+
+    ctrl_input fell from 344 to 139 MOSFETs and the arbiter from 368 to 179, so the timing
+    control has 542 (read_timing 112, write_timing 112), over the budget of 450 because the two
+    timing blocks were not rebuilt. The energy of each block in one refresh phase is given in the
+    following table (cycle_energy bench at tt, signoff sim of benches/review.toml, schematic, with
+    the 0.1 ns step of 1.11), beside the columns of 6.2.4.
+
+    ==================  ===========  ===========  ===========
+    Block               4779933      09f973d      704e1b0
+    ==================  ===========  ===========  ===========
+    ctrl_input          0.33 pJ      0.35 pJ      0.16 pJ
+    arbiter             1.24 pJ      1.14 pJ      0.57 pJ
+    read_timing         1.23 pJ      1.16 pJ      1.16 pJ
+    write_timing        1.38 pJ      1.20 pJ      1.19 pJ
+    timing control      4.17 pJ      3.84 pJ      3.08 pJ
+    row path            0.50 pJ      0.61 pJ      0.61 pJ
+    ==================  ===========  ===========  ===========
+
+    The control's 3.08 pJ misses its budget of 2.4 pJ. Most of what is left drives the column's
+    control nets (sae, iso, pcb, wen0, wen1 and rwbl) and the write delay, as L1 of the design
+    review foresaw, and read_timing and write_timing are the next blocks to rebuild. The power
+    bench gave 3.82 uW at tt, within the 4 uW limit (signoff sim at commit c5e9ec2, extracted
+    array, timing replicas preset), against 4.38 uW with the old input block and arbiter, so the power row has left the list of
+    open items.
+
+    Three design failures were met on the way. The first refresh pulse peaked at 1.19 V at tt,
+    because the mux drove pref itself from a long stage that had to charge every latch enable, so
+    the mux now drives prefb and a short stage ends the pulse. The start first came 0.86 ns after
+    the later of grant and idle with the old chains' L 0.95, and with two narrow inverters at
+    L 0.6 (0.49 ns) the cycle bench wrote 0.074 ns on row 9's other phase at ff_hot and 70 C, so
+    the delay is two inverters at L 0.7. The wide column drivers of ctrl_input leaked most of its
+    idle current through their off pfets, and at L 0.2 its static current fell from 9.5 to
+    6.5 nA at tt and from 515 to 312 nA at ff_hot (a deck of the block alone).
+
+    The timing of commit 704e1b0 is given in the following table (signoff sim of the ctrl bench
+    and of the cycle bench with its 0.1 ns step, schematic). No cycle was lost, ran twice or
+    wrote more than 0.0015 ns outside its own row and phase, and no read wordline rose outside its
+    cycle for more than 0.0002 ns.
+
+    ============  ============  ============  ============  ============
+    Corner        Collision     Order         Longest       Longest
+                  gap (ns)      (ns)          cycle 0 C     cycle 70 C
+    ============  ============  ============  ============  ============
+    tt            4.53          5.98          26.50         30.15
+    ss_cold       6.70          9.71          34.58         38.03
+    ff_hot        3.45          4.45          20.82         23.87
+    sf_cold       5.88          8.24          25.82         28.34
+    fs_hot        5.68          7.97          30.33         34.21
+    ============  ============  ============  ============  ============
+
+    The access bench gave 13.35 ns at 0 C and 11.02 ns at 70 C at ss_cold (signoff sim at commit
+    c5e9ec2, extracted array), against 13.9 and 11.7 ns before, and the powerup bench read byte 1
+    back at ss_cold.
 
 6.3 Shift steps at the MIM corners
     With Cc at 3.6 um the down step is 79.90 mV at ff, 1.98 V and 70 C with the MIM plates high,

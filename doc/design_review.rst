@@ -330,24 +330,77 @@ shift of -1.49 mV, against 2.95 mV before.
 7. Review of the corners' closure
 ---------------------------------
 
-The findings of the review of the corners' closure that the work on the model, the self-test and
-its flow touched are listed in the following table with their present state. The others (W1, W3,
-W4 and L1 to L5) are not yet worked on.
+The findings of the review of the corners' closure are listed in the following table with their
+present state.
 
 +-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | ID  | Failing case                             | Severity | Fix or state                             | Covering test or run                     |
 +=====+==========================================+==========+==========================================+==========================================+
-| W2  | The sign-off took 98 minutes and 586     | major    | Not fixed. The model bench, the flow,    | Sign-off run of commit 5d28fe1 on a      |
-|     | core minutes on eight cores, 82% of CI's |          | the logic bench and their faults add     | clean clone: 7,543 s (125.7 minutes) and |
-|     | 120, before the model and the flow added |          | about 25 single-run CPU minutes. The     | 951 core minutes; of commit 774c54c,     |
-|     | theirs.                                  |          | macro's configuration runs on every      | with the same figures (offset on KLU):   |
-|     |                                          |          | core, and the virtual machine gave about | 4,095 s and 519 core minutes on a less   |
-|     |                                          |          | 4.2 processors' work with six or eight   | loaded host. Both are over the plan's 60 |
-|     |                                          |          | runs (design notes 5.8).                 | minutes (README, CPU table).             |
+| W1  | The power bench gave 5.05 uW against 4   | major    | Fixed. The timing replicas are preset    | power bench at tt: 3.82 uW (signoff sim  |
+|     | uW at tt. The control spent 4.17 pJ a    |          | (L5), rwen and the two write enables are | at commit c5e9ec2) and the sign-off run  |
+|     | refresh phase, because rwen and wwen     |          | gated by the row group, each phase has   | of this commit; cycle_energy table of    |
+|     | swung all sixteen wordline drivers, ph   |          | its own write enables so ph reaches only | design notes 6.2.5.                      |
+|     | and phb reached every driver and the     |          | the column mux, and the input block and  |                                          |
+|     | mux, and its latches and chains toggled  |          | arbiter were rebuilt with pass-gate      |                                          |
+|     | some 2.2 pJ.                             |          | latches and fewer stages (design notes   |                                          |
+|     |                                          |          | 6.2.3 to 6.2.5).                         |                                          |
 +-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
-| W5  | Two stray files were committed at the    | minor    | Removed (commit 971744f). A build log    | A look at the root of the clean clone of |
-|     | repository's root.                       |          | committed at the root later in the same  | commit 5d28fe1, which showed the build   |
-|     |                                          |          | work was removed as well.                | log.                                     |
+| W2  | The sign-off took 98 minutes and 586     | major    | Not fixed. Fewer devices shorten every   | README, CPU table and sign-off wall time |
+|     | core minutes on eight cores, 82% of CI's |          | whole-macro run, but the cycle bench's   | on a clean clone.                        |
+|     | 120, before the model and the flow added |          | finer step (L4) and the fixture rows     |                                          |
+|     | theirs.                                  |          | (W3) add runs. The time of the sign-off  |                                          |
+|     |                                          |          | run of this commit is in the README.     |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| W3  | The margin and retention rows ran on the | major    | Partly fixed. fixture_margin and         | rows fixture_margin_one,                 |
+|     | bench's own strobe in CI, and the        |          | fixture_retention run in the sign-off    | fixture_margin_zero and                  |
+|     | fixture with the macro's own timing only |          | with nominal devices at ff_hot and both  | fixture_retention.                       |
+|     | outside it.                              |          | supplies as own rows with the            |                                          |
+|     |                                          |          | specification's limits, and design notes |                                          |
+|     |                                          |          | 3.18 compare the two strobes. The other  |                                          |
+|     |                                          |          | four corners are not run on the fixture  |                                          |
+|     |                                          |          | yet.                                     |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| W4  | gc_array's margin_zero row cannot be     | minor    | Open until the column periphery is       | gc_array.toml's margin_zero on extracted |
+|     | judged on extracted netlists, because    |          | drawn. The 'tool:' row in                | netlists.                                |
+|     | its bench holds the schematic column     |          | signoff/pending stands with its printed  |                                          |
+|     | periphery, amplifiers and ladder.        |          | figure.                                  |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| W5  | Two stray files were committed at the    | minor    | Removed (commit 971744f), and a build    | A look at the root of the clean clone.   |
+|     | repository's root.                       |          | log committed later in the same work as  |                                          |
+|     |                                          |          | well.                                    |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| L1  | A control budget of 1.5 pJ and 4.0 pJ a  | major    | The budget is 2.4 pJ for the control and | cycle_energy and power benches.          |
+|     | phase cannot be reached, because the     |          | 5.4 pJ a phase. The control now takes    |                                          |
+|     | column's control nets and the write      |          | about 3.1 pJ a refresh phase in the      |                                          |
+|     | delay take about 1.0 pJ and the column   |          | cycle_energy bench, over its 2.4 pJ,     |                                          |
+|     | itself about 2.1 pJ.                     |          | while the whole phase fits the power row |                                          |
+|     |                                          |          | (design notes 6.2.5).                    |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| L2  | A macro of 2,500 MOSFETs cannot hold the | major    | The budget is 2,700 for the macro and    | benches/area_estimate.py on the          |
+|     | array's 1,026 and a periphery of about   |          | 450 for the control. The macro has 2,870 | flattened netlist.                       |
+|     | 1,200 with a control of 450.             |          | MOSFETs (1,026 in the array and 1,844 in |                                          |
+|     |                                          |          | the periphery, from 2,560) and the       |                                          |
+|     |                                          |          | control 542 (from 928), counted per      |                                          |
+|     |                                          |          | block in the flattened netlist (README). |                                          |
+|     |                                          |          | read_timing, write_timing and data_io    |                                          |
+|     |                                          |          | are not yet rebuilt.                     |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| L3  | A budget of 300 core minutes cannot hold | blocker  | The budget is 60 minutes of wall time on | the README's CPU table on a clean clone. |
+|     | the sign-off's own runs.                 |          | eight cores with all cores busy. Not met |                                          |
+|     |                                          |          | yet (W2).                                |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| L4  | In the cycle bench at ff_hot and 70 C a  | major    | Fixed in the cycle bench, which now      | cycle bench rows at the five corners and |
+|     | 0.48 ns step across the write pulse      |          | keeps its step under 0.1 ns throughout,  | both temperatures; make sine-tight, not  |
+|     | detector's trip moved the cycle          |          | with the sequence kept as a case (design | yet recorded.                            |
+|     | registers and wrote row 10 for 0.7 ns.   |          | notes 1.11). make sine-tight runs the    |                                          |
+|     |                                          |          | sine at ff_hot with reltol 1e-3, no      |                                          |
+|     |                                          |          | device bypass and a 0.1 ns step. It has  |                                          |
+|     |                                          |          | not been run yet.                        |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| L5  | The power bench preset none of the 32    | major    | Fixed. The power and energy decks preset | power bench at tt: 4.75 uW with the old  |
+|     | timing replica nodes, so half of its     |          | every timing replica by its extracted    | control against 5.07 uW (signoff sim at  |
+|     | phases strobed on the time-out.          |          | name and fail their figure when a node   | commit 43c1c25).                         |
+|     |                                          |          | is missing (design notes 6.2.3).         |                                          |
 +-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 
 8. Review of the lean control plan
