@@ -59,13 +59,16 @@ The block diagram follows.
 ```
 
 Each block is one SPICE subcircuit in cells/, with the reasons for its sizes beside the devices.
-The timing control is the composite of four leaf blocks: ctrl_input (pin receivers, edge pulses
-and request capture), arbiter (requests, mutual exclusion, cycle registers), read_timing (read
+The timing control is the composite of four leaf blocks: ctrl_input (pin receivers, edge pulses and
+request capture), arbiter (requests, mutual exclusion, cycle registers), read_timing (read
 wordline, replica strobe, time-out, port register load) and write_timing (write pulse, replica
-rewrite). Its pulse lengths come from delay_rc, a res_high_po resistor charging a MIM plate. The
-logic is SystemVerilog in rtl/ and runs in every transistor bench through ngspice's d_cosim with
-Icarus Verilog, which reads SRAM_clock, address_reset, test, we and d[7:0] through the same
-bridges. Its self-test outputs reach the core gated by the test pin.
+rewrite). Its pulse lengths come from delay_rc, a res_high_po resistor charging a MIM plate. Its
+latches are pass-gate latches on shared enables. The row decoder gates the read enable and the two
+write enables, one for each phase, with the selected group of four rows, so an enable swings four
+wordline drivers, and the phase line reaches only the column mux. The logic is SystemVerilog in
+rtl/ and runs in every transistor bench through ngspice's d_cosim with Icarus Verilog, which reads
+SRAM_clock, address_reset, test, we and d[7:0] through the same bridges. Its self-test outputs
+reach the core gated by the test pin.
 
 A real-number SystemVerilog model in model/ stands for the array where a transistor run would be
 too long. Each cell's storage node follows dV/dt = -I(V) / C(V), with I(V) taken from a table of
@@ -247,20 +250,29 @@ swung 657 mV at ff_hot and 1.62 V, with V(RBL) 0.96 V for a one, 1.64 V for a ze
 
 The area of each part is given in the following table. Only the array is drawn. The logic's
 figures come from the flow bench's routed layout in the sign-off run, and the periphery's are an
-estimate by benches/area_estimate.py from the flattened netlist of commit 5d28fe1, which counts each MOSFET's gate
-with a contacted diffusion on each side, each resistor with its heads, doubles the device
-footprints for wells, taps and wiring, and counts MIM plates where they are larger than the
-devices below them.
+estimate by benches/area_estimate.py from the flattened netlist of commit 0dcc341, which counts each
+MOSFET's gate with a contacted diffusion on each side, each resistor with its heads, doubles the
+device footprints for wells, taps and wiring, and counts MIM plates where they are larger than the
+devices below them. The MOSFET counts before the lean control (commit 034b234) are given beside
+them.
 
-| Part | MOSFETs | Area (um2) | Source |
-|------|---------|------------|--------|
-| gc_array, 16 x 16 cells with replicas and dummy rows | 1,026 | 4,476 (66.7 um by 67.1 um) | drawn layout |
-| timing control | 928 | 5,547 | estimate |
-| row decoder and 16 wordline drivers | 600 | 2,316 | estimate |
-| column periphery, 8 sense amplifiers, reference ladder | 316 | 1,411 | estimate |
-| 8 write drivers, 8 port bits, hold and fail_out gates | 716 | 2,240 | estimate |
-| transistor periphery in all | 2,560 | 11,514 | estimate |
-| eistor_ctrl (sky130_fd_sc_hd) | 477 cells | 4,742 of cells on a 16,701 core at 25% utilisation | routed layout |
+| Part | MOSFETs | Before | Area (um2) | Source |
+|------|---------|--------|------------|--------|
+| gc_array, 16 x 16 cells with replicas and dummy rows | 1,026 | 1,026 | 4,476 (66.7 um by 67.1 um) | drawn layout |
+| timing control | 542 | 928 | 4,276 | estimate |
+| of which ctrl_input | 139 | 344 | 394 | estimate |
+| of which arbiter | 179 | 368 | 508 | estimate |
+| of which read_timing | 112 | 114 | 1,184 | estimate |
+| of which write_timing | 112 | 102 | 2,190 | estimate |
+| row decoder and 16 wordline drivers | 448 | 600 | 1,968 | estimate |
+| column periphery, 8 sense amplifiers, reference ladder | 316 | 316 | 1,411 | estimate |
+| 8 write drivers, 8 port bits, hold and fail_out gates | 538 | 716 | 1,780 | estimate |
+| transistor periphery in all | 1,844 | 2,560 | 9,435 | estimate |
+| macro in all | 2,870 | 3,586 | 13,911 | estimate |
+| eistor_ctrl (sky130_fd_sc_hd) | 477 cells | | 4,742 of cells on a 16,701 core at 25% utilisation | routed layout |
+
+The Eistor architecture, section 4, budgets 450 MOSFETs for the control and 2,700 for the macro, so
+both are still over (design notes 6.2.5).
 
 The drawn array and the routed logic are shown in the following pictures.
 
@@ -331,19 +343,20 @@ prints the open items:
 The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the list of open items, signoff/pending.
 
-Records too long for the sign-off run on the model as make targets. `make model-dies` runs the
-cell model over 200 dies at ff_hot, and `make selftest-screen` runs the self-test on the model over
+Records too long for the sign-off run on the model as make targets. `make model-dies` runs the cell
+model over 200 dies at ff_hot, and `make selftest-screen` runs the self-test on the model over
 planted weak cells and wait counts. `make selftest-transistors` runs the whole self-test once on
 transistors at tt (schematic view, wait count 2, 414 clocks), in a copy of the project with the
 weak cell of tests/cases/selftest_weak_cell.patch planted, and checks that the fail map flags its
-row alone; it is one ngspice run of about two CPU hours, outside CI. Its first run (commit
-683199d) never started the test, because the logic's registers stayed unknown under d_cosim (design
-notes 4.7); with the deck fixed, its run at commit ca33be2 took 7,388 s (its result in section 3).
-`make plots` draws the retention and shift plots of section 4 from a retention run and the sign-off
-run's values. Runs outside the sign-off use
-benches/review.toml, which adds the review and crossing corners, and margin and retention on the
-column fixture (fixture_margin, fixture_retention). `make crossings` runs each block's shortest
-bench once at the crossings.
+row alone; it is one ngspice run of about two CPU hours, outside CI. Its first run (commit 683199d)
+never started the test, because the logic's registers stayed unknown under d_cosim (design notes
+4.7); with the deck fixed, its run at commit ca33be2 took 7,388 s (its result in section 3). `make
+plots` draws the retention, shift and power plots of sections 4 and 5 from a retention run and the
+sign-off run's values and logs. `make sine-tight` runs the sinusoid once at ff_hot with no device
+bypass, reltol 1e-3 and a 0.1 ns step limit, and fails unless every byte reads back as in the
+sign-off's sine rows. It has not been run yet. Runs outside the sign-off use benches/review.toml,
+which adds the review and crossing corners, the cycle_energy bench and the tight sine. `make
+crossings` runs each block's shortest bench once at the crossings.
 
 The CPU time of each bench in the last sign-off run, that of `bash .ci/run` on a clean clone of
 commit 96f790b, is given in the following table, from ngspice's elapsed time of each one-thread
