@@ -480,3 +480,11 @@ The failing and doubtful cases are listed in the following table with their fix 
 |     | (design notes 6.2.1).                    |          | settings, and its margin there is        |                                          |
 |     |                                          |          | numerical (design notes 6.2.1).          |                                          |
 +-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+
+The covering runs of the built control are given in design notes 6.2.4, 6.2.5 and 1.11. With the
+lean input block and arbiter and the row groups (commit 704e1b0, signoff sim, schematic), the ctrl
+bench met arbitration, arbitration_order and refresh_address_latched at the five corners, with a
+collision gap of 3.45 to 6.70 ns (P1, P2, P5), refresh_address_latched gave 1.000 of vdd (P6),
+and the cycle bench ran every cycle once on its own row and phase at the five corners at 0 and
+70 C with its 0.1 ns step (P1, P6, P8), its longest cycle 38.03 ns at ss_cold and 70 C (P7). P3
+is kept as written. For P4 the sine and margin rows of the sign-off run cover the written zeros.
