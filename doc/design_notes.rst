@@ -1079,6 +1079,27 @@ so no row was added. Two figures sit near their limits and are noted here.
     53.7 mV down at ss with low passives, and 73.7 mV up and 77.8 mV down at ff with high passives
     (signoff sim of the shift bench at commit 8980486, extracted array).
 
+8.3 Crossings of the lean control
+    The benches of the blocks that the lean control changed were run again at the four
+    crossings (signoff sim of the ctrl, rowpath, io and shift benches of benches/review.toml at
+    commit 704e1b0, nominal devices, extracted array in the shift bench). Their main figures are
+    given in the following table.
+
+    ========================  ===========  ===========  ===========  ===========  ===========
+    Corner                    Write        Refresh      Collision    Step up      Step down
+                              pulse (ns)   (ns, ctrl)   gap (ns)     (mV)         (mV)
+    ========================  ===========  ===========  ===========  ===========  ===========
+    cross_slow_cold           14.5         22.1         6.70         56.7         54.4
+    cross_fast_hot_low        18.5         23.6         4.83         58.8         56.5
+    cross_ss_passives_low     10.9         18.5         6.70         50.9         48.5
+    cross_ff_passives_high    25.0         28.3         3.44         71.1         76.3
+    ========================  ===========  ===========  ===========  ===========  ===========
+
+    The ctrl bench's three rows and the shift rows held at all four. In the row path bench every
+    selected line reached 101% of vdd and no other line rose above 0.55 mV, and in the port bit
+    bench every held write bitline stayed above 97.7% of vdd and every written zero below 0.09 mV.
+    The write pulse at ss with low passives is 0.7 ns shorter than before (8.1).
+
 9. Cell model
 -------------
 
