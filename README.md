@@ -183,9 +183,9 @@ periphery (extracted), from the model, from the RTL, or from the routed layout o
 | retention_stretch | >= 300 us | as above | as above | extracted | retention | met |
 | margin_one | >= 100 mV | 325 mV worst (1.62 V), 439 mV (1.98 V) | ff_hot, 30 samples at each supply, 50 us hold | extracted | margin | met |
 | margin_zero | >= 100 mV | 179 mV worst (1.62 V), 251 mV (1.98 V) | as above | extracted | margin | met |
-| access | <= 20 ns | 13.9 ns at 0 C, 11.7 ns at 70 C | ss_cold, read 40 ns after a refresh edge of an unwritten row | extracted | access | met |
-| power | <= 4 uW | 5.07 uW | tt, 1.8 V, 37 C, sinusoid preset by .ic | extracted | power | missed (open) |
-| read_energy (stretch) | <= 3 pJ | 6.93 pJ per byte | tt, reads of an empty array | extracted | energy | missed, gates nothing |
+| access | <= 20 ns | 13.35 ns at 0 C, 11.02 ns at 70 C | ss_cold, read 40 ns after a refresh edge of an unwritten row | extracted | access, sign-off run of commit 55eb35e | met |
+| power | <= 4 uW | 3.82 uW | tt, 1.8 V, 37 C, sinusoid and every replica preset by .ic | extracted | power, sign-off run of commit 55eb35e | met |
+| read_energy (stretch) | <= 3 pJ | 5.53 pJ per byte | tt, reads of the stored sinusoid | extracted | energy, sign-off run of commit 55eb35e | missed, gates nothing |
 | shift_up | 40 to 80 mV | 56.4 to 68.2 mV | five corners, column fixture | extracted | shift | met |
 | shift_down | 40 to 80 mV | 59.4 to 66.4 mV | five corners, column fixture | extracted | shift | met |
 | model_retention | <= 20% | 0.31% at ff_hot to 7.94% at ss_cold | five corners, nominal devices | model against extracted | model | met |
@@ -280,10 +280,12 @@ The drawn array and the routed logic are shown in the following pictures.
 
 ![routed eistor_ctrl](doc/eistor_ctrl_layout.png)
 
-The macro idles at 93.8 nA (energy bench, tt, 1.8 V, 37 C, sign-off run). The power bench's
-5.07 uW with one row refreshed every 3.125 us (two refresh phases) gives, less the idle power of
-0.17 uW, 7.7 pJ per refresh phase, a figure computed from those two measured ones. A port read of
-an empty array takes 6.93 pJ per byte (energy bench).
+The macro idles at 56.2 nA (energy bench, tt, 1.8 V, 37 C, sign-off run of commit 55eb35e). The
+power bench's 3.82 uW with one row refreshed every 3.125 us (two refresh phases) gives, less the
+idle power of 0.10 uW, 5.8 pJ per refresh phase, a figure computed from those two measured ones.
+Average power is then 0.10 uW plus 11.6 pJ divided by the row refresh interval, 3.82 uW at
+3.125 us and 0.21 uW at 110 us, the longest interval that the least measured retention (1,760 us
+over 16 rows) allows. A port read of the stored sinusoid takes 5.53 pJ per byte (energy bench).
 
 ## 6. Cell model
 
