@@ -396,6 +396,11 @@ project cannot set. Keeping the sign-off within the plan's hour on a loaded host
 the work (Eistor architecture, section 7), and fewer devices in the macro shorten both the set-up
 and the time steps of each whole-macro run (design notes 5.9).
 
+The sign-off run of commit 55eb35e (`bash .ci/run` on a clean clone, empty HOME, eight cores) took
+6,412 s of wall time (106.9 minutes) and 807 core minutes (48,054 s user and 363 s system time),
+inside CI's 120 minutes and over the plan's 60. Its five sine runs took 2,688 to 2,814 s each. The
+macro's configuration ended SIGNOFF PASS, and the array's SIGNOFF OPEN on its 'tool:' row.
+
 What is still open is listed, with its reason, in signoff/pending, which CI prints.
 
 ## 8. Files
