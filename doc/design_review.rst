@@ -336,20 +336,23 @@ present state.
 +-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | ID  | Failing case                             | Severity | Fix or state                             | Covering test or run                     |
 +=====+==========================================+==========+==========================================+==========================================+
-| W1  | The power bench gave 5.05 uW against 4   | major    | Fixed. The timing replicas are preset    | power bench at tt: 3.82 uW (signoff sim  |
-|     | uW at tt. The control spent 4.17 pJ a    |          | (L5), rwen and the two write enables are | at commit c5e9ec2) and the sign-off run  |
-|     | refresh phase, because rwen and wwen     |          | gated by the row group, each phase has   | of this commit; cycle_energy table of    |
-|     | swung all sixteen wordline drivers, ph   |          | its own write enables so ph reaches only | design notes 6.2.5.                      |
-|     | and phb reached every driver and the     |          | the column mux, and the input block and  |                                          |
+| W1  | The power bench gave 5.05 uW against 4   | major    | Fixed. The timing replicas are preset    | power bench at tt: 3.82 uW in the sign-  |
+|     | uW at tt. The control spent 4.17 pJ a    |          | (L5), rwen and the two write enables are | off run of commit 55eb35e (extracted     |
+|     | refresh phase, because rwen and wwen     |          | gated by the row group, each phase has   | array, schematic periphery);             |
+|     | swung all sixteen wordline drivers, ph   |          | its own write enables so ph reaches only | cycle_energy table of design notes       |
+|     | and phb reached every driver and the     |          | the column mux, and the input block and  | 6.2.5.                                   |
 |     | mux, and its latches and chains toggled  |          | arbiter were rebuilt with pass-gate      |                                          |
 |     | some 2.2 pJ.                             |          | latches and fewer stages (design notes   |                                          |
 |     |                                          |          | 6.2.3 to 6.2.5).                         |                                          |
 +-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
-| W2  | The sign-off took 98 minutes and 586     | major    | Not fixed. Fewer devices shorten every   | README, CPU table and sign-off wall time |
-|     | core minutes on eight cores, 82% of CI's |          | whole-macro run, but the cycle bench's   | on a clean clone.                        |
-|     | 120, before the model and the flow added |          | finer step (L4) and the fixture rows     |                                          |
-|     | theirs.                                  |          | (W3) add runs. The time of the sign-off  |                                          |
-|     |                                          |          | run of this commit is in the README.     |                                          |
+| W2  | The sign-off took 98 minutes and 586     | major    | Not fixed. The sign-off run of commit    | README, CPU table and sign-off wall time |
+|     | core minutes on eight cores, 82% of CI's |          | 55eb35e took 106.9 minutes and 807 core  | on a clean clone.                        |
+|     | 120, before the model and the flow added |          | minutes. Fewer devices shorten every     |                                          |
+|     | theirs.                                  |          | whole-macro run, but the cycle bench's   |                                          |
+|     |                                          |          | 0.1 ns step (L4) and the fixture rows    |                                          |
+|     |                                          |          | (W3) added about 40 CPU minutes, and the |                                          |
+|     |                                          |          | host ran slower than in the run of       |                                          |
+|     |                                          |          | commit 96f790b.                          |                                          |
 +-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | W3  | The margin and retention rows ran on the | major    | Partly fixed. fixture_margin and         | rows fixture_margin_one,                 |
 |     | bench's own strobe in CI, and the        |          | fixture_retention run in the sign-off    | fixture_margin_zero and                  |

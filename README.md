@@ -203,14 +203,16 @@ schematic periphery.
 | Row | Limit | Result | Conditions | Run |
 |-----|-------|--------|------------|-----|
 | cycles_run | 0 | 0 cycles lost or run twice | densest legal sequence, five corners at 0 and 70 C | cycle |
-| cycles_on_own_row | <= 1 ns | 0.001 ns of write wordline outside each cycle's own row and phase, 0.31 ns at ff_hot and 70 C (design notes 6.2.1) | as above | cycle |
-| cycle_length | <= 40 ns | 21.0 to 38.2 ns, longest at ss_cold and 70 C | as above | cycle |
+| cycles_on_own_row | <= 1 ns | at most 0.0015 ns of write wordline outside each cycle's own row and phase, with a 0.1 ns step (sign-off run of commit 55eb35e) | as above | cycle |
+| cycle_length | <= 40 ns | 20.8 to 38.0 ns, longest at ss_cold and 70 C (sign-off run of commit 55eb35e) | as above | cycle |
 | powerup_readback | 0 bits | 0 | byte 1 written alone after power-up, tt and ss_cold | powerup |
-| arbitration | >= 0.5 ns | 3.85 to 7.38 ns between the port read and the held refresh | five corners | ctrl |
-| arbitration_order | >= 0.5 ns | 4.92 to 10.48 ns, port register loaded before the refresh writes back | five corners | ctrl |
+| arbitration | >= 0.5 ns | 3.45 to 6.70 ns between the port read and the held refresh (sign-off run of commit 55eb35e) | five corners | ctrl |
+| arbitration_order | >= 0.5 ns | 4.45 to 9.71 ns, port register loaded before the refresh writes back (sign-off run of commit 55eb35e) | five corners | ctrl |
 | refresh_address_latched | >= 0.9 | 1.000 of vdd on the latched row bit | five corners | ctrl |
 | replica_rewrite | <= 10 mV | 0.9 to 7.4 mV after 1000 rewrites | five corners | replica |
 | shifted_read_errors | 0 bits | 0 in every sample | ff_hot, 30 samples at each supply, reads after the 50 us hold with the reference shifted down, then up | margin |
+| fixture_margin_one, fixture_margin_zero | >= 100 mV | 425 and 230 mV at 1.62 V, 592 and 340 mV at 1.98 V (sign-off run of commit 55eb35e), extracted array | ff_hot, nominal devices, column fixture with the macro's own timing | fixture_margin |
+| fixture_retention | >= 100 us | 2,198 us at 1.62 V, 3,916 us at 1.98 V (sign-off run of commit 55eb35e), extracted array | as above | fixture_retention |
 | offset_sigma | <= 8 mV sigma | 5.43 mV at tt, 5.06 mV at ss_cold, 5.38 mV at ff_hot | amplifier 0 behind its mux and REF gate, 30 samples | offset |
 
 Four planted faults are caught in the sign-off, each a patch in tests/faults/ applied to a copy.
@@ -361,27 +363,31 @@ which adds the review and crossing corners, the cycle_energy bench and the tight
 crossings` runs each block's shortest bench once at the crossings.
 
 The CPU time of each bench in the last sign-off run, that of `bash .ci/run` on a clean clone of
-commit 96f790b, is given in the following table, from ngspice's elapsed time of each one-thread
-run (set-up included) or, where the run prints none, from its files' times, beside that of
-commit 5d28fe1.
+commit 55eb35e, is given in the following table, from ngspice's elapsed time of each one-thread
+run (set-up included), beside that of commit 96f790b. The offset, model, flow and logic benches'
+times were not read from this run's logs.
 
-| Bench | Runs | Time of one run | CPU minutes in all | Commit 5d28fe1 |
+| Bench | Runs | Time of one run | CPU minutes in all | Commit 96f790b |
 |-------|------|-----------------|--------------------|----------------|
-| sine | 5 | 2,501 to 2,649 s | 217 | 3,795 to 4,037 s, 330 |
-| retention | 60 | 115 to 168 s | 139 | 166 to 254 s, 209 |
-| offset | 90 | 29 to 49 s | 54 | 69 to 123 s, 151 |
-| margin | 60 | 36 to 51 s | 43 | 53 to 80 s, 64 |
-| cycle | 10 | 114 to 157 s | 23 | 261 to 308 s, 47 |
-| power | 1 | 1,260 s | 21 | 2,145 s, 36 |
-| access | 2 | 393 to 423 s | 14 | 599 to 635 s, 21 |
-| powerup | 2 | 360 to 364 s | 12 | 513 to 535 s, 17 |
-| energy | 1 | 498 s | 8 | 725 s, 12 |
-| shift | 5 | 75 to 83 s | 7 | 139 to 149 s, 12 |
-| ctrl | 5 | 57 to 86 s | 6 | 123 to 144 s, 11 |
-| model | 5 | 58 to 68 s | 5 | 118 to 149 s, 11 |
-| flow | 1 | 212 s | 4 | 428 s, 7 |
-| replica | 5 | 7 to 8 s | 1 | 18 to 21 s, 2 |
-| logic | 1 | 25 s | 0.4 | 49 s, 1 |
+| sine | 5 | 2,688 to 2,814 s | 230 | 2,501 to 2,649 s, 217 |
+| retention | 60 | 172 to 267 s | 199 | 115 to 168 s, 139 |
+| margin | 60 | 63 to 87 s | 75 | 36 to 51 s, 43 |
+| cycle | 10 | 240 to 265 s | 42 | 114 to 157 s, 23 |
+| power | 1 | 1,694 s | 28 | 1,260 s, 21 |
+| access | 2 | 484 to 513 s | 17 | 393 to 423 s, 14 |
+| shift | 5 | 171 to 178 s | 15 | 75 to 83 s, 7 |
+| fixture_retention | 2 | 416 to 428 s | 14 | not in the sign-off |
+| powerup | 2 | 353 to 372 s | 12 | 360 to 364 s, 12 |
+| energy | 1 | 676 s | 11 | 498 s, 8 |
+| fixture_margin | 2 | 171 to 172 s | 6 | not in the sign-off |
+| ctrl | 5 | 53 to 64 s | 5 | 57 to 86 s, 6 |
+| replica | 5 | 13 to 15 s | 1 | 7 to 8 s, 1 |
+
+The run of commit 55eb35e took 6,412 s of wall time (106.9 minutes) and 807 core minutes, inside
+CI's 120 minutes and far over the plan's 60. The cycle bench doubled with its 0.1 ns step
+(design notes 1.11), and the fixture rows added 20 CPU minutes; most other benches took longer
+despite fewer devices, which points to a slower or busier host than in the run of commit 96f790b
+(design notes 5.8). Its core minutes are 48,054 s user and 363 s system time. The earlier run is described below.
 
 That run, with an empty HOME, took 4,588 s of wall time (76.5 minutes) and 570 core minutes (33,987
 s user and 217 s system time) on eight cores, inside CI's limit of 120 minutes and over the plan's
@@ -395,11 +401,6 @@ Each bench's time moves with the load of the virtual machine's host (design note
 project cannot set. Keeping the sign-off within the plan's hour on a loaded host is the next step of
 the work (Eistor architecture, section 7), and fewer devices in the macro shorten both the set-up
 and the time steps of each whole-macro run (design notes 5.9).
-
-The sign-off run of commit 55eb35e (`bash .ci/run` on a clean clone, empty HOME, eight cores) took
-6,412 s of wall time (106.9 minutes) and 807 core minutes (48,054 s user and 363 s system time),
-inside CI's 120 minutes and over the plan's 60. Its five sine runs took 2,688 to 2,814 s each. The
-macro's configuration ended SIGNOFF PASS, and the array's SIGNOFF OPEN on its 'tool:' row.
 
 What is still open is listed, with its reason, in signoff/pending, which CI prints.
 
