@@ -241,7 +241,8 @@ went in. Figures come from schematic runs of the benches named.
     shift, extracted array, commit 09f707f, before the amplifier's resize of 6.4). The up step grew most, by 15 mV at ss_cold, where the macro's strobe
     comes latest after rd rises. Both stay within 40 to 80 mV. At the review corners with the MIM
     plates low and high (6.3) the fixture gives 58.4 and 71.8 mV up and 53.5 and 73.5 mV down
-    (signoff sim of benches/review.toml).
+    (signoff sim of benches/review.toml, commit 09f707f). The present steps, on the lean control,
+    are given in section 4 of the README.
 
 3.17 Up step over 80 mV at the MIM-high review corner
     With the column fixture and the resized sense amplifier (6.4) the shift bench gave 61.9 to
@@ -433,7 +434,8 @@ went in. Figures come from schematic runs of the benches named.
     The sign-off run of commit 96cf7f1 on a clean clone took 98.0 minutes of wall time and
     586 core minutes, against 117.1 minutes and 697 core minutes for commit acc97b7 (5.6). Its
     five sine runs took 2,565 to 2,718 s. The shift steps came to 56.4 to 68.2 mV up and 59.4 to
-    66.4 mV down with the ladder trim of 3.17, power to 5.05 uW against 5.03 uW and read energy
+    66.4 mV down with the ladder trim of 3.17 and the control before the lean rework of 6.2.4 and
+    6.2.5, power to 5.05 uW against 5.03 uW and read energy
     to 6.91 pJ against 6.93 pJ, and every other row gave the figure of that run. The budget of
     300 core minutes is still far off, because each time point of a whole-macro run costs about
     90 ms of CPU (2,691 s for 29,330 time points, signoff sim of the sine at tt).

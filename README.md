@@ -186,8 +186,8 @@ periphery (extracted), from the model, from the RTL, or from the routed layout o
 | access | <= 20 ns | 13.35 ns at 0 C, 11.02 ns at 70 C | ss_cold, read 40 ns after a refresh edge of an unwritten row | extracted | access, sign-off run of commit 55eb35e | met |
 | power | <= 4 uW | 3.82 uW | tt, 1.8 V, 37 C, sinusoid and every replica preset by .ic | extracted | power, sign-off run of commit 55eb35e | met |
 | read_energy (stretch) | <= 3 pJ | 5.53 pJ per byte | tt, reads of the stored sinusoid | extracted | energy, sign-off run of commit 55eb35e | missed, gates nothing |
-| shift_up | 40 to 80 mV | 56.4 to 68.2 mV | five corners, column fixture | extracted | shift | met |
-| shift_down | 40 to 80 mV | 59.4 to 66.4 mV | five corners, column fixture | extracted | shift | met |
+| shift_up | 40 to 80 mV | 56.4 to 68.2 mV | five corners, column fixture, reads of one byte of alternating ones and zeros, row 7 | extracted | shift | met |
+| shift_down | 40 to 80 mV | 59.4 to 66.4 mV | five corners, column fixture, reads of one byte of alternating ones and zeros, row 7 | extracted | shift | met |
 | model_retention | <= 20% | 0.31% at ff_hot to 7.94% at ss_cold | five corners, nominal devices | model against extracted | model | met |
 | logic_bench | 0 failures | 0 | self-test on the macro model with weak cells in six rows, pointer cases | RTL and model | logic | met |
 | logic_reset | 0 unknowns | 0 | all 12 outputs after reset from unknown inputs | RTL | logic | met |
