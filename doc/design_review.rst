@@ -372,6 +372,10 @@ present state.
 |     | repository's root.                       |          | log committed later in the same work as  |                                          |
 |     |                                          |          | well.                                    |                                          |
 +-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
+| W6  | The datasheet's shift rows gave steps    | minor    | Fixed. They give the latest sign-off     | shift rows, sign-off run of commit       |
+|     | from before the lean rework, above the   |          | run's steps and name its byte of         | adb9781.                                 |
+|     | present up step.                         |          | alternating bits.                        |                                          |
++-----+------------------------------------------+----------+------------------------------------------+------------------------------------------+
 | L1  | A control budget of 1.5 pJ and 4.0 pJ a  | major    | The budget is 2.4 pJ for the control and | cycle_energy and power benches.          |
 |     | phase cannot be reached, because the     |          | 5.4 pJ a phase. The control now takes    |                                          |
 |     | column's control nets and the write      |          | about 3.1 pJ a refresh phase in the      |                                          |

@@ -186,8 +186,8 @@ periphery (extracted), from the model, from the RTL, or from the routed layout o
 | access | <= 20 ns | 13.35 ns at 0 C, 11.02 ns at 70 C | ss_cold, read 40 ns after a refresh edge of an unwritten row | extracted | access, sign-off run of commit 55eb35e | met |
 | power | <= 4 uW | 3.82 uW | tt, 1.8 V, 37 C, sinusoid and every replica preset by .ic | extracted | power, sign-off run of commit 55eb35e | met |
 | read_energy (stretch) | <= 3 pJ | 5.53 pJ per byte | tt, reads of the stored sinusoid | extracted | energy, sign-off run of commit 55eb35e | missed, gates nothing |
-| shift_up | 40 to 80 mV | 56.4 to 68.2 mV | five corners, column fixture, reads of one byte of alternating ones and zeros, row 7 | extracted | shift | met |
-| shift_down | 40 to 80 mV | 59.4 to 66.4 mV | five corners, column fixture, reads of one byte of alternating ones and zeros, row 7 | extracted | shift | met |
+| shift_up | 40 to 80 mV | 54.6 to 62.5 mV, least at sf_cold | five corners, column fixture, reads of one byte of alternating ones and zeros, row 7 | extracted | shift, sign-off run of commit adb9781 | met |
+| shift_down | 40 to 80 mV | 54.3 to 61.8 mV, least at fs_hot | five corners, column fixture, reads of one byte of alternating ones and zeros, row 7 | extracted | shift, sign-off run of commit adb9781 | met |
 | model_retention | <= 20% | 0.31% at ff_hot to 7.94% at ss_cold | five corners, nominal devices | model against extracted | model | met |
 | logic_bench | 0 failures | 0 | self-test on the macro model with weak cells in six rows, pointer cases | RTL and model | logic | met |
 | logic_reset | 0 unknowns | 0 | all 12 outputs after reset from unknown inputs | RTL | logic | met |
@@ -238,8 +238,9 @@ The dotted lines are the levels at which each state's margin falls to the 40 mV 
 
 ![storage levels through a hold](doc/retention_hold.png)
 
-The reference steps of the test shift at the five corners in the sign-off run are shown in the
-following plot (shift bench on the column fixture, extracted array).
+The reference steps of the test shift at the five corners in the sign-off run of commit adb9781
+are shown in the following plot (shift bench on the column fixture, extracted array, drawn by
+benches/datasheet_plots.py from that run's values).
 
 ![shift steps](doc/shift_steps.png)
 
@@ -362,8 +363,8 @@ sign-off's sine rows. It has not been run yet. Runs outside the sign-off use ben
 which adds the review and crossing corners, the cycle_energy bench and the tight sine. `make
 crossings` runs each block's shortest bench once at the crossings.
 
-The CPU time of each bench in the last sign-off run, that of `bash .ci/run` on a clean clone of
-commit 55eb35e, is given in the following table, from ngspice's elapsed time of each one-thread
+The CPU time of each bench in the sign-off run of `bash .ci/run` on a clean clone of
+commit 55eb35e is given in the following table, from ngspice's elapsed time of each one-thread
 run (set-up included), beside that of commit 96f790b. The offset, model, flow and logic benches'
 times were not read from this run's logs.
 
@@ -387,7 +388,15 @@ The run of commit 55eb35e took 6,412 s of wall time (106.9 minutes) and 807 core
 CI's 120 minutes and far over the plan's 60. The cycle bench doubled with its 0.1 ns step
 (design notes 1.11), and the fixture rows added 20 CPU minutes; most other benches took longer
 despite fewer devices, which points to a slower or busier host than in the run of commit 96f790b
-(design notes 5.8). Its core minutes are 48,054 s user and 363 s system time. The earlier run is described below.
+(design notes 5.8). Its core minutes are 48,054 s user and 363 s system time.
+
+The last run, that of `bash .ci/run` on a clean clone of commit adb9781 with an empty HOME, on
+the same netlists and benches, took 3,432 s of wall time (57.2 minutes) and 433 core minutes
+(25,666 s user and 288 s system time), and 129 tests passed. Its sine runs took 1,593 to 1,636 s
+and its shift runs 79 to 84 s, against 2,688 to 2,814 s and 171 to 178 s in the run of commit
+55eb35e, which points to the host's load again. One run inside the plan's 60 minutes does not
+show that the budget holds on a slower or busier host. The run of commit 96f790b is described
+below.
 
 That run, with an empty HOME, took 4,588 s of wall time (76.5 minutes) and 570 core minutes (33,987
 s user and 217 s system time) on eight cores, inside CI's limit of 120 minutes and over the plan's
