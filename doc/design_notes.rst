@@ -241,8 +241,8 @@ went in. Figures come from schematic runs of the benches named.
     shift, extracted array, commit 09f707f, before the amplifier's resize of 6.4). The up step grew most, by 15 mV at ss_cold, where the macro's strobe
     comes latest after rd rises. Both stay within 40 to 80 mV. At the review corners with the MIM
     plates low and high (6.3) the fixture gives 58.4 and 71.8 mV up and 53.5 and 73.5 mV down
-    (signoff sim of benches/review.toml, commit 09f707f). The present steps, on the lean control,
-    are given in section 4 of the README.
+    (signoff sim of benches/review.toml, commit 09f707f, extracted array). The present steps, on
+    the lean control, are given in section 4 of the README.
 
 3.17 Up step over 80 mV at the MIM-high review corner
     With the column fixture and the resized sense amplifier (6.4) the shift bench gave 61.9 to
